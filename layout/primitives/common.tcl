@@ -1,0 +1,179 @@
+# Shared primitive helpers
+
+namespace eval olive {
+    variable grid 0.005
+    variable devices {
+        nmos {model sg13_hv_nmos wmin 0.30 wmax 10.0 lmin 0.45 lmax 10.0}
+        pmos {model sg13_hv_pmos wmin 0.30 wmax 10.0 lmin 0.40 lmax 10.0}
+    }
+}
+
+# Parameter checks
+#
+# Each check raises an error whose message starts with the primitive's name and
+# names the parameter and the limit that it broke.
+
+proc olive::fail {cell message} {
+    error "$cell: $message" {} [list OLIVE PARAMETER $cell]
+}
+
+proc olive::require_keys {cell defaults params} {
+    if {[catch {dict size $params}]} {
+        olive::fail $cell "parameters must be a dictionary of key and value pairs, got '$params'"
+    }
+    foreach key [dict keys $params] {
+        if {![dict exists $defaults $key]} {
+            olive::fail $cell "unknown parameter '$key' (known: [lsort [dict keys $defaults]])"
+        }
+    }
+    foreach key [dict keys $defaults] {
+        if {![dict exists $params $key]} {
+            olive::fail $cell "missing parameter '$key'"
+        }
+    }
+}
+
+proc olive::number {cell params key} {
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        olive::fail $cell "$key must be a number, got '$value'"
+    }
+    return $value
+}
+
+proc olive::integer {cell params key minimum {maximum {}}} {
+    set value [dict get $params $key]
+    if {![string is integer -strict $value]} {
+        olive::fail $cell "$key must be a whole number, got '$value'"
+    }
+    if {$value < $minimum} {
+        olive::fail $cell "$key = $value is below the minimum $minimum"
+    }
+    if {$maximum ne {} && $value > $maximum} {
+        olive::fail $cell "$key = $value is above the maximum $maximum"
+    }
+    return $value
+}
+
+proc olive::choice {cell params key allowed} {
+    set value [dict get $params $key]
+    if {$value ni $allowed} {
+        olive::fail $cell "$key must be one of [join $allowed {, }], got '$value'"
+    }
+    return $value
+}
+
+proc olive::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+proc olive::length {cell params key minimum maximum {what {}}} {
+    set value [olive::number $cell $params $key]
+    set limit [expr {$what eq {} ? {} : " of $what"}]
+    if {$value < $minimum - 1e-9} {
+        olive::fail $cell "$key = $value um is below the minimum $minimum um$limit"
+    }
+    if {$value > $maximum + 1e-9} {
+        olive::fail $cell "$key = $value um is above the maximum $maximum um$limit"
+    }
+    if {![olive::on_grid $value]} {
+        olive::fail $cell "$key = $value um is off the kit's 0.005 um grid"
+    }
+    return $value
+}
+
+proc olive::device {type} {
+    variable devices
+    return [dict get $devices $type]
+}
+
+# Geometry
+
+proc olive::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc olive::tag {value} {
+    return [string map {. p - m} [format %.3f $value]]
+}
+
+# Magic drawing
+#
+# Coordinates are in um. The procedures below need Magic with the kit's
+# technology loaded and are not called when a check runs alone.
+
+proc olive::rect {layer x1 y1 x2 y2} {
+    set box [lmap value [list $x1 $y1 $x2 $y2] {olive::snap $value}]
+    lassign $box x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc olive::pin {name layer x1 y1 x2 y2} {
+    set box [lmap value [list $x1 $y1 $x2 $y2] {olive::snap $value}]
+    lassign $box x1 y1 x2 y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select clear
+    select area label
+    port make
+    select clear
+}
+
+proc olive::extent {layers} {
+    select clear
+    box values -10000um -10000um 10000um 10000um
+    select area $layers
+    set bbox [select bbox]
+    select clear
+    return $bbox
+}
+
+# Draw one via1 cut centred at x, y, with the metal pads on both sides.
+#
+# Magic cuts a 0.19 um square only from a via1 area of 0.20 um or more, because
+# its output rule keeps a 5 nm border. A smaller area writes no cut at all, and
+# the kit's DRC deck does not miss it.
+proc olive::via1 {x y} {
+    olive::rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    olive::rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    olive::rect m2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+}
+
+# One transistor finger from the kit's generator, kept as its own cell.
+#
+# The generator always draws about the origin, so each finger is drawn once
+# into a cell of its own and placed as an instance. Vias and the guard ring are
+# left off because the primitives route the fingers themselves.
+proc olive::finger_cell {type w l} {
+    set name "olive_${type}_w[olive::tag $w]_l[olive::tag $l]"
+    set parent [cellname list self]
+    if {$name ni [cellname list allcells]} {
+        load $name -silent
+        box values 0 0 0 0
+        set model [dict get [olive::device $type] model]
+        set params [dict merge [sg13g2::${model}_defaults] \
+            [list w $w l $l nf 1 m 1 guard 0 doports 0 topc 0 botc 1 \
+                 viasrc 0 viadrn 0 viagate 0 gate_ring 0 full_metal 1]]
+        sg13g2::${model}_draw $params
+        save $name
+        load $parent
+    }
+    load $name
+    set contact [expr {$type eq "nmos" ? "hvndc" : "hvpdc"}]
+    set geometry [dict create name $name \
+        diffusion [olive::extent "hvndiff,hvndc,hvpdiff,hvpdc"] \
+        contacts [olive::extent $contact] \
+        gate_pad [olive::extent pc] \
+        metal [olive::extent m1]]
+    load $parent
+    return $geometry
+}
+
+proc olive::place {cell x y} {
+    box values [olive::snap $x]um [olive::snap $y]um [olive::snap $x]um [olive::snap $y]um
+    getcell $cell child 0 0
+}

@@ -1,0 +1,82 @@
+# matched_pair parameter check
+
+namespace eval test_matched_pair {
+    namespace path ::harness
+
+    proc pair {args} {
+        return [olive::matched_pair::check [dict merge [olive::matched_pair::defaults] $args]]
+    }
+
+    passes matched_pair/defaults {pair}
+    passes matched_pair/pmos {pair type pmos}
+    fails matched_pair/type_unknown {pair type bjt} {type must be one of nmos, pmos}
+
+    # Width at and just past each limit
+    passes matched_pair/w_at_min {pair w 0.30}
+    fails matched_pair/w_below_min {pair w 0.295} {w = 0.295 um is below the minimum 0.30 um of sg13_hv_nmos}
+    passes matched_pair/w_at_max {pair w 10.0}
+    fails matched_pair/w_above_max {pair w 10.005} {w = 10.005 um is above the maximum 10.0 um}
+    fails matched_pair/w_off_grid {pair w 2.002} {w = 2.002 um is off the kit's 0.005 um grid}
+    fails matched_pair/w_garbled {pair w 2u} {w must be a number, got '2u'}
+    fails matched_pair/w_empty {pair w {}} {w must be a number}
+
+    # Length limits differ between the two devices
+    passes matched_pair/nmos_l_at_min {pair l 0.45}
+    fails matched_pair/nmos_l_below_min {pair l 0.445} {l = 0.445 um is below the minimum 0.45 um of sg13_hv_nmos}
+    passes matched_pair/pmos_l_at_min {pair type pmos l 0.40}
+    fails matched_pair/pmos_l_below_min {pair type pmos l 0.395} {l = 0.395 um is below the minimum 0.40 um of sg13_hv_pmos}
+    passes matched_pair/l_at_max {pair l 10.0}
+    fails matched_pair/l_above_max {pair l 10.005} {l = 10.005 um is above the maximum 10.0 um}
+
+    # Finger count
+    passes matched_pair/fingers_at_min {pair fingers 2}
+    fails matched_pair/fingers_zero {pair fingers 0} {fingers = 0 is below the minimum 2}
+    fails matched_pair/fingers_odd {pair fingers 3} {fingers = 3 must be even}
+    passes matched_pair/fingers_at_max {pair fingers 64}
+    fails matched_pair/fingers_above_max {pair fingers 66} {fingers = 66 is above the maximum 64}
+    fails matched_pair/fingers_fraction {pair fingers 2.0} {fingers must be a whole number, got '2.0'}
+    fails matched_pair/fingers_garbled {pair fingers two} {fingers must be a whole number}
+
+    # Dummies, source mode, tie and form
+    passes matched_pair/dummies_at_min {pair dummies 1}
+    fails matched_pair/dummies_zero {pair dummies 0} {dummies = 0 is below the minimum 1}
+    passes matched_pair/dummies_at_max {pair dummies 4}
+    fails matched_pair/dummies_above_max {pair dummies 5} {dummies = 5 is above the maximum 4}
+    passes matched_pair/source_split {pair source split}
+    fails matched_pair/source_unknown {pair source common} {source must be one of shared, split}
+    passes matched_pair/tie_off {pair tie 0}
+    fails matched_pair/tie_garbled {pair tie yes} {tie must be one of 0, 1}
+    fails matched_pair/form_unknown {pair form ring} {form must be one of pair}
+
+    # Keys
+    fails matched_pair/key_missing {olive::matched_pair::check [dict remove [olive::matched_pair::defaults] l]} {missing parameter 'l'}
+    fails matched_pair/key_unknown {pair width 2} {unknown parameter 'width'}
+    fails matched_pair/not_a_dictionary {olive::matched_pair::check {type nmos w}} {must be a dictionary}
+
+    # Finger order is common centroid, with the dummies at both ends
+    proc centroid {order role} {
+        set sum 0
+        set count 0
+        foreach index [lsearch -all $order $role] {
+            incr sum $index
+            incr count
+        }
+        return [expr {double($sum) / $count}]
+    }
+    foreach fingers {2 4 6 8} {
+        equals matched_pair/centroid_$fingers {
+            set order [olive::matched_pair::pattern [pair fingers $fingers dummies 2]]
+            list [expr {[centroid $order A] == [centroid $order B]}] \
+                [llength [lsearch -all $order A]] [llength [lsearch -all $order B]] \
+                [lrange $order 0 1] [lrange $order end-1 end]
+        } [list 1 $fingers $fingers {dummy dummy} {dummy dummy}]
+    }
+
+    # Intended netlist sums the fingers of each device
+    equals matched_pair/netlist_split {
+        lrange [split [olive::matched_pair::netlist cell [pair fingers 4 source split]] \n] 0 2
+    } [list ".subckt cell DA DB GA GB SA SB B" \
+           "XMA DA GA SA B sg13_hv_nmos w=8.000u l=1.0u ng=4" \
+           "XMB DB GB SB B sg13_hv_nmos w=8.000u l=1.0u ng=4"]
+    fails matched_pair/netlist_checks {olive::matched_pair::netlist cell [dict merge [olive::matched_pair::defaults] {w 0.1}]} {w = 0.1 um is below}
+}
