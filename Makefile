@@ -13,9 +13,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/olive_ladder.toml
 
-SAMPLES := mp_nmos_split mp_nmos_ring mp_pmos_ring mp_nmos_min
-LAYOUT_SOURCES := $(wildcard layout/primitives/*.tcl) layout/samples.tcl layout/build.tcl
-NETLIST_SOURCES := $(wildcard layout/primitives/*.tcl) layout/samples.tcl layout/netlist.tcl
+TABLES := $(wildcard layout/primitives/*.tcl) layout/samples.tcl $(wildcard layout/samples/*.tcl)
+SAMPLES := $(shell $(TCLSH) layout/netlist.tcl --names)
+LAYOUT_SOURCES := $(TABLES) layout/build.tcl
+NETLIST_SOURCES := $(TABLES) layout/netlist.tcl
 DECKS := $(wildcard benches/*.sp)
 
 GDS := $(SAMPLES:%=build/gds/%.gds)

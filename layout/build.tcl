@@ -1,12 +1,11 @@
 # Sample GDS driver
 
-set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 # Run the body under catch, because an uncaught error would leave Magic at its prompt
 if {[catch {
-    foreach file {primitives/common.tcl primitives/matched_pair.tcl primitives/guard_ring.tcl samples.tcl} {
-        source [file join $here $file]
-    }
+    source [file join $root layout samples.tcl]
+    olive::samples::load_all $root
     set output $env(OLIVE_GDS)
     file mkdir $output
 

@@ -1,26 +1,16 @@
 # Primitive sample cells
 
 namespace eval olive::samples {
-    variable cells {
-        mp_nmos_split {
-            primitive matched_pair
-            params {type nmos w 2.0 l 1.0 fingers 4 dummies 1 source split tie 1 form pair}
-        }
-        mp_nmos_ring {
-            primitive matched_pair
-            params {type nmos w 2.0 l 1.0 fingers 2 dummies 1 source shared tie 0 form pair}
-            ring ptap
-        }
-        mp_pmos_ring {
-            primitive matched_pair
-            params {type pmos w 2.0 l 2.0 fingers 2 dummies 1 source shared tie 1 form pair}
-            ring ntap
-        }
-        mp_nmos_min {
-            primitive matched_pair
-            params {type nmos w 0.30 l 0.45 fingers 2 dummies 1 source shared tie 1 form pair}
-        }
+    variable cells [dict create]
+}
+
+# Add one sample cell: its primitive, its parameters and any extras the drawing reads
+proc olive::samples::add {name entry} {
+    variable cells
+    if {[dict exists $cells $name]} {
+        error "samples: '$name' is defined twice"
     }
+    dict set cells $name $entry
 }
 
 proc olive::samples::names {} {
@@ -56,7 +46,7 @@ proc olive::samples::draw {name} {
         return $boxes
     }
 
-    # Ring around the pair, strapped to its bulk rail
+    # Ring around the cell, strapped to its bulk rail
     set clearance 0.50
     lassign [dict get $boxes bbox] x1 y1 x2 y2
     set inner [lmap value [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
@@ -66,4 +56,18 @@ proc olive::samples::draw {name} {
     lassign [dict get $boxes B] bx1 by1 bx2 by2
     olive::rect m1 [lindex $inner 0] $by1 $bx1 $by2
     return [dict merge $boxes [list bbox [dict get $ring bbox]]]
+}
+
+# Source the primitives and every sample table, from a script in any folder
+proc olive::samples::load_all {root} {
+    set primitives [file join $root layout primitives]
+    uplevel #0 [list source [file join $primitives common.tcl]]
+    foreach path [lsort [glob [file join $primitives *.tcl]]] {
+        if {[file tail $path] ne "common.tcl"} {
+            uplevel #0 [list source $path]
+        }
+    }
+    foreach path [lsort [glob -nocomplain [file join $root layout samples *.tcl]]] {
+        uplevel #0 [list source $path]
+    }
 }

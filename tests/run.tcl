@@ -2,10 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests harness.tcl]
-foreach file {common.tcl matched_pair.tcl guard_ring.tcl} {
-    source [file join $root layout primitives $file]
-}
 source [file join $root layout samples.tcl]
+olive::samples::load_all $root
 harness::load_misses [file join $root tests misses.txt]
 
 # Run every test file, or those named on the command line

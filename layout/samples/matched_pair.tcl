@@ -1,0 +1,20 @@
+# matched_pair samples
+
+olive::samples::add mp_nmos_split {
+    primitive matched_pair
+    params {type nmos w 2.0 l 1.0 fingers 4 dummies 1 source split tie 1 form pair}
+}
+olive::samples::add mp_nmos_ring {
+    primitive matched_pair
+    params {type nmos w 2.0 l 1.0 fingers 2 dummies 1 source shared tie 0 form pair}
+    ring ptap
+}
+olive::samples::add mp_pmos_ring {
+    primitive matched_pair
+    params {type pmos w 2.0 l 2.0 fingers 2 dummies 1 source shared tie 1 form pair}
+    ring ntap
+}
+olive::samples::add mp_nmos_min {
+    primitive matched_pair
+    params {type nmos w 0.30 l 0.45 fingers 2 dummies 1 source shared tie 1 form pair}
+}
