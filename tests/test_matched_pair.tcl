@@ -46,7 +46,24 @@ namespace eval test_matched_pair {
     fails matched_pair/source_unknown {pair source common} {source must be one of shared, split}
     passes matched_pair/tie_off {pair tie 0}
     fails matched_pair/tie_garbled {pair tie yes} {tie must be one of 0, 1}
-    fails matched_pair/form_unknown {pair form ring} {form must be one of pair}
+    fails matched_pair/form_unknown {pair form ring} {form must be one of pair, quad, wells}
+
+    # Form quad and its cross-coupled finger width
+    passes matched_pair/quad {pair type pmos form quad w2 2.1}
+    passes matched_pair/quad_equal_widths {pair type pmos form quad}
+    passes matched_pair/quad_w2_at_min {pair form quad w2 0.30}
+    fails matched_pair/quad_w2_below_min {pair form quad w2 0.295} {w2 = 0.295 um is below the minimum 0.30 um}
+    passes matched_pair/quad_w2_at_max {pair form quad w2 10.0}
+    fails matched_pair/quad_w2_above_max {pair form quad w2 10.005} {w2 = 10.005 um is above the maximum 10.0 um}
+    fails matched_pair/quad_w2_garbled {pair form quad w2 2.1u} {w2 must be a number, got '2.1u'}
+    fails matched_pair/quad_split {pair form quad source split} {form quad shares one source node, so source must be shared}
+    fails matched_pair/pair_w2 {pair w2 2.1} {w2 is the finger width of the cross-coupled devices of form quad}
+
+    # Form wells, one NWell a device
+    passes matched_pair/wells {pair type pmos form wells source split}
+    fails matched_pair/wells_nmos {pair form wells source split} {form wells puts each device in an NWell of its own, so type must be pmos}
+    fails matched_pair/wells_shared {pair type pmos form wells} {so source must be split, got 'shared'}
+    fails matched_pair/wells_untied {pair type pmos form wells source split tie 0} {form wells needs tie 1}
 
     # Keys
     fails matched_pair/key_missing {olive::matched_pair::check [dict remove [olive::matched_pair::defaults] l]} {missing parameter 'l'}
@@ -72,11 +89,40 @@ namespace eval test_matched_pair {
         } [list 1 $fingers $fingers {dummy dummy} {dummy dummy}]
     }
 
+    # Form quad gives all four devices one centroid
+    foreach fingers {2 4 6} {
+        equals matched_pair/quad_centroid_$fingers {
+            set order [olive::matched_pair::pattern [pair form quad fingers $fingers]]
+            set centres [lmap role {A1 A2 B1 B2} {centroid $order $role}]
+            list [llength [lsort -unique $centres]] [lmap role {A1 A2 B1 B2} {llength [lsearch -all $order $role]}]
+        } [list 1 [lrepeat 4 $fingers]]
+    }
+
+    # Form wells mirrors A onto B about the gap
+    equals matched_pair/wells_mirrored {
+        set order [olive::matched_pair::pattern [pair type pmos form wells source split fingers 4 dummies 2]]
+        set gap [lsearch $order gap]
+        list [expr {[llength $order] - 1 - $gap == $gap}] \
+            [string map {B A} [lreverse [lrange $order [expr {$gap + 1}] end]]] [lrange $order 0 [expr {$gap - 1}]]
+    } [list 1 {dummy dummy A A A A dummy dummy} {dummy dummy A A A A dummy dummy}]
+
     # Intended netlist sums the fingers of each device
     equals matched_pair/netlist_split {
         lrange [split [olive::matched_pair::netlist cell [pair fingers 4 source split]] \n] 0 2
     } [list ".subckt cell DA DB GA GB SA SB B" \
            "XMA DA GA SA B sg13_hv_nmos w=8.000u l=1.0u ng=4" \
            "XMB DB GB SB B sg13_hv_nmos w=8.000u l=1.0u ng=4"]
+    equals matched_pair/netlist_quad {
+        lrange [split [olive::matched_pair::netlist cell [pair type pmos form quad w2 2.1 fingers 2]] \n] 0 4
+    } [list ".subckt cell DA DB S B" \
+           "XMA1 DA DA S B sg13_hv_pmos w=4.000u l=1.0u ng=2" \
+           "XMB1 DB DB S B sg13_hv_pmos w=4.000u l=1.0u ng=2" \
+           "XMA2 DA DB S B sg13_hv_pmos w=4.200u l=1.0u ng=2" \
+           "XMB2 DB DA S B sg13_hv_pmos w=4.200u l=1.0u ng=2"]
+    equals matched_pair/netlist_wells {
+        lrange [split [olive::matched_pair::netlist cell [pair type pmos form wells source split]] \n] 0 2
+    } [list ".subckt cell DA DB GA GB SA SB" \
+           "XMA DA GA SA SA sg13_hv_pmos w=4.000u l=1.0u ng=2" \
+           "XMB DB GB SB SB sg13_hv_pmos w=4.000u l=1.0u ng=2"]
     fails matched_pair/netlist_checks {olive::matched_pair::netlist cell [dict merge [olive::matched_pair::defaults] {w 0.1}]} {w = 0.1 um is below}
 }

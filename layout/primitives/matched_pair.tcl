@@ -3,7 +3,7 @@
 namespace eval olive::matched_pair {}
 
 proc olive::matched_pair::defaults {} {
-    return {type nmos w 2.0 l 1.0 fingers 2 dummies 1 source shared tie 1 form pair}
+    return {type nmos w 2.0 w2 {} l 1.0 fingers 2 dummies 1 source shared tie 1 form pair}
 }
 
 proc olive::matched_pair::check {params} {
@@ -18,156 +18,318 @@ proc olive::matched_pair::check {params} {
 
     set fingers [olive::integer $cell $params fingers 2 64]
     if {$fingers % 2} {
-        olive::fail $cell "fingers = $fingers must be even, because the ABBA pattern places two per device"
+        olive::fail $cell "fingers = $fingers must be even, because the pattern places fingers in mirrored pairs"
     }
     olive::integer $cell $params dummies 1 4
-    olive::choice $cell $params source {shared split}
-    olive::choice $cell $params tie {0 1}
-    olive::choice $cell $params form {pair}
+    set source [olive::choice $cell $params source {shared split}]
+    set tie [olive::choice $cell $params tie {0 1}]
+    set form [olive::choice $cell $params form {pair quad wells}]
+
+    # Form rules
+    if {[dict get $params w2] ne {}} {
+        if {$form ne "quad"} {
+            olive::fail $cell "w2 is the finger width of the cross-coupled devices of form quad, so it must stay empty for form $form"
+        }
+        olive::length $cell $params w2 [dict get $device wmin] [dict get $device wmax] $model
+    }
+    if {$form eq "quad" && $source ne "shared"} {
+        olive::fail $cell "form quad shares one source node, so source must be shared, got '$source'"
+    }
+    if {$form eq "wells"} {
+        if {$type ne "pmos"} {
+            olive::fail $cell "form wells puts each device in an NWell of its own, so type must be pmos, got '$type'"
+        }
+        if {$source ne "split"} {
+            olive::fail $cell "form wells ties each NWell to its own source, so source must be split, got '$source'"
+        }
+        if {!$tie} {
+            olive::fail $cell "form wells needs tie 1, because each well's tie is its device's bulk"
+        }
+    }
     return $params
 }
 
-# Finger order along the row, dummies included (A, B or dummy)
-proc olive::matched_pair::pattern {params} {
-    set order [lrepeat [dict get $params dummies] dummy]
-    for {set i 0} {$i < [dict get $params fingers] / 2} {incr i} {
-        lappend order A B B A
+# Devices of each form, with the nets of their drain, gate and source
+proc olive::matched_pair::devices {params} {
+    switch [dict get $params form] {
+        quad {
+            return {
+                A1 {drain DA gate DA source S}
+                B1 {drain DB gate DB source S}
+                A2 {drain DA gate DB source S}
+                B2 {drain DB gate DA source S}
+            }
+        }
+        default {
+            if {[dict get $params source] eq "shared"} {
+                return {A {drain DA gate GA source S} B {drain DB gate GB source S}}
+            }
+            return {A {drain DA gate GA source SA} B {drain DB gate GB source SB}}
+        }
     }
-    return [concat $order [lrepeat [dict get $params dummies] dummy]]
 }
 
-# Nets of the buses above the row (nearest first) and below it
-proc olive::matched_pair::upper_nets {params} {
-    if {[dict get $params source] eq "shared"} {
-        return {S DA DB}
+# Finger order along the row, dummies included
+#
+# Every form repeats a block that is its own mirror image, so each device's
+# fingers share one centroid. Form wells cannot interleave across two wells, so
+# it is only mirrored about the gap between them.
+proc olive::matched_pair::pattern {params} {
+    set ends [lrepeat [dict get $params dummies] dummy]
+    set half [expr {[dict get $params fingers] / 2}]
+    set order {}
+    switch [dict get $params form] {
+        pair {
+            for {set i 0} {$i < $half} {incr i} {
+                lappend order A B B A
+            }
+            return [concat $ends $order $ends]
+        }
+        quad {
+            for {set i 0} {$i < $half} {incr i} {
+                lappend order A1 B1 A2 B2 B2 A2 B1 A1
+            }
+            return [concat $ends $order $ends]
+        }
+        wells {
+            set fingers [dict get $params fingers]
+            return [concat $ends [lrepeat $fingers A] $ends gap $ends [lrepeat $fingers B] $ends]
+        }
     }
-    return {SA SB DA DB}
 }
 
 proc olive::matched_pair::ports {params} {
-    set sources [expr {[dict get $params source] eq "shared" ? {S} : {SA SB}}]
-    return [concat {DA DB GA GB} $sources B]
+    switch [dict get $params form] {
+        quad {return {DA DB S B}}
+        wells {return {DA DB GA GB SA SB}}
+    }
+    if {[dict get $params source] eq "shared"} {
+        return {DA DB GA GB S B}
+    }
+    return {DA DB GA GB SA SB B}
+}
+
+# Finger width of one device
+proc olive::matched_pair::width_of {params role} {
+    if {[string match *2 $role] && [dict get $params w2] ne {}} {
+        return [dict get $params w2]
+    }
+    return [dict get $params w]
 }
 
 # Intended netlist, the LVS reference of a sample cell
 proc olive::matched_pair::netlist {name params} {
     set params [check $params]
     set model [dict get [olive::device [dict get $params type]] model]
-    set width [olive::snap [expr {[dict get $params w] * [dict get $params fingers]}]]
-    set length [dict get $params l]
     set fingers [dict get $params fingers]
-    set shared [expr {[dict get $params source] eq "shared"}]
+    set length [dict get $params l]
+    set wells [expr {[dict get $params form] eq "wells"}]
     set lines [list ".subckt $name [join [ports $params]]"]
-    foreach device {A B} {
-        set source [expr {$shared ? "S" : "S$device"}]
-        lappend lines "XM$device D$device G$device $source B $model w=${width}u l=${length}u ng=$fingers"
+    dict for {role nets} [devices $params] {
+        set width [olive::snap [expr {[width_of $params $role] * $fingers}]]
+        set bulk [expr {$wells ? [dict get $nets source] : "B"}]
+        lappend lines "XM$role [dict get $nets drain] [dict get $nets gate] [dict get $nets source] $bulk $model w=${width}u l=${length}u ng=$fingers"
     }
     lappend lines ".ends $name"
     return [join $lines \n]
 }
 
-# Paint the pair into the current cell with its lower left near x0, y0.
+# Bus nets above the row (nearest first) and below it
+proc olive::matched_pair::buses {params} {
+    switch [dict get $params form] {
+        quad {return {{S DA DB} {GDA GDB}}}
+        wells {return {{SA SB DA DB} {GA GB}}}
+    }
+    if {[dict get $params source] eq "shared"} {
+        return {{S DA DB} {GA GB}}
+    }
+    return {{SA SB DA DB} {GA GB}}
+}
+
+# Paint the devices into the current cell with the lower left near x0, y0.
 #
 # Every finger is its own diffusion island from the kit's generator, with the
-# drain on the left and the gate contact below. Drains and sources rise on
-# Metal1 to Metal2 buses above the row, gates drop to Metal2 buses below it,
-# and the bulk tie runs along the bottom. A dummy has its drain, gate and
-# source strapped on Metal1 straight down to the bulk rail.
+# gate contact below. Drains and sources rise on Metal1 to Metal2 buses above
+# the row, gates drop to Metal2 buses below it, and the bulk rail runs along the
+# bottom. A dummy has its drain, gate and source strapped on Metal1 straight
+# down to the rail.
 proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     set params [check $params]
     set type [dict get $params type]
-    set finger [olive::finger_cell $type [dict get $params w] [dict get $params l]]
-    lassign [dict get $finger diffusion] dx1 dy1 dx2 dy2
-    lassign [dict get $finger contacts] cx1 cy1 cx2 cy2
-    lassign [dict get $finger gate_pad] gx1 gy1 gx2 gy2
+    set form [dict get $params form]
+    set devices [devices $params]
+    set order [pattern $params]
+    lassign [buses $params] upper lower
+
+    # Finger variants
+    set fingers [dict create]
+    foreach role [concat dummy [dict keys $devices]] {
+        set width [width_of $params [expr {$role eq "dummy" ? "A" : $role}]]
+        dict set fingers $role [olive::finger_cell $type $width [dict get $params l]]
+    }
+    set tallest -1e9
+    set lowest 1e9
+    dict for {role finger} $fingers {
+        set tallest [expr {max($tallest, [lindex [dict get $finger contacts] 3])}]
+        set lowest [expr {min($lowest, [lindex [dict get $finger gate_pad] 1])}]
+    }
+    lassign [dict get $fingers dummy diffusion] dx1 - dx2 -
 
     # Row geometry
-    set pitch [expr {($dx2 - $dx1) + 0.21}]
     set stripe 0.13
-    set drain_x [expr {$cx1 + 0.08}]
-    set source_x [expr {$cx2 - 0.08}]
     set bus_width 0.30
     set bus_pitch 0.60
-    set order [pattern $params]
-    set count [llength $order]
+    set pitch [expr {($dx2 - $dx1) + 0.21}]
+
+    # Two NWells of different nets keep 1.80 um apart (NW.b1), each 0.62 um past its tie (NW.e1),
+    # which reaches 0.30 um past the fingers.
+    set gap [expr {2 * (0.30 + 0.62) + 1.80 + 0.01}]
     set origin_x [expr {$x0 - $dx1 + 0.5}]
-
-    set upper [upper_nets $params]
-    set lower {GA GB}
-    set top_y [expr {$cy2 + 0.40}]
-    set gate_y [expr {$gy1 - 0.40}]
-    set rail_y [expr {$gate_y - [llength $lower] * $bus_pitch - 0.10}]
+    set top_y [expr {$tallest + 0.40}]
+    set gate_y [expr {$lowest - 0.40}]
     set rail_height [expr {[dict get $params tie] ? 0.50 : 0.30}]
-    set origin_y [expr {$y0 - ($rail_y - $rail_height) + 0.5}]
+    set rail_y [expr {$gate_y - [llength $lower] * $bus_pitch - 0.10}]
+    set origin_y [expr {$y0 - ($rail_y - $rail_height) + ($type eq "pmos" ? 1.12 : 0.5)}]
 
-    set left [expr {$origin_x + $dx1 - 0.30}]
-    set right [expr {$origin_x + ($count - 1) * $pitch + $dx2 + 0.30}]
-    set boxes [dict create]
+    # Slot positions, one segment a well
+    set x $origin_x
+    set start $x
+    set segments {}
+    set places {}
+    foreach role $order {
+        if {$role eq "gap"} {
+            lappend segments [list $start [lindex $places end 1]]
+            set x [expr {$x - $pitch + ($dx2 - $dx1) + $gap}]
+            set start $x
+            continue
+        }
+        lappend places [list $role $x [llength $segments]]
+        set x [expr {$x + $pitch}]
+    }
+    lappend segments [list $start [lindex $places end 1]]
+    set first [lindex $places 0 1]
+    set last [lindex $places end 1]
+    set left [expr {$first + $dx1 - 0.30}]
+    set right [expr {$last + $dx2 + 0.30}]
+
+    # Ends of the row carry the straps that join a bus to another bus or to the rail
+    set links {}
+    switch $form {
+        quad {set links {{GDB DB left} {GDA DA right}}}
+        wells {set links {{rail0 SA left} {rail1 SB right}}}
+    }
+    set bus_left $left
+    set bus_right $right
+    if {$links ne {}} {
+        set bus_left [expr {$left - 0.65}]
+        set bus_right [expr {$right + 0.65}]
+    }
 
     # Buses above and below the row
-    set index 0
-    foreach net $upper {
-        set y [expr {$origin_y + $top_y + $index * $bus_pitch + $bus_width / 2}]
-        dict set bus_y $net $y
-        olive::rect m2 $left [expr {$y - $bus_width / 2}] $right [expr {$y + $bus_width / 2}]
-        dict set boxes $net [list $left [expr {$y - $bus_width / 2}] $right [expr {$y + $bus_width / 2}]]
-        incr index
-    }
-    set index 0
-    foreach net $lower {
-        set y [expr {$origin_y + $gate_y - $index * $bus_pitch - $bus_width / 2}]
-        dict set bus_y $net $y
-        olive::rect m2 $left [expr {$y - $bus_width / 2}] $right [expr {$y + $bus_width / 2}]
-        dict set boxes $net [list $left [expr {$y - $bus_width / 2}] $right [expr {$y + $bus_width / 2}]]
-        incr index
+    set boxes [dict create]
+    set bus_y [dict create]
+    foreach nets [list $upper $lower] direction {1 -1} start [list $top_y $gate_y] {
+        set index 0
+        foreach net $nets {
+            set y [expr {$origin_y + $start + $direction * ($index * $bus_pitch + $bus_width / 2)}]
+            dict set bus_y $net $y
+            set box [list $bus_left [expr {$y - $bus_width / 2}] $bus_right [expr {$y + $bus_width / 2}]]
+            olive::rect m2 {*}$box
+            dict set boxes $net $box
+            incr index
+        }
     }
 
-    # Bulk rail, with its tie diffusion when asked
+    # Bulk rails, one a segment, with tie diffusion when asked
     set rail_top [expr {$origin_y + $rail_y}]
     set rail_bottom [expr {$rail_top - $rail_height}]
-    olive::rect m1 $left $rail_bottom $right $rail_top
-    if {[dict get $params tie]} {
-        set tie [expr {$type eq "nmos" ? "hvpsd" : "hvnsd"}]
-        set tie_contact [expr {$type eq "nmos" ? "hvpsc" : "hvnsc"}]
-        olive::rect $tie $left $rail_bottom $right $rail_top
-        olive::rect $tie_contact [expr {$left + 0.07}] [expr {$rail_bottom + 0.07}] \
-            [expr {$right - 0.07}] [expr {$rail_top - 0.07}]
+    set tie [expr {$type eq "nmos" ? "hvpsd" : "hvnsd"}]
+    set tie_contact [expr {$type eq "nmos" ? "hvpsc" : "hvnsc"}]
+    set index 0
+    foreach segment $segments {
+        lassign $segment start end
+        set box [list [expr {$start + $dx1 - 0.30}] $rail_bottom [expr {$end + $dx2 + 0.30}] $rail_top]
+        olive::rect m1 {*}$box
+        if {[dict get $params tie]} {
+            lassign $box bx1 by1 bx2 by2
+            olive::rect $tie $bx1 $by1 $bx2 $by2
+            olive::rect $tie_contact [expr {$bx1 + 0.07}] [expr {$by1 + 0.07}] \
+                [expr {$bx2 - 0.07}] [expr {$by2 - 0.07}]
+        }
+        dict set boxes rail$index $box
+
+        # NWell over the segment, tie included
+        if {$type eq "pmos"} {
+            lassign $box bx1 by1 bx2 by2
+            set well_top [expr {$origin_y + [lindex [dict get $fingers dummy diffusion] 3] + 0.62}]
+            dict for {role finger} $fingers {
+                set well_top [expr {max($well_top, $origin_y + [lindex [dict get $finger diffusion] 3] + 0.62)}]
+            }
+            set well [list [expr {$bx1 - 0.62}] [expr {$by1 - 0.62}] [expr {$bx2 + 0.62}] $well_top]
+            olive::rect nwell {*}$well
+            dict set boxes well$index $well
+        }
+        incr index
     }
-    dict set boxes B [list $left $rail_bottom $right $rail_top]
+    if {$form ne "wells"} {
+        dict set boxes B [dict get $boxes rail0]
+    }
 
     # Fingers and their straps
-    set shared [expr {[dict get $params source] eq "shared"}]
-    for {set slot 0} {$slot < $count} {incr slot} {
-        set role [lindex $order $slot]
-        set x [expr {$origin_x + $slot * $pitch}]
+    foreach place $places {
+        lassign $place role x segment
+        set finger [dict get $fingers $role]
+        lassign [dict get $finger contacts] cx1 cy1 cx2 cy2
+        lassign [dict get $finger gate_pad] gx1 gy1 gx2 gy2
         olive::place [dict get $finger name] $x $origin_y
-        set drain [expr {$x + $drain_x}]
-        set source [expr {$x + $source_x}]
+        set stripe_left [expr {$x + $cx1 + 0.08}]
+        set stripe_right [expr {$x + $cx2 - 0.08}]
         set gate [expr {$x + ($gx1 + $gx2) / 2}]
 
         if {$role eq "dummy"} {
-            olive::rect m1 [expr {$drain - $stripe}] $rail_top [expr {$source + $stripe}] \
+            olive::rect m1 [expr {$stripe_left - $stripe}] $rail_top [expr {$stripe_right + $stripe}] \
                 [expr {$origin_y + $cy2}]
             continue
         }
 
-        set source_net [expr {$shared ? "S" : "S$role"}]
-        foreach {x_strap net} [list $drain D$role $source $source_net] {
+        # Mirror the right-hand well, so the two wells are images of each other
+        set nets [dict get $devices $role]
+        set drain $stripe_left
+        set source $stripe_right
+        if {$form eq "wells" && $segment == 1} {
+            set drain $stripe_right
+            set source $stripe_left
+        }
+        foreach {x_strap net} [list $drain [dict get $nets drain] $source [dict get $nets source]] {
             set y [dict get $bus_y $net]
             olive::rect m1 [expr {$x_strap - $stripe}] [expr {$origin_y + $cy1}] \
                 [expr {$x_strap + $stripe}] [expr {$y + $bus_width / 2}]
             olive::via1 $x_strap $y
         }
-        set y [dict get $bus_y G$role]
+        set gate_net [expr {$form eq "quad" ? "G[dict get $nets gate]" : [dict get $nets gate]}]
+        set y [dict get $bus_y $gate_net]
         olive::rect m1 [expr {$gate - 0.15}] [expr {$y - $bus_width / 2}] \
             [expr {$gate + 0.15}] [expr {$origin_y + $gy2}]
         olive::via1 $gate $y
     }
 
-    # NWell over the whole pair, tie included
-    if {$type eq "pmos"} {
-        olive::rect nwell [expr {$left - 0.62}] [expr {$rail_bottom - 0.62}] \
-            [expr {$right + 0.62}] [expr {$origin_y + $dy2 + 0.62}]
+    # Straps at the row ends
+    foreach link $links {
+        lassign $link from to side
+        set x [expr {$side eq "left" ? $bus_left + 0.15 : $bus_right - 0.15}]
+        set y_to [dict get $bus_y $to]
+        if {[string match rail* $from]} {
+            set y_from [expr {($rail_top + $rail_bottom) / 2}]
+            lassign [dict get $boxes $from] bx1 by1 bx2 by2
+            set reach [expr {$side eq "left" ? $bx1 : $bx2}]
+            olive::rect m1 [expr {min($x, $reach) - 0.15}] $rail_bottom [expr {max($x, $reach) + 0.15}] $rail_top
+        } else {
+            set y_from [dict get $bus_y $from]
+            olive::via1 $x $y_from
+        }
+        olive::rect m1 [expr {$x - 0.15}] [expr {min($y_from, $y_to) - 0.15}] \
+            [expr {$x + 0.15}] [expr {max($y_from, $y_to) + 0.15}]
+        olive::via1 $x $y_to
     }
 
     # Port labels
@@ -176,11 +338,16 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
         olive::pin $net $layer {*}[dict get $boxes $net]
     }
 
-    set top [expr {[lindex [dict get $boxes [lindex $upper end]] 3]}]
-    set bottom [expr {$type eq "pmos" ? $rail_bottom - 0.62 : $rail_bottom}]
-    set outer_left [expr {$type eq "pmos" ? $left - 0.62 : $left}]
-    set outer_right [expr {$type eq "pmos" ? $right + 0.62 : $right}]
-    set outer_top [expr {$type eq "pmos" ? max($top, $origin_y + $dy2 + 0.62) : $top}]
-    dict set boxes bbox [list $outer_left $bottom $outer_right $outer_top]
+    # Outline, wells included
+    set outer [list $bus_left $rail_bottom $bus_right [lindex [dict get $boxes [lindex $upper end]] 3]]
+    dict for {key box} $boxes {
+        if {[string match well* $key]} {
+            set outer [list [expr {min([lindex $outer 0], [lindex $box 0])}] \
+                [expr {min([lindex $outer 1], [lindex $box 1])}] \
+                [expr {max([lindex $outer 2], [lindex $box 2])}] \
+                [expr {max([lindex $outer 3], [lindex $box 3])}]]
+        }
+    }
+    dict set boxes bbox $outer
     return $boxes
 }

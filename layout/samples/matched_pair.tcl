@@ -18,3 +18,11 @@ olive::samples::add mp_nmos_min {
     primitive matched_pair
     params {type nmos w 0.30 l 0.45 fingers 2 dummies 1 source shared tie 1 form pair}
 }
+olive::samples::add mp_pmos_quad {
+    primitive matched_pair
+    params {type pmos w 2.0 w2 2.1 l 2.0 fingers 2 dummies 1 source shared tie 1 form quad}
+}
+olive::samples::add mp_pmos_wells {
+    primitive matched_pair
+    params {type pmos w 2.0 l 1.0 fingers 2 dummies 1 source split tie 1 form wells}
+}

@@ -6,7 +6,7 @@ The central block will be a fully differential Gm-C integrator after "Design of 
 
 ## What is built so far
 
-Two primitives are drawn and signed off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Two primitives are drawn and checked by the sign-off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -21,14 +21,23 @@ Each primitive file holds three procedures. `defaults` returns the parameter dic
 |---|---|---|
 | type | nmos, pmos | sg13_hv_nmos or sg13_hv_pmos |
 | w | 0.30 um to 10 um, on the 5 nm grid | finger width |
+| w2 | empty, or as w | finger width of A2 and B2 in form quad (empty means w) |
 | l | 0.45 um (nmos) or 0.40 um (pmos) to 10 um, on the 5 nm grid | gate length |
 | fingers | even, 2 to 64 | fingers per device |
 | dummies | 1 to 4 | dummy fingers at each end, tied to the bulk |
 | source | shared, split | one source bus S, or SA and SB |
 | tie | 0, 1 | bulk tie diffusion under the bulk rail (0 leaves the rail for a guard ring to feed) |
-| form | pair | the quad form for the NRL is a later addition |
+| form | pair, quad, wells | see below |
 
-Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop to Metal2 buses below it. The ports are DA, DB, GA, GB, S (or SA and SB) and B, each labelled in the top cell.
+Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop to Metal2 buses below it. Each form has its own ports, each labelled in the top cell.
+
+| form | devices | finger order | ports |
+|---|---|---|---|
+| pair | A and B | ABBA repeated | DA, DB, GA, GB, S (or SA and SB), B |
+| quad | A1 and B1 diode-connected, A2 and B2 cross-coupled, one source node, as in a negative-resistance load | A1 B1 A2 B2 B2 A2 B1 A1 repeated | DA, DB, S, B |
+| wells | PMOS A and B, each in an NWell of its own tied to its source | A fingers in the left well, B in the right, mirrored about the gap | DA, DB, GA, GB, SA, SB |
+
+Form quad sets the ratio of the cross-coupled to the diode-connected devices through w2, so a ratio slightly above 1 is set by width within one centroid. Form wells serves a PMOS whose body must follow its source. Its two wells keep the 1.80 um of NW.b1 between them, and they cannot be interleaved, so that form is mirrored but not common centroid.
 
 ### guard_ring parameters
 
@@ -49,6 +58,8 @@ The samples are defined in one table per primitive under `layout/samples/`. Thei
 | mp_nmos_ring | NMOS pair with a shared source inside a ptap guard ring |
 | mp_pmos_ring | PMOS pair in NWell inside an ntap guard ring |
 | mp_nmos_min | NMOS pair at the smallest legal size, 0.30 um by 0.45 um |
+| mp_pmos_quad | PMOS quad, cross-coupled fingers 2.1 um against 2.0 um |
+| mp_pmos_wells | PMOS pair in two source-tied NWells |
 
 ## Building and checking
 
