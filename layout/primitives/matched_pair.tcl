@@ -261,7 +261,7 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
         # NWell over the segment, tie included
         if {$type eq "pmos"} {
             lassign $box bx1 by1 bx2 by2
-            set well_top [expr {$origin_y + [lindex [dict get $fingers dummy diffusion] 3] + 0.62}]
+            set well_top -1e9
             dict for {role finger} $fingers {
                 set well_top [expr {max($well_top, $origin_y + [lindex [dict get $finger diffusion] 3] + 0.62)}]
             }
