@@ -6,11 +6,12 @@ The central block will be a fully differential Gm-C integrator after "Design of 
 
 ## What is built so far
 
-Two primitives are drawn and signed off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Three primitives are drawn and signed off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
 | matched_pair | `layout/primitives/matched_pair.tcl` | two sg13_hv_nmos or sg13_hv_pmos devices A and B in one common-centroid row (ABBA repeated), with dummy fingers at both ends, shared or split sources and a bulk tie |
+| mirror | `layout/primitives/mirror.tcl` | a current mirror of sg13_hv_nmos or sg13_hv_pmos with one diode-connected input and one or more outputs in one common-centroid row, with dummy fingers, a bulk tie, optional cascodes and an optional guard ring |
 | guard_ring | `layout/primitives/guard_ring.tcl` | a closed ptap ring around a PWell region, or an ntap ring around an NWell region, with contacts and Metal1 |
 
 Each primitive file holds three procedures. `defaults` returns the parameter dictionary, `check` rejects a missing or unknown key, a garbled value and any value outside its range with a message that names the parameter and its limit, and `draw` paints into the current Magic cell and returns the port boxes. Devices are drawn through the kit's Magic generators (`sg13g2::sg13_hv_nmos_draw` and `sg13g2::sg13_hv_pmos_draw`), one finger per instance, and routed by the primitive. No kit cell is copied.
@@ -29,6 +30,37 @@ Each primitive file holds three procedures. `defaults` returns the parameter dic
 | form | pair | the quad form for the NRL is a later addition |
 
 Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop to Metal2 buses below it. The ports are DA, DB, GA, GB, S (or SA and SB) and B, each labelled in the top cell.
+
+### mirror parameters
+
+The mirror copies the current of its input device IN to each output OUT1 to OUTn in the ratio of their finger counts. Every device has the same finger width and length. All fingers stand in one row whose order is a palindrome, so the centroid of every device lies exactly at the row centre (for example, 2 input and 4 output fingers give OUT1 IN OUT1 OUT1 IN OUT1 between the dummies). Because only the centre slot of a palindrome is unpaired, at most one device can have an odd finger count, and the check refuses any other set of counts. A 1:1 mirror is therefore drawn as 2:2, and 1:1:4 as 2:2:8.
+
+With `cascode 1`, each device gets a cascode device of length `cascode_l` with the same finger count, in a second row above the first in the same order. The cascode gates go to CG, which you bias from outside, and the bottom gates go to IN, which is the drain of the input cascode (the wide-swing arrangement). Each branch has an internal node between its bottom drains and its cascode sources.
+
+| key | range | meaning |
+|---|---|---|
+| type | nmos, pmos | sg13_hv_nmos or sg13_hv_pmos |
+| w | 0.30 um to 10 um, on the 5 nm grid | finger width of every device |
+| l | 0.45 um (nmos) or 0.40 um (pmos) to 10 um, on the 5 nm grid | gate length of the input and output devices |
+| input_fingers | 1 to 64 | fingers of the input device |
+| output_fingers | a list of 1 to 8 counts, each 1 to 64 | fingers of OUT1, OUT2 and so on |
+| cascode | 0, 1 | cascode devices above every branch |
+| cascode_l | as l | gate length of the cascode devices, checked even when `cascode` is 0 |
+| dummies | 1 to 4 | dummy fingers at each end of each row, tied to the bulk |
+| tie | 0, 1 | bulk tie diffusion under each bulk rail (0 leaves the rails for a guard ring or the level above to feed) |
+| ring | none, ptap (nmos) or ntap (pmos) | guard ring around the mirror, strapped to the bulk rails |
+
+The whole row holds at most 128 fingers. The lengths and counts must be written as plain decimal numbers.
+
+| port | connects |
+|---|---|
+| IN | input drain (the input cascode's drain with cascode on) and every bottom gate |
+| OUT1 to OUTn | output drains (the output cascodes' drains with cascode on) |
+| CG | cascode gates, with cascode on only |
+| S | sources of the bottom devices |
+| B | bulk, the bulk rails and the guard ring |
+
+The bottom row sits above the bulk rail with the IN gate bus between them, and its drains and sources rise on Metal1 to Metal2 buses above it. The cascode row is placed upside down above those buses, so that its drains and sources drop into the same channel and its gates rise to CG under a second bulk rail. Metal1 links at the row ends join the IN gate bus to the IN drain bus and the two bulk rails to each other.
 
 ### guard_ring parameters
 
@@ -49,6 +81,11 @@ The samples are defined in one table per primitive under `layout/samples/`. Thei
 | mp_nmos_ring | NMOS pair with a shared source inside a ptap guard ring |
 | mp_pmos_ring | PMOS pair in NWell inside an ntap guard ring |
 | mp_nmos_min | NMOS pair at the smallest legal size, 0.30 um by 0.45 um |
+| mirror_nmos_1to2 | NMOS mirror 1:2, 2 input and 4 output fingers of 2 um by 2 um, own tie |
+| mirror_nmos_min | NMOS mirror at the smallest legal size, 0.30 um by 0.45 um, 1 input and 2 output fingers |
+| mirror_nmos_cascode | NMOS cascode mirror 1:1:2 (2, 2 and 4 fingers of 2 um by 2 um, cascodes 1 um long) inside a ptap guard ring |
+| mirror_pmos_ring | PMOS mirror 1:1, 2 and 2 fingers of 2 um by 2 um, inside an ntap guard ring |
+| mirror_pmos_cascode | PMOS cascode mirror 1:2 (1 and 2 fingers of 1 um by 1 um, cascodes 2 um long), 2 dummies at each end, fed only by its ntap guard ring |
 
 ## Building and checking
 
