@@ -33,7 +33,7 @@ Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop 
 
 ### mirror parameters
 
-The mirror copies the current of its input device IN to each output OUT1 to OUTn in the ratio of their finger counts. Every device has the same finger width and length. All fingers stand in one row whose order is a palindrome, so the centroid of every device lies exactly at the row centre (for example, 2 input and 4 output fingers give OUT1 IN OUT1 OUT1 IN OUT1 between the dummies). Because only the centre slot of a palindrome is unpaired, at most one device can have an odd finger count, and the check refuses any other set of counts. A 1:1 mirror is therefore drawn as 2:2, and 1:1:4 as 2:2:8.
+The mirror copies the current of its input device IN to each output OUT1 to OUTn in the ratio of their finger counts. The input and output devices all have the same finger width and length. All fingers stand in one row whose order is a palindrome, so the centroid of every device lies exactly at the row centre (for example, 2 input and 4 output fingers give OUT1 IN OUT1 OUT1 IN OUT1 between the dummies). Because only the centre slot of a palindrome is unpaired, at most one device can have an odd finger count, and the check refuses any other set of counts. A 1:1 mirror is therefore drawn as 2:2, and 1:1:4 as 2:2:8.
 
 With `cascode 1`, each device gets a cascode device of length `cascode_l` with the same finger count, in a second row above the first in the same order. The cascode gates go to CG, which you bias from outside, and the bottom gates go to IN, which is the drain of the input cascode (the wide-swing arrangement). Each branch has an internal node between its bottom drains and its cascode sources.
 
