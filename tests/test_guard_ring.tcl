@@ -17,7 +17,7 @@ namespace eval test_guard_ring {
     passes guard_ring/width_at_max {ring width 5.0}
     fails guard_ring/width_above_max {ring width 5.005} {width = 5.005 um is above the maximum 5.0 um}
     fails guard_ring/width_off_grid {ring width 0.501} {off the kit's 0.005 um grid}
-    fails guard_ring/width_garbled {ring width wide} {width must be a number, got 'wide'}
+    fails guard_ring/width_garbled {ring width wide} {width must be a number in um, got 'wide'}
 
     # Inner box
     passes guard_ring/inner_at_min {ring inner {0 0 1.0 1.0}}
@@ -27,7 +27,9 @@ namespace eval test_guard_ring {
     fails guard_ring/inner_y_reversed {ring inner {0 5 5 0}} {inner box must be at least 1.0 um}
     fails guard_ring/inner_empty {ring inner {2 2 2 2}} {inner box must be at least 1.0 um}
     fails guard_ring/inner_three {ring inner {0 0 5}} {inner must be four numbers}
-    fails guard_ring/inner_garbled {ring inner {0 0 5 five}} {inner y2 must be a number, got 'five'}
+    fails guard_ring/inner_garbled {ring inner {0 0 5 five}} {inner y2 must be a number in um, got 'five'}
+    fails guard_ring/inner_hex {ring inner {0 0 0x10 5}} {inner x2 must be a number in um, got '0x10'}
+    fails guard_ring/width_nan {ring width NaN} {width must be a number in um, got 'NaN'}
     fails guard_ring/inner_off_grid {ring inner {0 0 5.001 5}} {inner x2 = 5.001 um is off the kit's 0.005 um grid}
     fails guard_ring/inner_unbalanced {ring inner "0 \{0 5 5"} {inner must be four numbers}
 

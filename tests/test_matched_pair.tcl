@@ -17,8 +17,11 @@ namespace eval test_matched_pair {
     passes matched_pair/w_at_max {pair w 10.0}
     fails matched_pair/w_above_max {pair w 10.005} {w = 10.005 um is above the maximum 10.0 um}
     fails matched_pair/w_off_grid {pair w 2.002} {w = 2.002 um is off the kit's 0.005 um grid}
-    fails matched_pair/w_garbled {pair w 2u} {w must be a number, got '2u'}
+    fails matched_pair/w_garbled {pair w 2u} {w must be a number in um, got '2u'}
     fails matched_pair/w_empty {pair w {}} {w must be a number}
+    fails matched_pair/w_hex {pair w 0x2} {w must be a number in um, got '0x2'}
+    fails matched_pair/w_nan {pair w NaN} {w must be a number in um, got 'NaN'}
+    fails matched_pair/w_padded {pair w { 2.0}} {w must be a number in um}
 
     # Length limits differ between the two devices
     passes matched_pair/nmos_l_at_min {pair l 0.45}
@@ -36,6 +39,7 @@ namespace eval test_matched_pair {
     fails matched_pair/fingers_above_max {pair fingers 66} {fingers = 66 is above the maximum 64}
     fails matched_pair/fingers_fraction {pair fingers 2.0} {fingers must be a whole number, got '2.0'}
     fails matched_pair/fingers_garbled {pair fingers two} {fingers must be a whole number}
+    fails matched_pair/fingers_octal {pair fingers 010} {fingers must be a whole number, got '010'}
 
     # Dummies, source mode, tie and form
     passes matched_pair/dummies_at_min {pair dummies 1}
@@ -55,7 +59,7 @@ namespace eval test_matched_pair {
     fails matched_pair/quad_w2_below_min {pair form quad w2 0.295} {w2 = 0.295 um is below the minimum 0.30 um}
     passes matched_pair/quad_w2_at_max {pair form quad w2 10.0}
     fails matched_pair/quad_w2_above_max {pair form quad w2 10.005} {w2 = 10.005 um is above the maximum 10.0 um}
-    fails matched_pair/quad_w2_garbled {pair form quad w2 2.1u} {w2 must be a number, got '2.1u'}
+    fails matched_pair/quad_w2_garbled {pair form quad w2 2.1u} {w2 must be a number in um, got '2.1u'}
     fails matched_pair/quad_split {pair form quad source split} {form quad shares one source node, so source must be shared}
     fails matched_pair/pair_w2 {pair w2 2.1} {w2 is the finger width of the cross-coupled devices of form quad}
 

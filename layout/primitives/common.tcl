@@ -33,26 +33,35 @@ proc olive::require_keys {cell defaults params} {
     }
 }
 
-proc olive::number {cell params key} {
+# Plain decimal numbers only, because Tcl also reads hex, octal, NaN and padded strings as numbers
+proc olive::decimal {value} {
+    return [regexp {^-?([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]
+}
+
+proc olive::number {cell params key {unit {}}} {
     set value [dict get $params $key]
-    if {![string is double -strict $value]} {
-        olive::fail $cell "$key must be a number, got '$value'"
+    if {![olive::decimal $value]} {
+        olive::fail $cell "$key must be a number[expr {$unit eq {} ? {} : " in $unit"}], got '$value'"
+    }
+    return $value
+}
+
+proc olive::count {cell name value minimum {maximum {}}} {
+    if {![regexp {^-?(0|[1-9][0-9]*)$} $value]} {
+        olive::fail $cell "$name must be a whole number, got '$value'"
+    }
+    set value [scan $value %d]
+    if {$value < $minimum} {
+        olive::fail $cell "$name = $value is below the minimum $minimum"
+    }
+    if {$maximum ne {} && $value > $maximum} {
+        olive::fail $cell "$name = $value is above the maximum $maximum"
     }
     return $value
 }
 
 proc olive::integer {cell params key minimum {maximum {}}} {
-    set value [dict get $params $key]
-    if {![string is integer -strict $value]} {
-        olive::fail $cell "$key must be a whole number, got '$value'"
-    }
-    if {$value < $minimum} {
-        olive::fail $cell "$key = $value is below the minimum $minimum"
-    }
-    if {$maximum ne {} && $value > $maximum} {
-        olive::fail $cell "$key = $value is above the maximum $maximum"
-    }
-    return $value
+    return [olive::count $cell $key [dict get $params $key] $minimum $maximum]
 }
 
 proc olive::choice {cell params key allowed} {
@@ -70,7 +79,7 @@ proc olive::on_grid {value} {
 }
 
 proc olive::length {cell params key minimum maximum {what {}}} {
-    set value [olive::number $cell $params $key]
+    set value [olive::number $cell $params $key um]
     set limit [expr {$what eq {} ? {} : " of $what"}]
     if {$value < $minimum - 1e-9} {
         olive::fail $cell "$key = $value um is below the minimum $minimum um$limit"

@@ -20,8 +20,8 @@ proc olive::guard_ring::check {params} {
         olive::fail $cell "inner must be four numbers {x1 y1 x2 y2} in um, got '$inner'"
     }
     foreach value $inner corner {x1 y1 x2 y2} {
-        if {![string is double -strict $value]} {
-            olive::fail $cell "inner $corner must be a number, got '$value'"
+        if {![olive::decimal $value]} {
+            olive::fail $cell "inner $corner must be a number in um, got '$value'"
         }
         if {![olive::on_grid $value]} {
             olive::fail $cell "inner $corner = $value um is off the kit's 0.005 um grid"

@@ -11,30 +11,6 @@ proc olive::mirror::defaults {} {
         dummies 1 tie 1 ring none}
 }
 
-# Plain decimal lengths only, because Tcl also reads hex, NaN and padded strings as numbers
-proc olive::mirror::length {cell params key minimum maximum what} {
-    set value [dict get $params $key]
-    if {![regexp {^-?([0-9]+\.?[0-9]*|\.[0-9]+)$} $value]} {
-        olive::fail $cell "$key must be a number in um, got '$value'"
-    }
-    return [olive::length $cell $params $key $minimum $maximum $what]
-}
-
-# Plain decimal counts only, because Tcl reads 010 as octal and 0x4 as hex
-proc olive::mirror::count {cell name value maximum} {
-    if {![regexp {^-?(0|[1-9][0-9]*)$} $value]} {
-        olive::fail $cell "$name must be a whole number, got '$value'"
-    }
-    set value [scan $value %d]
-    if {$value < 1} {
-        olive::fail $cell "$name = $value is below the minimum 1"
-    }
-    if {$value > $maximum} {
-        olive::fail $cell "$name = $value is above the maximum $maximum"
-    }
-    return $value
-}
-
 proc olive::mirror::check {params} {
     variable max_fingers
     variable max_outputs
@@ -48,11 +24,11 @@ proc olive::mirror::check {params} {
     set model [dict get $device model]
     foreach key {w l cascode_l} {
         set limit [expr {$key eq "w" ? "w" : "l"}]
-        length $cell $params $key [dict get $device ${limit}min] [dict get $device ${limit}max] $model
+        olive::length $cell $params $key [dict get $device ${limit}min] [dict get $device ${limit}max] $model
     }
 
     # Finger counts
-    set counts [list [count $cell input_fingers [dict get $params input_fingers] $max_fingers]]
+    set counts [list [olive::count $cell input_fingers [dict get $params input_fingers] 1 $max_fingers]]
     set outputs [dict get $params output_fingers]
     if {[catch {llength $outputs} size]} {
         olive::fail $cell "output_fingers must be a list of whole numbers, got '$outputs'"
@@ -66,7 +42,7 @@ proc olive::mirror::check {params} {
     set index 0
     foreach value $outputs {
         incr index
-        lappend counts [count $cell "output_fingers entry $index" $value $max_fingers]
+        lappend counts [olive::count $cell "output_fingers entry $index" $value 1 $max_fingers]
     }
     set total [tcl::mathop::+ {*}$counts]
     if {$total > $max_row} {
@@ -82,7 +58,7 @@ proc olive::mirror::check {params} {
 
     # Options
     olive::choice $cell $params cascode {0 1}
-    count $cell dummies [dict get $params dummies] 4
+    olive::integer $cell $params dummies 1 4
     olive::choice $cell $params tie {0 1}
     set rings [expr {$type eq "nmos" ? {none ptap} : {none ntap}}]
     set ring [dict get $params ring]
