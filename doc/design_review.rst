@@ -28,7 +28,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - The ratio is set by finger width at the worst corner, V_C and 3 sigma, with large NRL devices in one quad. The gain at Kp2 = Kp1 is reported.
      - open: the sizing corner report and the fault nrl_removed
    * - R4
-     - The output common mode follows V_C (1.94 V, 1.65 V, 1.24 V by hand model), and benches that hold the inputs at 1.65 V do not see it.
+     - The output common mode follows V_C (1.94 V, 1.65 V and 1.24 V in a hand model), and benches that hold the inputs at 1.65 V do not see it.
      - serious
      - The load current is held nearly constant over V_C, and the gout, tune and thd benches print a figure at the block's own output common mode.
      - open: the stretch rows output_common_mode, gout_positive_self_cm and thd_self_cm
