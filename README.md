@@ -6,14 +6,15 @@ The central block will be a fully differential Gm-C integrator after "Design of 
 
 ## What is built so far
 
-Two primitives are drawn and signed off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Three primitives are drawn and signed off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
 | matched_pair | `layout/primitives/matched_pair.tcl` | two sg13_hv_nmos or sg13_hv_pmos devices A and B in one common-centroid row (ABBA repeated), with dummy fingers at both ends, shared or split sources and a bulk tie |
 | guard_ring | `layout/primitives/guard_ring.tcl` | a closed ptap ring around a PWell region, or an ntap ring around an NWell region, with contacts and Metal1 |
+| rppd_string | `layout/primitives/rppd_string.tcl` | straight rppd segments side by side, joined in Metal1 into one series string, with dummy segments at both ends and a substrate tie |
 
-Each primitive file holds three procedures. `defaults` returns the parameter dictionary, `check` rejects a missing or unknown key, a garbled value and any value outside its range with a message that names the parameter and its limit, and `draw` paints into the current Magic cell and returns the port boxes. Devices are drawn through the kit's Magic generators (`sg13g2::sg13_hv_nmos_draw` and `sg13g2::sg13_hv_pmos_draw`), one finger per instance, and routed by the primitive. No kit cell is copied.
+Each primitive file holds three procedures. `defaults` returns the parameter dictionary, `check` rejects a missing or unknown key, a garbled value and any value outside its range with a message that names the parameter and its limit, and `draw` paints into the current Magic cell and returns the port boxes. Devices are drawn through the kit's Magic generators (`sg13g2::sg13_hv_nmos_draw`, `sg13g2::sg13_hv_pmos_draw` and `sg13g2::rppd_draw`), one finger or segment per instance, and routed by the primitive. No kit cell is copied.
 
 ### matched_pair parameters
 
@@ -39,6 +40,25 @@ Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop 
 | width | 0.30 um to 5 um | ring width, at least one 0.16 um contact row with its diffusion enclosure |
 | net | a name | the label on the ring's Metal1 |
 
+### rppd_string parameters
+
+| key | range | meaning |
+|---|---|---|
+| w | 0.50 um to 1000 um, on the 0.01 um grid | segment width |
+| l | 0.50 um to 1000 um, on the 0.01 um grid | segment length, the rppd body under SalBlock |
+| segments | 1 to 64 | segments in series from A to B |
+| dummies | 0 to 4 | dummy segments at each end, shorted to SUB |
+
+The limits of w and l are the kit's rppd range. Both must lie on the 0.01 um grid, because the generator draws each segment about its centre and half of each size must fall on the 5 nm grid.
+
+Each segment is drawn once by `sg13g2::rppd_draw` with `bar 0` and no guard ring, and placed as an instance. The segments stand 0.84 um apart (poly to poly), which keeps their SalBlocks apart by more than Sal.b, and Metal1 straps join them at alternate ends. Port A is the lower end of the first segment and B the free end of the last one. A hvpsd tie strip runs under the row and carries SUB, the bulk terminal of the kit's rppd subcircuit. Each dummy has both ends strapped together and down to this strip, so LVS sees a resistor shorted to SUB and drops it. The intended netlist therefore holds one rppd instance per active segment and no dummy. The ports A, B and SUB are labelled on Metal1 in the top cell.
+
+Magic writes the rppd bodies without EXTBlock (111/0). The kit's output rule for that layer yields no shape, and without it the kit's recognition of rppd (PolyRes, EXTBlock, SalBlock and pSD) finds no device when the GDS is read back for LVS. The GDS rule in the Makefile therefore runs `layout/extblock.py` with KLayout's Python (`PYTHON_EXE`, default `/opt/eda/bin/python3`) on every GDS that Magic writes. The script finds each rppd body as PolyRes inside pSD and SalBlock without nSD, covers the body and its end caps with EXTBlock 0.18 um beyond the poly (Rppd.d) and closes gaps below 0.31 um (EXTB.b). A GDS without rppd is left as Magic wrote it.
+
+`make check-resistors` checks the resistor sizes. It extracts every sample that holds rppd with `signoff extract` and compares w, l and b of each segment with the committed reference netlist, within 1 %. The sign-off's LVS merges series segments before it compares their sizes, so an error in one segment that another offsets would pass there. Magic extracts each segment as an instance of its own and does not merge series segments, so the check compares segment by segment. Shorted dummies are dropped on both sides, and the segments are paired after sorting by size. The check fails on a missing or unreadable netlist, an unparsed device line and a count mismatch. `make test` runs it after the sign-off run.
+
+The test `rppd_resistance` runs one ngspice operating point of the intended netlists at 27 C and compares the resistance with the hand value N (260 ohm/sq l/(w + 0.012 um) + 2 x 35 ohm um/w). Here 260 ohm/sq is the typical sheet resistance and 35 ohm um the end resistance per end. The model widens the body by 6 nm in the rppd subcircuit and by another 6 nm through xw in its model card, hence the 0.012 um. In the `tclsh tests/run.tcl` run of this branch the model gave 41745.0 ohm for rs_typ and 393.9 ohm for rs_min, equal to the hand values to within 0.01 %. The test allows 0.5 %.
+
 ### Sample cells
 
 The samples are defined in one table per primitive under `layout/samples/`. Their LVS references beside them (`layout/samples/*.spice`) are generated by `layout/netlist.tcl` from the same tables. After you change a sample, run `make refresh` and commit the netlists, because the sign-off compares the committed copies with freshly generated ones.
@@ -49,6 +69,9 @@ The samples are defined in one table per primitive under `layout/samples/`. Thei
 | mp_nmos_ring | NMOS pair with a shared source inside a ptap guard ring |
 | mp_pmos_ring | PMOS pair in NWell inside an ntap guard ring |
 | mp_nmos_min | NMOS pair at the smallest legal size, 0.30 um by 0.45 um |
+| rs_typ | rppd string of 8 segments of 0.50 um by 10 um, one dummy at each end |
+| rs_min | rppd string at the smallest legal size, one segment of 0.50 um by 0.50 um and no dummy |
+| rs_wide | rppd string of 3 segments of 2 um by 5 um, two dummies at each end |
 
 ## Building and checking
 
@@ -58,7 +81,8 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, the IHP SG13
 |---|---|
 | `make` | builds every GDS into `build/gds`, every reference netlist into `build/netlist` and the Python environment in `build/venv` |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
-| `make test` | builds, waits for one sign-off run, then runs the project's own tests and ends with one line `N passed, N failed` |
+| `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
+| `make test` | builds, waits for one sign-off run, runs `make check-resistors` and then the project's own tests, and ends with one line `N passed, N failed` |
 
 The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -77,7 +101,7 @@ The design code imports numpy, scipy and sympy, and the tests use pytest. They a
 | folder | contents |
 |---|---|
 | layout/primitives | one Tcl file per primitive, and the shared helpers |
-| layout | GDS driver, netlist writer and sample loader |
+| layout | GDS driver, EXTBlock step, netlist writer, resistor check and sample loader |
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | signoff | configuration, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
