@@ -17,7 +17,7 @@ namespace eval test_rppd_string {
     fails rppd_string/w_off_kit_grid {string_of w 0.502} {w = 0.502 um is off the kit's 0.005 um grid}
     fails rppd_string/w_off_centre_grid {string_of w 0.505} {w = 0.505 um is off the 0.01 um grid}
     passes rppd_string/w_on_centre_grid {string_of w 0.51}
-    fails rppd_string/w_garbled {string_of w 0.5u} {w must be a number, got '0.5u'}
+    fails rppd_string/w_garbled {string_of w 0.5u} {w must be a number in um, got '0.5u'}
     fails rppd_string/w_empty {string_of w {}} {w must be a number}
 
     # Segment length at and just past each limit
@@ -27,7 +27,7 @@ namespace eval test_rppd_string {
     fails rppd_string/l_above_max {string_of l 1000.01} {l = 1000.01 um is above the maximum 1000.0 um of the kit's rppd}
     fails rppd_string/l_off_kit_grid {string_of l 10.003} {l = 10.003 um is off the kit's 0.005 um grid}
     fails rppd_string/l_off_centre_grid {string_of l 10.005} {l = 10.005 um is off the 0.01 um grid}
-    fails rppd_string/l_garbled {string_of l ten} {l must be a number, got 'ten'}
+    fails rppd_string/l_garbled {string_of l ten} {l must be a number in um, got 'ten'}
 
     # Segment count
     passes rppd_string/segments_at_min {string_of segments 1}
