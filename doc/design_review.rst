@@ -82,3 +82,38 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - minor
      - Stated in the budgets, and the filter's g_m level is settled from noise and MIM area before its layout.
      - open: the filter datasheet and the later filter layout
+
+Second review
+-------------
+
+A second reading of the plan and the specification, with nothing simulated, found four more cases. Each holds for the plan. The parts that the first three touch are not built yet, so their rules are written here and each case stands as a named row in ``signoff/pending`` until a test covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - S1
+     - The conventions do not say which output Ia is drawn from. If outp rises with inp, a termination wired inp to outp and inn to outn is a negative resistance. Negating both terminations of the ladder turns H(s) into -H(-s), which has the same magnitude and a delay of the opposite sign, so cutoff, ripple and delay spread all pass while the poles sit in the right half-plane. The VGA load has the same fault.
+     - serious
+     - Ia is drawn from outn and Ib from outp, so a positive input gives a positive v_out and a positive DC gain. A termination or VGA load is wired crosswise (inp to outn, inn to outp), which makes it the resistor 1/g_m. The filter and VGA benches add a transient from a seeded offset that must decay, and the Verilog-A comparison checks the sign of g_m.
+     - open: ``olive:filter:benches:seeded_decay``, ``olive:vga:benches:seeded_decay`` and ``olive:view:verilog_a:sign``
+   * - S2
+     - The NRL ratio is chosen at the CI corners only, but the cancelled fraction is largest where the load current is least (ss at -40 C, V_C = 1.4 V), which is a crossing. The crossings run only the supply bench, whose operating point looks normal with a negative g_out, so a latching integrator would pass them.
+     - serious
+     - Every crossing also runs the gout bench at V_C = 1.4 V, 1.8 V and 2.2 V and fails on a negative value, and the ratio choice takes its worst case over the crossings too.
+     - open: ``olive:crossings:gout`` and ``olive:sizing:nrl:crossings``
+   * - S3
+     - With both outputs held at 1.65 V, a source that copies the mean of outp and outn always gives 1.65 V, so thd_self_cm_pct equals thd_pct and gm_self_cm_us equals gm_us whatever the block's own output common mode is.
+     - serious
+     - The self-common-mode runs of the tune and thd benches join outp and outn through one floating 0 V source and leave the common mode free. Ia - Ib is twice that source's current.
+     - open: ``olive:integrator:schematic:self_cm_benches``
+   * - S4
+     - M5a and M5b each need their NWell tied to their own source, which moves with the signal. One NWell for every PMOS would short both sources to each other and to the load wells, and tying the wells to vdd instead raises V_Teq through body effect.
+     - serious
+     - matched_pair has a form wells that puts each PMOS in an NWell of its own, tied to its source, with 1.80 um (NW.b1) between the wells. The integrator layout must use it for M5.
+     - the sample mp_pmos_wells, which passes drc and lvs in ``signoff run``. The integrator layout is open as ``olive:integrator:layout:m5_wells``
