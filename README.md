@@ -6,14 +6,15 @@ The central block will be a fully differential Gm-C integrator after "Design of 
 
 ## What is built so far
 
-Two primitives are drawn and signed off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Three primitives are drawn and signed off on sample cells. The integrator, the filter, the VGA and the other primitives are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
 | matched_pair | `layout/primitives/matched_pair.tcl` | two sg13_hv_nmos or sg13_hv_pmos devices A and B in one common-centroid row (ABBA repeated), with dummy fingers at both ends, shared or split sources and a bulk tie |
 | guard_ring | `layout/primitives/guard_ring.tcl` | a closed ptap ring around a PWell region, or an ntap ring around an NWell region, with contacts and Metal1 |
+| cmim_array | `layout/primitives/cmim_array.tcl` | a rows by columns array of cap_cmim units holding one capacitor, or two interleaved in common centroid, with an optional ring of dummy units |
 
-Each primitive file holds three procedures. `defaults` returns the parameter dictionary, `check` rejects a missing or unknown key, a garbled value and any value outside its range with a message that names the parameter and its limit, and `draw` paints into the current Magic cell and returns the port boxes. Devices are drawn through the kit's Magic generators (`sg13g2::sg13_hv_nmos_draw` and `sg13g2::sg13_hv_pmos_draw`), one finger per instance, and routed by the primitive. No kit cell is copied.
+Each primitive file holds three procedures. `defaults` returns the parameter dictionary, `check` rejects a missing or unknown key, a garbled value and any value outside its range with a message that names the parameter and its limit, and `draw` paints into the current Magic cell and returns the port boxes. Devices are drawn through the kit's Magic generators (`sg13g2::sg13_hv_nmos_draw`, `sg13g2::sg13_hv_pmos_draw` and `sg13g2::cap_cmim_draw`), one finger or capacitor unit per instance, and routed by the primitive. No kit cell is copied.
 
 ### matched_pair parameters
 
@@ -39,6 +40,34 @@ Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop 
 | width | 0.30 um to 5 um | ring width, at least one 0.16 um contact row with its diffusion enclosure |
 | net | a name | the label on the ring's Metal1 |
 
+### cmim_array parameters
+
+| key | range | meaning |
+|---|---|---|
+| w | 1.54 um to 1000 um, on the 0.01 um grid, and w + spacing at least 3.28 um | MIM width of one unit |
+| l | 1.54 um to 1000 um, on the 0.01 um grid | MIM length of one unit |
+| rows | 1 to 16 | rows of units, dummies not counted |
+| columns | 1 to 16 | units in each row, dummies not counted |
+| pattern | one string of A and B for each row, top row first | which capacitor each unit belongs to |
+| dummy_ring | 0, 1 | a ring of dummy units around the array |
+| spacing | 0.60 um (MIM.b) to 10 um, on the 5 nm grid | MIM space between neighbouring units in a row |
+
+The defaults are the integrator's array: one row ABBAABBA of 9.08 um units at 0.60 um spacing, with a dummy ring. A pattern of A alone is one capacitor. With B as well, both must have the same number of units and both centroids must lie at the centre of the array. A unit is also held to at most 8 pF, the kit's largest cap_cmim, and the whole array, dummies included, to at most 174,800 um2 of MIM, the most that MIM.gR recommends for a chip.
+
+Each unit is drawn once by the kit's generator and placed as an instance. Its guard option stays off, because it would make the unit a cap_rfcmim. One Metal5 sheet joins every bottom plate. TopMetal1 tracks run below, between and above the rows, the even ones for A and the odd ones for B, so every unit reaches a track of its own capacitor with a straight strap. A's tracks join in a spine on the left of the array and B's on the right. A dummy unit has its top plate strapped into the free end of a track, or into a strip beyond the dummy rows, and from there through TopVia1 to the Metal5 sheet. Both of its plates are on BOT, so LVS drops it as shorted.
+
+| port | layer | description |
+|---|---|---|
+| A | TopMetal1 | top plates of capacitor A, labelled on the left spine |
+| B | TopMetal1 | top plates of capacitor B, labelled on the right spine (two capacitors only) |
+| BOT | Metal5 | every bottom plate and every dummy, labelled along the bottom edge |
+
+The kit allows a cap_cmim side down to 1.14 um (MIM.a) and an area down to 1.30 um2 (MIM.f). The generator needs more. It places its 0.42 um Vmim cuts 0.36 um inside a top-plate contact that is itself inset in the MIM, so each side must be 1.14 um plus twice that inset. The inset is the generator's own 0.20 um at a spacing of 1.24 um or more. At closer spacing it grows, up to 0.52 um at 0.60 um, so that the plates of neighbouring units stay 1.64 um apart (TM1.b). The generator widens a plate to 1.64 um (TM1.a) where the contact is narrower, which is why a row also needs w + spacing of at least 3.28 um. The smallest unit is therefore 1.54 um by 1.54 um, at a spacing of 1.74 um. The check reports whichever of these limits a unit breaks. Each side must lie on the 0.01 um grid, because the generator draws the unit about its centre and rounds half of each side to the 5 nm grid.
+
+One unit is 1.5 fF/um2 of area plus 0.04 fF/um of perimeter, the CJ and CJSW of the kit's ngspice model (the generator's own cperi of 0.19 fF/um is not used). A 9.08 um unit is 125.1 fF, so four make 0.50 pF. `tests/test_cmim_value.tcl`, run by `make test`, simulates the reference netlist of every sample with cap_typ from cornerCAP.lib, takes each capacitor from an AC run at 1 MHz and requires it to agree with this hand value to 1 %.
+
+The tracks add wiring capacitance from each top plate to BOT. In one row the two capacitors see nearly the same, and `signoff extract signoff/olive_ladder.toml cmim_pair` gives 22.4 fF for A and 20.8 fF for B. With an even number of rows A owns one track more than B, so it carries more (6.9 fF against 3.3 fF in cmim_min). An odd number of rows gives both the same number of tracks.
+
 ### Sample cells
 
 The samples are defined in one table per primitive under `layout/samples/`. Their LVS references beside them (`layout/samples/*.spice`) are generated by `layout/netlist.tcl` from the same tables. After you change a sample, run `make refresh` and commit the netlists, because the sign-off compares the committed copies with freshly generated ones.
@@ -49,6 +78,9 @@ The samples are defined in one table per primitive under `layout/samples/`. Thei
 | mp_nmos_ring | NMOS pair with a shared source inside a ptap guard ring |
 | mp_pmos_ring | PMOS pair in NWell inside an ntap guard ring |
 | mp_nmos_min | NMOS pair at the smallest legal size, 0.30 um by 0.45 um |
+| cmim_single | one capacitor of 2 x 3 units of 6 um by 8 um, spacing 1.0 um, no dummy ring |
+| cmim_pair | the integrator's array, two 0.50 pF capacitors in one row ABBAABBA of 9.08 um units with a dummy ring |
+| cmim_min | two capacitors AB over BA at the smallest legal unit, 1.54 um by 1.54 um at a spacing of 1.74 um, with a dummy ring |
 
 ## Building and checking
 
