@@ -44,8 +44,8 @@ Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop 
 
 | key | range | meaning |
 |---|---|---|
-| w | 1.54 um to 1000 um, on the 0.01 um grid, and w + spacing at least 3.28 um | MIM width of one unit |
-| l | 1.54 um to 1000 um, on the 0.01 um grid | MIM length of one unit |
+| w | 1.54 um to 1000 um (more at close spacing, see below), on the 0.01 um grid, and w + spacing at least 3.28 um | MIM width of one unit |
+| l | 1.54 um to 1000 um (more at close spacing, see below), on the 0.01 um grid | MIM length of one unit |
 | rows | 1 to 16 | rows of units, dummies not counted |
 | columns | 1 to 16 | units in each row, dummies not counted |
 | pattern | one string of A and B for each row, top row first | which capacitor each unit belongs to |
