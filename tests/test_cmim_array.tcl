@@ -19,7 +19,7 @@ namespace eval test_cmim_array {
     passes cmim_array/spacing_at_max {array spacing 10.0}
     fails cmim_array/spacing_above_max {array spacing 10.005} {spacing = 10.005 um is above the maximum 10.0 um}
     fails cmim_array/spacing_off_grid {array spacing 0.602} {spacing = 0.602 um is off the kit's 0.005 um grid}
-    fails cmim_array/spacing_garbled {array spacing 0.6um} {spacing must be a number, got '0.6um'}
+    fails cmim_array/spacing_garbled {array spacing 0.6um} {spacing must be a number in um, got '0.6um'}
 
     # Unit size against the kit's range
     fails cmim_array/w_below_mim_a {array w 1.13} {w = 1.13 um is below the minimum 1.14 um of MIM width \(MIM.a\)}
