@@ -26,7 +26,7 @@ VENV := build/venv
 VENV_STAMP := $(VENV)/.installed
 
 .DELETE_ON_ERROR:
-.PHONY: all gds netlists venv spiceinit signoff test check-resistors refresh lock clean
+.PHONY: all gds netlists venv spiceinit signoff test check-resistors refresh pictures lock clean
 
 all: gds netlists venv spiceinit
 
@@ -54,6 +54,12 @@ build/netlist/%.spice: $(NETLIST_SOURCES)
 # Copy the rebuilt reference netlists over the committed ones, after a change to the samples
 refresh: netlists
 	cp $(NETLISTS) layout/samples/
+
+# Pictures of the primitives guide, committed with their renderer
+PICTURES := mp_pmos_quad mirror_nmos_cascode mp_nmos_ring rs_typ cmim_pair
+
+pictures: $(PICTURES:%=build/gds/%.gds)
+	@for cell in $(PICTURES); do $(PYTHON_EXE) doc/render.py build/gds/$$cell.gds doc/pictures/$$cell.png || exit 1; done
 
 # Python environment, made once
 $(VENV_STAMP): requirements.txt

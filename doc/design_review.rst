@@ -61,7 +61,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - The cmim_spacing patch would be stopped by the primitive's own spacing check, so no GDS would be written and DRC would fail on a missing file.
      - serious
      - The patch cuts the spacing in the draw procedure and removes the spacing limit from the check in the same patch.
-     - open: the fault cmim_spacing, with the cmim_array primitive
+     - the fault cmim_spacing (``tests/faults/cmim_spacing.patch``), which ``signoff run`` plants in a copy and rebuilds with ``make build/gds/cmim_pair.gds``. Its DRC reports MIM.b on cmim_pair and no other rule.
    * - R11
      - A DC sweep of a few millivolts resolves g_out only to about the simulator's current tolerance.
      - minor
