@@ -77,7 +77,7 @@ namespace eval test_cmim_value {
     proc compare {cell params capacitor output} {
         set simulated [figure_of $output cap_[string tolower $capacitor]]
         set hand [hand_ff $params $capacitor]
-        puts "      $cell $capacitor: ngspice [format %.2f $simulated] fF, by hand [format %.2f $hand] fF"
+        puts "      $cell $capacitor: ngspice [format %.2f $simulated] fF, hand value [format %.2f $hand] fF"
         if {abs($simulated / $hand - 1) > 0.01} {
             error "ngspice gives $simulated fF and the hand calculation $hand fF"
         }

@@ -191,28 +191,14 @@ proc olive::cmim_array::netlist {name params} {
     return [join $lines \n]
 }
 
-# One unit from the kit's generator, kept as its own cell.
-#
-# The generator draws about the origin. Its guard option is left off, because
-# it turns the device into cap_rfcmim.
+# One unit from the kit's generator, with its guard option left off because
+# it turns the device into cap_rfcmim
 proc olive::cmim_array::unit_cell {w l inset} {
-    set name "olive_cmim_w[olive::tag $w]_l[olive::tag $l]_i[olive::tag $inset]"
-    set parent [cellname list self]
-    if {$name ni [cellname list allcells]} {
-        load $name -silent
-        box values 0 0 0 0
-        set params [dict merge [sg13g2::cap_cmim_defaults] \
-            [list w $w l $l nx 1 ny 1 guard 0 doports 0 cap_surround $inset]]
-        sg13g2::cap_cmim_draw $params
-        save $name
-        load $parent
-    }
-    load $name
-    set geometry [dict create name $name mim [olive::extent mimcap,mimcc] plate [olive::extent m6,mimcc]]
-    load $parent
-    return $geometry
+    return [olive::generated_cell "olive_cmim_w[olive::tag $w]_l[olive::tag $l]_i[olive::tag $inset]" cap_cmim \
+        [list w $w l $l nx 1 ny 1 guard 0 doports 0 cap_surround $inset] {
+        dict create mim [olive::extent mimcap,mimcc] plate [olive::extent m6,mimcc]
+    }]
 }
-
 
 # Paint one rectangle and widen the running bounding box
 proc olive::cmim_array::paint {bounds_name layer x1 y1 x2 y2} {

@@ -152,34 +152,39 @@ proc olive::via1 {x y} {
     olive::rect m2 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 }
 
-# One transistor finger from the kit's generator, kept as its own cell.
+# Draw a kit device once into a cell of its own, and measure it there
 #
-# The generator always draws about the origin, so each finger is drawn once
-# into a cell of its own and placed as an instance. Vias and the guard ring are
-# left off because the primitives route the fingers themselves.
-proc olive::finger_cell {type w l} {
-    set name "olive_${type}_w[olive::tag $w]_l[olive::tag $l]"
+# The kit's generators always draw about the origin, so each variant gets a
+# cell and is placed as an instance. The measure script runs in the caller's
+# scope while the device cell is loaded, and returns a dictionary.
+proc olive::generated_cell {name device params measure} {
     set parent [cellname list self]
     if {$name ni [cellname list allcells]} {
         load $name -silent
         box values 0 0 0 0
-        set model [dict get [olive::device $type] model]
-        set params [dict merge [sg13g2::${model}_defaults] \
-            [list w $w l $l nf 1 m 1 guard 0 doports 0 topc 0 botc 1 \
-                 viasrc 0 viadrn 0 viagate 0 gate_ring 0 full_metal 1]]
-        sg13g2::${model}_draw $params
+        sg13g2::${device}_draw [dict merge [sg13g2::${device}_defaults] $params]
         save $name
-        load $parent
+    } else {
+        load $name
     }
-    load $name
-    set contact [expr {$type eq "nmos" ? "hvndc" : "hvpdc"}]
-    set geometry [dict create name $name \
-        diffusion [olive::extent "hvndiff,hvndc,hvpdiff,hvpdc"] \
-        contacts [olive::extent $contact] \
-        gate_pad [olive::extent pc] \
-        metal [olive::extent m1]]
+    set geometry [uplevel 1 $measure]
     load $parent
-    return $geometry
+    return [dict merge [dict create name $name] $geometry]
+}
+
+# One transistor finger, with vias and guard ring left off because the
+# primitives route the fingers themselves
+proc olive::finger_cell {type w l} {
+    set contact [expr {$type eq "nmos" ? "hvndc" : "hvpdc"}]
+    return [olive::generated_cell "olive_${type}_w[olive::tag $w]_l[olive::tag $l]" \
+        [dict get [olive::device $type] model] \
+        [list w $w l $l nf 1 m 1 guard 0 doports 0 topc 0 botc 1 \
+             viasrc 0 viadrn 0 viagate 0 gate_ring 0 full_metal 1] {
+        dict create diffusion [olive::extent "hvndiff,hvndc,hvpdiff,hvpdc"] \
+            contacts [olive::extent $contact] \
+            gate_pad [olive::extent pc] \
+            metal [olive::extent m1]
+    }]
 }
 
 proc olive::place {cell x y} {

@@ -81,31 +81,19 @@ proc olive::rppd_string::extent_in {layers x1 y1 x2 y2} {
     return $bbox
 }
 
-# One straight segment from the kit's generator, kept as its own cell.
+# One straight segment from the kit's generator
 #
 # The guard ring, vias and port labels are left off, because the string ties
 # the substrate and routes the ends itself. Bar contacts are left off (bar 0)
 # to keep CntB.h1, as the sign-off's notes on this kit advise.
 proc olive::rppd_string::segment_cell {w l} {
-    set name "olive_rppd_w[olive::tag $w]_l[olive::tag $l]"
-    set parent [cellname list self]
-    if {$name ni [cellname list allcells]} {
-        load $name -silent
-        box values 0 0 0 0
-        set params [dict merge [sg13g2::rppd_defaults] \
-            [list w $w l $l nx 1 m 1 guard 0 bar 0 vias 0 doports 0]]
-        sg13g2::rppd_draw $params
-        save $name
-        load $parent
-    }
-    load $name
     set reach [expr {$l + 10.0}]
-    set geometry [dict create name $name \
-        poly [olive::extent "poly,pc,pres"] \
-        top [extent_in m1 -$reach 0 $reach $reach] \
-        bottom [extent_in m1 -$reach -$reach $reach 0]]
-    load $parent
-    return $geometry
+    return [olive::generated_cell "olive_rppd_w[olive::tag $w]_l[olive::tag $l]" rppd \
+        [list w $w l $l nx 1 m 1 guard 0 bar 0 vias 0 doports 0] {
+        dict create poly [olive::extent "poly,pc,pres"] \
+            top [extent_in m1 -$reach 0 $reach $reach] \
+            bottom [extent_in m1 -$reach -$reach $reach 0]
+    }]
 }
 
 # Paint the string into the current cell with its lower left near x0, y0.
