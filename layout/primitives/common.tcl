@@ -187,7 +187,17 @@ proc olive::finger_cell {type w l} {
     }]
 }
 
-proc olive::place {cell x y} {
+# Place a device cell with its origin at x, y (orientation v turns it upside down)
+proc olive::place {cell x y {orientation {}}} {
     box values [olive::snap $x]um [olive::snap $y]um [olive::snap $x]um [olive::snap $y]um
-    getcell $cell child 0 0
+    getcell $cell {*}$orientation child 0 0
+}
+
+# Paint a bulk rail with tie diffusion and one contact row, for nmos (ptap) or pmos (ntap)
+proc olive::tie_strip {type x1 y1 x2 y2} {
+    set diffusion [expr {$type eq "nmos" ? "hvpsd" : "hvnsd"}]
+    set contact [expr {$type eq "nmos" ? "hvpsc" : "hvnsc"}]
+    olive::rect m1 $x1 $y1 $x2 $y2
+    olive::rect $diffusion $x1 $y1 $x2 $y2
+    olive::rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }

@@ -243,18 +243,14 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     # Bulk rails, one a segment, with tie diffusion when asked
     set rail_top [expr {$origin_y + $rail_y}]
     set rail_bottom [expr {$rail_top - $rail_height}]
-    set tie [expr {$type eq "nmos" ? "hvpsd" : "hvnsd"}]
-    set tie_contact [expr {$type eq "nmos" ? "hvpsc" : "hvnsc"}]
     set index 0
     foreach segment $segments {
         lassign $segment start end
         set box [list [expr {$start + $dx1 - 0.30}] $rail_bottom [expr {$end + $dx2 + 0.30}] $rail_top]
-        olive::rect m1 {*}$box
         if {[dict get $params tie]} {
-            lassign $box bx1 by1 bx2 by2
-            olive::rect $tie $bx1 $by1 $bx2 $by2
-            olive::rect $tie_contact [expr {$bx1 + 0.07}] [expr {$by1 + 0.07}] \
-                [expr {$bx2 - 0.07}] [expr {$by2 - 0.07}]
+            olive::tie_strip $type {*}$box
+        } else {
+            olive::rect m1 {*}$box
         }
         dict set boxes rail$index $box
 

@@ -144,12 +144,6 @@ proc olive::mirror::netlist {name params} {
     return [join $lines \n]
 }
 
-# Place a finger cell upside down, its origin at x, y
-proc olive::mirror::place_flipped {cell x y} {
-    box values [olive::snap $x]um [olive::snap $y]um [olive::snap $x]um [olive::snap $y]um
-    getcell $cell v child 0 0
-}
-
 proc olive::mirror::bus {boxes net x1 x2 y} {
     set box [list $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]]
     olive::rect m2 {*}$box
@@ -157,12 +151,10 @@ proc olive::mirror::bus {boxes net x1 x2 y} {
 }
 
 proc olive::mirror::rail {type tie x1 y1 x2 y2} {
-    olive::rect m1 $x1 $y1 $x2 $y2
     if {$tie} {
-        set diffusion [expr {$type eq "nmos" ? "hvpsd" : "hvnsd"}]
-        set contact [expr {$type eq "nmos" ? "hvpsc" : "hvnsc"}]
-        olive::rect $diffusion $x1 $y1 $x2 $y2
-        olive::rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+        olive::tie_strip $type $x1 $y1 $x2 $y2
+    } else {
+        olive::rect m1 $x1 $y1 $x2 $y2
     }
 }
 
@@ -296,7 +288,7 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
         for {set slot 0} {$slot < $count} {incr slot} {
             set role [lindex $order $slot]
             set x [expr {$origin_x + $slot * $pitch}]
-            olive::mirror::place_flipped [dict get $upper name] $x $upper_y
+            olive::place [dict get $upper name] $x $upper_y v
             set drain [expr {$x + $jx1 + 0.08}]
             set source [expr {$x + $jx2 - 0.08}]
             set gate [expr {$x + ($hx1 + $hx2) / 2}]

@@ -138,10 +138,7 @@ proc olive::rppd_string::draw {params {x0 0} {y0 0}} {
     # Substrate rail with its tie diffusion
     set rail_bottom [expr {$origin_y + $rail_top - $rail_height}]
     set rail_top [expr {$origin_y + $rail_top}]
-    olive::rect m1 $left $rail_bottom $right $rail_top
-    olive::rect hvpsd $left $rail_bottom $right $rail_top
-    olive::rect hvpsc [expr {$left + 0.07}] [expr {$rail_bottom + 0.07}] \
-        [expr {$right - 0.07}] [expr {$rail_top - 0.07}]
+    olive::tie_strip nmos $left $rail_bottom $right $rail_top
     dict set boxes SUB [list $left $rail_bottom $right $rail_top]
 
     # Straps between active segments at alternate ends
