@@ -21,17 +21,17 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - A plain series hv NMOS and PMOS has V_Teq near 1.45 V and carries only nanoamperes at V_C = 1.8 V, so tuning and THD fail.
      - serious
      - The composite follows the paper's cited low-voltage square-law reference, with I_B lowering V_Teq and the M5 NWell tied to its source.
-     - open: the sizing second opinion, with the integrator sizing
+     - the second opinion (``make second-opinion``, doc/second_opinion.rst), which holds M1 and M3 saturated at V_C = 1.4 V with the input at its peak at ss_hot and ff_cold, and g_m within its bound at every V_C
    * - R3
      - Without the NRL the block already reaches 37 to 46 dB, so the cancelling ratio lies within 0.6 % to 1.6 % of 1, and mismatch and V_C move it by as much.
      - serious
      - The ratio is set by finger width at the worst corner, V_C and 3 sigma, with large NRL devices in one quad. The gain at Kp2 = Kp1 is reported.
-     - open: the sizing corner report and the fault nrl_removed
+     - the corner report in doc/sizing.rst (cancelled fraction, g_out and gain at every corner, crossing and V_C, beside the gain at Kp2 = Kp1). The 3 sigma rule gives Kp2/Kp1 below 1 there, so the drawn quad adds conductance instead of cancelling it. open: the fault nrl_removed
    * - R4
      - The output common mode follows V_C (1.94 V, 1.65 V and 1.24 V in a hand model), and benches that hold the inputs at 1.65 V do not see it.
      - serious
      - The load current is held nearly constant over V_C, and the gout, tune and thd benches print a figure at the block's own output common mode.
-     - open: the stretch rows output_common_mode, gout_positive_self_cm and thd_self_cm
+     - a replica of the M3 branch (M3R, M4RA, M4RB, MSR) whose current MIA and MIB copy into the outputs, so the load carries only the series composite's current. The second opinion shows the output common mode flat within 3 mV over V_C at tt, ss_hot and ff_cold. open: the stretch rows output_common_mode, gout_positive_self_cm and thd_self_cm
    * - R5
      - Each output carries 0.15 pF to 0.5 pF of device capacitance beside the MIM, so f_u lies 25 % to 50 % below g_m/(2 pi 0.5 pF).
      - serious
@@ -46,7 +46,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - The four NRL devices add 57 to 64 nV/rtHz at the input, so the noise target is used up before flicker, CMFB and bias noise.
      - serious
      - The sizing code budgets noise per device group, checked with .noise on the schematic before layout.
-     - open: the input_noise row and the per-group budget
+     - the per-group noise budget in doc/sizing.rst, which the second opinion compares with .noise of the schematic at tt. open: the input_noise row
    * - R8
      - Forty clean Monte Carlo samples bound the failure rate only below 7.2 %, and 500 below 0.6 %, which shows no 3 sigma.
      - serious
@@ -106,7 +106,7 @@ A second reading of the plan and the specification, with nothing simulated, foun
      - The NRL ratio is chosen at the CI corners only, but the cancelled fraction is largest where the load current is least (ss at -40 C, V_C = 1.4 V), which is a crossing. The crossings run only the supply bench, whose operating point looks normal with a negative g_out, so a latching integrator would pass them.
      - serious
      - Every crossing also runs the gout bench at V_C = 1.4 V, 1.8 V and 2.2 V and fails on a negative value, and the ratio choice takes its worst case over the crossings too.
-     - open: ``olive:crossings:gout`` and ``olive:sizing:nrl:crossings``
+     - the ratio rule of the sizing code, which takes its worst case over the five CI corners and the five crossings at V_C = 1.4 V, 1.8 V and 2.2 V (doc/sizing.rst). open: ``olive:crossings:gout``
    * - S3
      - With both outputs held at 1.65 V, a source that copies the mean of outp and outn always gives 1.65 V, so thd_self_cm_pct equals thd_pct and gm_self_cm_us equals gm_us whatever the block's own output common mode is.
      - serious
@@ -117,3 +117,49 @@ A second reading of the plan and the specification, with nothing simulated, foun
      - serious
      - matched_pair has a form wells that puts each PMOS in an NWell of its own, tied to its source, with 1.80 um (NW.b1) between the wells. The integrator layout must use it for M5.
      - the sample mp_pmos_wells, which passes drc and lvs in ``signoff run``. The integrator layout is open as ``olive:integrator:layout:m5_wells``
+
+Review of the changed composite
+-------------------------------
+
+The plan's composite was changed after a feasibility run, and one more reviewer worked the new composite against the load, the budgets and the benches. Each case below is entered with what this repository now does about it. The figures quoted as covered come from ``make sizing`` (doc/sizing.rst) and ``make second-opinion`` (doc/second_opinion.rst) on the schematic of this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - A PMOS follower that lifts M3's gate also lifts its source, so M3 sits in triode at V_C = 1.8 V and deeper at 2.2 V, with output conductance that no NRL ratio can cancel.
+     - serious
+     - M3's gate stays at V_C. Its source X follows node A through the PMOS follower M5 and the NMOS follower M4, which the sink I_B feeds.
+     - the schematic, and the second opinion, which keeps M3 saturated at V_C = 1.4 V with the input at its peak and M4 carrying current at 2.2 V, at ss_hot and ff_cold
+   * - C2
+     - M3 leaves saturation once the opposite output falls below V_C - V_T3, and the held outputs of the thd and tune benches hide it. At an output common mode of 1.24 V the gain drops to 21 dB to 27 dB at V_C = 2.2 V.
+     - serious
+     - The output common mode is designed at 1.8 V and held over V_C by the replica injection of R4. The sizing report lists V_C - V_T3 beside the output common mode at every corner and crossing.
+     - the headroom table of doc/sizing.rst and the output common mode rows of the second opinion. open: the ac and gout benches with free outputs at V_C = 2.2 V, and ``make crossings``
+   * - C3
+     - The follower chain puts the V_T of M3, M4 and M5 and the sink mismatch in series with the signal, about 9 mV of offset sigma with small devices.
+     - serious
+     - The sizing code budgets the offset of every device group. The followers take their gate area from an offset share, and M1, M2 and M3 are stacks of two 10 um devices.
+     - the offset budget in doc/sizing.rst, compared in the second opinion with a 40-sample mismatch run of the schematic at tt. open: the offset_sigma row
+   * - C4
+     - The chain and the sinks add 76 nV/rtHz at 100 kHz, mostly flicker, and even with four times the area the chain gives 53 nV/rtHz.
+     - serious
+     - The noise budget holds thermal and flicker noise of every device, with the kit's flicker exponent. The followers run at about 30 uA, and M4, M5 and the sinks are wide.
+     - the noise budget in doc/sizing.rst, compared in the second opinion with .noise of the schematic at tt. open: the input_noise row
+   * - C5
+     - With 80 uA sinks the core draws about 211 uA with every bias leg, against 200 uA in the targets.
+     - minor
+     - The sinks carry 42 uA at tt, and every bias leg is listed in the supply budget.
+     - the supply budget in doc/sizing.rst and the supply rows of the second opinion. open: the supply_current row
+   * - C6
+     - A dV_A/dV_in of 0.5 does not cancel the input common mode, because M1's body effect also changes I_1.
+     - minor
+     - Kn2/Kn1 is chosen numerically for zero dg_m/dV_cm at tt and V_C = 1.8 V, with the body effect, the triode gain of M2 and the finger widths in the model. The residual slope is reported at 1.4 V and 2.2 V.
+     - doc/sizing.rst. open: the self-common-mode figures of the tune bench
+

@@ -2,11 +2,11 @@
 
 olive-ladder is an open library of Magic layout primitives for IHP SG13G2 thick-oxide (3.3 V) analog design, and of the Gm-C blocks built from them. Every cell uses only sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd from the kit.
 
-The central block will be a fully differential Gm-C integrator after "Design of a low-voltage CMOS Gm-C continuous-time filter" (section 2.1 for the transconductor, figure 2 for the load). It combines a series composite transconductor tuned by V_C, a negative-resistance load with triode common-mode feedback, and 2 x 0.5 pF of cap_cmim. A 138 kHz third-order elliptic lowpass and a Gm-ratio VGA will be built from instances of it.
+The central block is a fully differential Gm-C integrator after "Design of a low-voltage CMOS Gm-C continuous-time filter" (section 2.1 for the transconductor, figure 2 for the load). It combines a series composite transconductor tuned by V_C, a negative-resistance load with triode common-mode feedback, and 2 x 0.5 pF of cap_cmim. A 138 kHz third-order elliptic lowpass and a Gm-ratio VGA will be built from instances of it.
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells. The integrator, the filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells. The integrator is sized and drawn as a schematic, which the sign-off reads, but it has no benches or layout yet. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -18,13 +18,29 @@ Five primitives are drawn and checked by the sign-off on sample cells. The integ
 
 Each primitive is drawn through the kit's Magic generators and checks its own parameters. The parameters, ports and drawing of each primitive and the sample cells are described in `doc/primitives.rst`.
 
+## Integrator sizing and schematic
+
+The schematic `xschem/gmc_integrator.sch` holds the transconductor, a replica that supplies the common-mode current of the V_C-tuned branch, the NRL quad with its triode common-mode feedback pair, the rppd bias reference and 2 x 0.5 pF of cap_cmim. Its symbol is `xschem/gmc_integrator.sym`. `make` netlists it with xschem into `build/schematic/gmc_integrator.spice`, which the sign-off and the second opinion read.
+
+The sizing code in `sizing/` fits the kit's hv devices at ten corners, solves the design equations of the paper with sympy, and sizes every device group. Its outputs are listed below.
+
+| file | what it holds | made by |
+|---|---|---|
+| `sizing/device_params.txt` | fitted device parameters at the five CI corners and five crossings | `make device-params` |
+| `sizing/gmc_integrator.sizes` | the size table that the schematic and the layout follow | `make sizing` |
+| `doc/sizing.rst` | equations, sizes, corner figures, the NRL ratio, and the noise, offset, supply and area budgets | `make sizing` |
+| `doc/second_opinion.rst` | ngspice figures of the schematic beside the sizing model, each with its bound | `make second-opinion` |
+
+You change the design in `sizing/design.toml`, run `make sizing`, and then set the schematic's sizes to the new table. A test holds the schematic's devices equal to the table, and the sign-off holds the committed files equal to the ones the build makes.
+
 ## Building and checking
 
-You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Makefile sets `PDK=ihp-sg13g2` and copies the kit's `.spiceinit` beside every deck that runs.
+You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Makefile sets `PDK=ihp-sg13g2` and copies the kit's `.spiceinit` beside every deck that runs.
 
 | command | what it does |
 |---|---|
-| `make` | builds every GDS into `build/gds`, every reference netlist into `build/netlist` and the Python environment in `build/venv` |
+| `make` | builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator netlist into `build/schematic`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
+| `make device-params`, `make sizing`, `make second-opinion` | remake one of the sizing files and copy it over the committed one |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
 | `make pictures` | renders the pictures of `doc/primitives.rst` from the built GDS |
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
@@ -40,7 +56,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Python environment
 
-The design code imports numpy, scipy and sympy, and the tests use pytest. They are pinned in `requirements.txt` and installed once into `build/venv`. CACE will be added when the datasheet is written.
+The sizing code imports numpy, scipy and sympy, and the tests use pytest. They are pinned in `requirements.txt` and installed once into `build/venv`. The Python tests in `tests/python` run through `tests/test_python.tcl`, so `make test` reports them with the rest. CACE will be added when the datasheet is written.
 
 ## Repository
 
@@ -49,6 +65,8 @@ The design code imports numpy, scipy and sympy, and the tests use pytest. They a
 | layout/primitives | one Tcl file per primitive, and the shared helpers |
 | layout | GDS driver, EXTBlock step, netlist writer, resistor check and sample loader |
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
+| sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
+| xschem | the integrator's schematic, symbol and xschem set-up |
 | signoff | configuration, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
-| doc | primitives guide with its pictures and their renderer, design review table and reports |
+| doc | primitives guide with its pictures and their renderer, sizing and second-opinion reports, design review table |
