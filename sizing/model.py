@@ -164,8 +164,11 @@ class Integrator:
             'ib5': ileg * ratio('MP5', 'MPD'),
         }
 
-    # One side of the transconductor, outputs held
-    def half(self, vin, vc, vout, inject=None):
+    # One side of the transconductor
+    #
+    # The model has no channel-length modulation in the large-signal currents,
+    # so the output voltage does not enter; g_out comes from the fitted lambda.
+    def half(self, vin, vc, inject=None):
         """Node voltages and currents of one side; inject adds a current to a device's channel."""
         inject = inject or {}
         m1, m2, m3, m4, m5 = (self.d(n) for n in ('M1', 'M2', 'M3', 'M4', 'M5'))
@@ -190,17 +193,17 @@ class Integrator:
         i1 = m1.current(vin - va, va) + delta('M1')
         i3 = m3.current(vc - vx, vx) + delta('M3')
         return {'va': va, 'vy': vy, 'vx': vx, 'i1': i1, 'i2': m2.triode(vin, va) + delta('M2'),
-                'i3': i3, 'i4': sink - i3, 'i5': i5, 'vout': vout}
+                'i3': i3, 'i4': sink - i3, 'i5': i5}
 
-    def currents(self, vcm, vd, vc, vout=1.65, inject_a=None, inject_b=None):
+    def currents(self, vcm, vd, vc, inject_a=None, inject_b=None):
         """Ia drawn from outn and Ib from outp, with inp = vcm + vd/2."""
-        a = self.half(vcm + vd / 2, vc, vout, inject_a)
-        b = self.half(vcm - vd / 2, vc, vout, inject_b)
+        a = self.half(vcm + vd / 2, vc, inject_a)
+        b = self.half(vcm - vd / 2, vc, inject_b)
         return a['i1'] + b['i3'], b['i1'] + a['i3'], a, b
 
-    def gm(self, vc, vcm=1.65, vout=1.65, step=1e-3):
-        ia1, ib1, _, _ = self.currents(vcm, step, vc, vout)
-        ia0, ib0, _, _ = self.currents(vcm, -step, vc, vout)
+    def gm(self, vc, vcm=1.65, step=1e-3):
+        ia1, ib1, _, _ = self.currents(vcm, step, vc)
+        ia0, ib0, _, _ = self.currents(vcm, -step, vc)
         return ((ia1 - ib1) - (ia0 - ib0)) / (2 * step)
 
     def gm_slope(self, vc, vcm=1.65, step=0.02):
@@ -210,7 +213,7 @@ class Integrator:
     def k_t(self, vc, vcm=1.65):
         """Effective K_T = dV_A/dV_1 of the series composite."""
         step = 1e-3
-        return (self.half(vcm + step, vc, 1.65)['va'] - self.half(vcm - step, vc, 1.65)['va']) / (2 * step)
+        return (self.half(vcm + step, vc)['va'] - self.half(vcm - step, vc)['va']) / (2 * step)
 
     # Replica and injection
     def replica(self, vc, side):
@@ -246,17 +249,12 @@ class Integrator:
 
     def operating_point(self, vc, vcm=1.65):
         """Quiescent point with the outputs free at their own common mode."""
-        vout = 1.65
-        for _ in range(30):
-            a = self.half(vcm, vc, vout)
-            rep = self.replica(vc, a)
-            current = a['i1'] + a['i3'] - rep['inject']
-            if current <= 0:
-                raise ValueError(f'{self.corner}, V_C = {vc}: the injection exceeds the transconductor current')
-            ld = self.load(current)
-            if abs(ld['vocm'] - vout) < 1e-6:
-                break
-            vout = ld['vocm']
+        a = self.half(vcm, vc)
+        rep = self.replica(vc, a)
+        current = a['i1'] + a['i3'] - rep['inject']
+        if current <= 0:
+            raise ValueError(f'{self.corner}, V_C = {vc}: the injection exceeds the transconductor current')
+        ld = self.load(current)
         return {'side': a, 'replica': rep, 'load': ld, 'load_current': current, 'vocm': ld['vocm']}
 
     def output_conductance(self, vc, vcm=1.65, op=None):
@@ -299,19 +297,19 @@ class Integrator:
         return math.sqrt(total) / 4
 
     # Transfers from a current in a device's channel to Ia - Ib
-    def transfers(self, vc, vcm=1.65, vout=1.65, step=1e-9):
-        base_a, base_b, _, _ = self.currents(vcm, 0.0, vc, vout)
+    def transfers(self, vc, vcm=1.65, step=1e-9):
+        base_a, base_b, _, _ = self.currents(vcm, 0.0, vc)
         result = {}
         for name in SIDE_DEVICES:
-            ia, ib, _, _ = self.currents(vcm, 0.0, vc, vout, inject_a={name: step})
+            ia, ib, _, _ = self.currents(vcm, 0.0, vc, inject_a={name: step})
             result[name] = ((ia - ib) - (base_a - base_b)) / step
         for name in OUTPUT_DEVICES:
             result[name] = 1.0
         return result
 
-    def device_state(self, vc, vcm=1.65, vout=1.65):
-        """Current, g_m and the device model of every device that moves Ia - Ib."""
-        a = self.half(vcm, vc, vout)
+    def device_state(self, vc, vcm=1.65):
+        """Current and g_m of every device that moves Ia - Ib."""
+        a = self.half(vcm, vc)
         op = self.operating_point(vc, vcm)
         ld = op['load']
         state = {}
@@ -347,7 +345,7 @@ class Integrator:
 
     def supply(self, vc=1.8, vcm=1.65):
         b = self.bias
-        a = self.half(vcm, vc, 1.65)
+        a = self.half(vcm, vc)
         legs = {'reference': b['iref'], 'pmos bias leg': b['ileg'], 'I_B5 sources': 2 * b['ib5'],
                 'sinks I_B': 2 * b['ib'], 'replica sink': b['ibr'], 'series composites': 2 * a['i1']}
         return legs, sum(legs.values())

@@ -84,14 +84,14 @@ def headroom(sizer):
         vout = op_low['vocm']
         worst_m3 = worst_m1 = float('inf')
         for vd in (peak, -peak):
-            ia, ib, a, b = model.currents(vcm, vd, low, vout)
+            ia, ib, a, b = model.currents(vcm, vd, low)
             for side, vin in ((a, vcm + vd / 2), (b, vcm - vd / 2)):
                 m1, m3 = model.d('M1'), model.d('M3')
                 worst_m1 = min(worst_m1, (vout - side['va']) - m1.overdrive(vin - side['va'], side['va']))
                 worst_m3 = min(worst_m3, (vout - side['vx']) - m3.overdrive(low - side['vx'], side['vx']))
         op_high = model.operating_point(high, vcm)
         least_i4 = min(min(a['i4'], b['i4']) for vd in (peak, -peak)
-                       for _, _, a, b in [model.currents(vcm, vd, high, op_high['vocm'])])
+                       for _, _, a, b in [model.currents(vcm, vd, high)])
         rows[corner] = {'m1_margin': worst_m1, 'm3_margin': worst_m3, 'i4_least': least_i4,
                         'ib': model.bias['ib'], 'vocm_high': op_high['vocm'],
                         'm3_edge_high': high - model.d('M3').vt(op_high['side']['vx'])}

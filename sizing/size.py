@@ -39,7 +39,7 @@ MODELS = {name: 'sg13_hv_pmos' if name in ('M5', 'MP5', 'MD', 'MI', 'MP1', 'MP2'
           for name in INSTANCES}
 
 # Groups that copy another group's finger width and length, so that they match finger for finger
-FOLLOWS = {'M2': None, 'M3R': 'M3', 'M4R': 'M4', 'MSR': 'MS', 'MB0': 'MS', 'MSP': 'MS', 'MD': 'MI', 'MP2': 'MP1'}
+FOLLOWS = {'M3R': 'M3', 'M4R': 'M4', 'MSR': 'MS', 'MB0': 'MS', 'MSP': 'MS', 'MD': 'MI', 'MP2': 'MP1'}
 
 
 def snap(value):
@@ -108,8 +108,7 @@ class Sizer:
     def follow(self):
         """Copy finger widths into the groups that match another group finger for finger."""
         for follower, source in FOLLOWS.items():
-            if source:
-                self.groups[follower].finger_w = self.groups[source].finger_w
+            self.groups[follower].finger_w = self.groups[source].finger_w
 
     # Sinks from their overdrive, reference from the sink current
     def size_bias(self):
@@ -138,7 +137,7 @@ class Sizer:
     def size_followers(self):
         vc, vcm = self.target['vc_v'], self.target['input_cm_v']
         model = self.model('tt')
-        side = model.half(vcm, vc, self.target['output_cm_v'])
+        side = model.half(vcm, vc)
         gm3 = model.d('M3').gm(vc - side['vx'], side['vx'])
         gain = math.sqrt(2) * gm3 / model.gm(vc, vcm)
         currents = {'M4': side['i4'], 'M5': side['i5']}
@@ -242,7 +241,7 @@ class Sizer:
                 for vc in self.target['vc_range_v']:
                     result = model.output_conductance(vc, self.target['input_cm_v'])
                     result['sigma'] = model.gout_sigma(result['op'])
-                    result['gm'] = model.gm(vc, self.target['input_cm_v'], result['op']['vocm'])
+                    result['gm'] = model.gm(vc, self.target['input_cm_v'])
                     rows[corner, vc] = result
         finally:
             self.groups['MP2'].finger_w = saved
