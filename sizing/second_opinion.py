@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import table
@@ -115,32 +116,40 @@ def integrator_deck(netlist, corner, info, vcs, vc, frequency):
     return '\n'.join(lines) + '\n'
 
 
-def offset_deck(netlist, info, vc, samples):
-    """Input offset of the transconductor over mismatch samples, outputs held at 1.65 V."""
-    lines = ['* gmc_integrator offset over mismatch samples', f'.lib cornerMOShv.lib mos_{info["mos"]}_mismatch',
+def offset_deck(netlist, info, vc, seed):
+    """Input offset of the transconductor for one mismatch sample, outputs held at 1.65 V."""
+    lines = [f'* gmc_integrator offset, mismatch sample {seed}', f'.lib cornerMOShv.lib mos_{info["mos"]}_mismatch',
              f'.lib cornerRES.lib res_{info["res"]}', f'.lib cornerCAP.lib cap_{info["cap"]}', f'.temp {info["temp"]}',
-             netlist, f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vcm cm 0 1.65', 'vsig sig 0 dc 0',
-             'einp inp cm sig 0 0.5', 'einn inn cm sig 0 -0.5', 'vop outp 0 1.65', 'von outn 0 1.65',
+             f'.option seed={seed}', netlist, f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vcm cm 0 1.65',
+             'vsig sig 0 dc 0', 'einp inp cm sig 0 0.5', 'einn inn cm sig 0 -0.5', 'vop outp 0 1.65', 'von outn 0 1.65',
              'xdut inp inn outp outn vc vdd 0 gmc_integrator', '.control', 'set num_threads=1',
-             'let k = 0', f'let vos = vector({samples})', f'while k < {samples}', '  setseed $&k', '  mc_source',
-             '  dc vsig -0.002 0.002 0.002', '  let iout = i(vop) - i(von)', '  let gm = (iout[2] - iout[0]) / 0.004',
-             '  let vos[k] = -iout[1] / gm', '  destroy all', '  let k = k + 1', 'end',
-             'let mean = mean(vos)', 'let sigma = sqrt(mean((vos - mean) * (vos - mean)))', 'print mean sigma',
-             '.endc', '.end']
+             'dc vsig -0.002 0.002 0.002', 'let iout = i(vop) - i(von)', 'let gm = (iout[2] - iout[0]) / 0.004',
+             'let vos = -iout[1] / gm', 'print vos', '.endc', '.end']
     return '\n'.join(lines) + '\n'
 
 
-def gout_sigma_deck(netlist, info, vc, samples):
-    """g_out at 1 Hz over mismatch samples, outputs free."""
-    lines = ['* gmc_integrator g_out over mismatch samples', f'.lib cornerMOShv.lib mos_{info["mos"]}_mismatch',
+def gout_deck(netlist, info, vc, seed):
+    """g_out at 1 Hz for one mismatch sample, outputs free."""
+    lines = [f'* gmc_integrator g_out, mismatch sample {seed}', f'.lib cornerMOShv.lib mos_{info["mos"]}_mismatch',
              f'.lib cornerRES.lib res_{info["res"]}', f'.lib cornerCAP.lib cap_{info["cap"]}', f'.temp {info["temp"]}',
-             netlist, f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vip inp 0 1.65', 'vin inn 0 1.65',
-             'vx outp outn dc 0 ac 1', 'xdut inp inn outp outn vc vdd 0 gmc_integrator', '.control',
-             'set num_threads=1', 'let k = 0', f'let gout = vector({samples})', f'while k < {samples}',
-             '  setseed $&k', '  mc_source', '  ac lin 1 1 1', '  let gout[k] = -real(i(vx))', '  destroy all',
-             '  let k = k + 1', 'end', 'let mean = mean(gout)',
-             'let sigma = sqrt(mean((gout - mean) * (gout - mean)))', 'print mean sigma', '.endc', '.end']
+             f'.option seed={seed}', netlist, f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vip inp 0 1.65',
+             'vin inn 0 1.65', 'vx outp outn dc 0 ac 1', 'xdut inp inn outp outn vc vdd 0 gmc_integrator', '.control',
+             'set num_threads=1', 'ac lin 1 1 1', 'let gout = -real(i(vx))', 'print gout', '.endc', '.end']
     return '\n'.join(lines) + '\n'
+
+
+def sample_sigma(make_deck, name, samples, folder, kit):
+    """Sigma of one printed figure over mismatch samples, one ngspice run each with its own fixed seed.
+
+    A seed set inside one run does not reach the mismatch draws of ngspice, so
+    every sample is its own run with .option seed, the seed being its number.
+    """
+    def one(seed):
+        return need(run_deck(make_deck(seed), folder / f'sample_{seed}', kit), name, f'{folder} sample {seed}')
+    with ThreadPoolExecutor(2) as pool:
+        values = list(pool.map(one, range(1, samples + 1)))
+    mean = sum(values) / samples
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / samples)
 
 
 def load_deck(netlist, corner, info, current, ratio=None):
@@ -288,18 +297,18 @@ def compare(netlist_path, sizes_path, params, inputs, workdir):
                             budget['noise_total'], need(values, 'vn', where)))
             print(f'second opinion: tt: offset over {OFFSET_SAMPLES} mismatch samples', flush=True)
             where = Path(workdir) / corner / 'offset'
-            values = run_deck(offset_deck(netlist, info, target['vc_v'], OFFSET_SAMPLES), where, kit)
-            rows.append(row(f'tt offset sigma over {OFFSET_SAMPLES} samples (V)', 'offset', budget['offset_total'],
-                            need(values, 'sigma', where)))
+            sigma = sample_sigma(lambda seed: offset_deck(netlist, info, target['vc_v'], seed), 'vos',
+                                 OFFSET_SAMPLES, where, kit)
+            rows.append(row(f'tt offset sigma over {OFFSET_SAMPLES} samples (V)', 'offset', budget['offset_total'], sigma))
 
             # The NRL ratio rests on this sigma, at the V_C where g_out is least
             low = min(vcs)
             print(f'second opinion: tt: g_out at V_C = {low} V over {OFFSET_SAMPLES} mismatch samples', flush=True)
             where = Path(workdir) / corner / 'gout_sigma'
-            values = run_deck(gout_sigma_deck(netlist, info, low, OFFSET_SAMPLES), where, kit)
+            sigma = sample_sigma(lambda seed: gout_deck(netlist, info, low, seed), 'gout', OFFSET_SAMPLES, where, kit)
             conductance = model.output_conductance(low, target['input_cm_v'])
             rows.append(row(f'tt g_out sigma at V_C = {low} V over {OFFSET_SAMPLES} samples (S)', 'gout_sigma',
-                            model.gout_sigma(conductance['op']), need(values, 'sigma', where)))
+                            model.gout_sigma(conductance['op']), sigma))
 
         # Load alone at the model's load current, as drawn, and with MP2 at one and at the probe ratio to MP1
         print(f'second opinion: {corner}: load alone', flush=True)
