@@ -47,13 +47,28 @@ def kit_root():
     return kit
 
 
-def header(corner, info):
-    return '\n'.join([
-        f'.lib cornerMOShv.lib mos_{info["mos"]}',
+def header(info, seed=None):
+    """Corner models and temperature; with a seed, the mismatch models and that sample's seed."""
+    lines = [
+        f'.lib cornerMOShv.lib mos_{info["mos"]}' + ('_mismatch' if seed is not None else ''),
         f'.lib cornerRES.lib res_{info["res"]}',
         f'.lib cornerCAP.lib cap_{info["cap"]}',
         f'.temp {info["temp"]}',
-    ])
+    ]
+    if seed is not None:
+        lines.append(f'.option seed={seed}')
+    return '\n'.join(lines)
+
+
+def held_bench(vc):
+    """Differential drive about 1.65 V with both outputs held at 1.65 V through 0 V sources."""
+    return [f'vcv vc 0 {vc}', 'vcm cm 0 1.65', 'vsig sig 0 dc 0', 'einp inp cm sig 0 0.5', 'einn inn cm sig 0 -0.5',
+            'vop outp 0 1.65', 'von outn 0 1.65', 'xdut inp inn outp outn vc vdd 0 gmc_integrator']
+
+
+def gm_lines(name):
+    """g_m from a 4 mV differential sweep, as the difference of the held output currents."""
+    return ['dc vsig -0.002 0.002 0.002', 'let iout = i(vop) - i(von)', f'let {name} = (iout[2] - iout[0]) / 0.004']
 
 
 def transconductor_deck(netlist, corner, info, vcs, nominal, peak):
@@ -63,20 +78,15 @@ def transconductor_deck(netlist, corner, info, vcs, nominal, peak):
         probes += [f'@n.xdut.{device}.nsg13_hv_nmos[vds]', f'@n.xdut.{device}.nsg13_hv_nmos[vdss]']
     currents = ['@n.xdut.xm4a.nsg13_hv_nmos[ids]', '@n.xdut.xm4b.nsg13_hv_nmos[ids]']
     low, high = min(vcs), max(vcs)
-    lines = [f'* gmc_integrator second opinion at {corner}', header(corner, info), netlist,
-             f'vdd vdd 0 {info["vdd"]}', 'vcv vc 0 1.8', 'vcm cm 0 1.65', 'vsig sig 0 dc 0',
-             'einp inp cm sig 0 0.5', 'einn inn cm sig 0 -0.5', 'vop outp 0 1.65', 'von outn 0 1.65',
-             'xdut inp inn outp outn vc vdd 0 gmc_integrator', '.control', 'set num_threads=1']
+    lines = [f'* gmc_integrator second opinion at {corner}', header(info), netlist,
+             f'vdd vdd 0 {info["vdd"]}', *held_bench(1.8), '.control', 'set num_threads=1']
     for index, vc in enumerate(vcs):
-        lines += [f'alter vcv dc={vc}', 'dc vsig -0.002 0.002 0.002',
-                  'let iout = i(vop) - i(von)',
-                  f'let gm_{index} = (iout[2] - iout[0]) / 0.004',
+        lines += [f'alter vcv dc={vc}', *gm_lines(f'gm_{index}'),
                   f'let kt_{index} = (v(xdut.a)[2] - v(xdut.a)[0]) / 0.002',
                   f'print gm_{index} kt_{index}']
     # g_m with the input common mode 0.1 V either side of 1.65 V, at the nominal V_C
     for index, common in enumerate((1.55, 1.75)):
-        lines += [f'alter vcv dc={nominal}', f'alter vcm dc={common}', 'dc vsig -0.002 0.002 0.002',
-                  'let iout = i(vop) - i(von)', f'let gmcm_{index} = (iout[2] - iout[0]) / 0.004',
+        lines += [f'alter vcv dc={nominal}', f'alter vcm dc={common}', *gm_lines(f'gmcm_{index}'),
                   f'print gmcm_{index}']
     lines += ['alter vcm dc=1.65']
 
@@ -97,7 +107,7 @@ def integrator_deck(netlist, corner, info, vcs, vc, frequency):
     A floating AC current source drives the outputs, so the operating point stays free;
     g_out is the real part of its current over the voltage it develops.
     """
-    lines = [f'* gmc_integrator free outputs at {corner}', header(corner, info), netlist,
+    lines = [f'* gmc_integrator free outputs at {corner}', header(info), netlist,
              f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vcm cm 0 1.65', 'vsig sig 0 dc 0 ac 0',
              'einp inp cm sig 0 0.5', 'einn inn cm sig 0 -0.5', 'ix outn outp dc 0 ac 1',
              'xdut inp inn outp outn vc vdd 0 gmc_integrator', '.control', 'set num_threads=1',
@@ -118,21 +128,16 @@ def integrator_deck(netlist, corner, info, vcs, vc, frequency):
 
 def offset_deck(netlist, info, vc, seed):
     """Input offset of the transconductor for one mismatch sample, outputs held at 1.65 V."""
-    lines = [f'* gmc_integrator offset, mismatch sample {seed}', f'.lib cornerMOShv.lib mos_{info["mos"]}_mismatch',
-             f'.lib cornerRES.lib res_{info["res"]}', f'.lib cornerCAP.lib cap_{info["cap"]}', f'.temp {info["temp"]}',
-             f'.option seed={seed}', netlist, f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vcm cm 0 1.65',
-             'vsig sig 0 dc 0', 'einp inp cm sig 0 0.5', 'einn inn cm sig 0 -0.5', 'vop outp 0 1.65', 'von outn 0 1.65',
-             'xdut inp inn outp outn vc vdd 0 gmc_integrator', '.control', 'set num_threads=1',
-             'dc vsig -0.002 0.002 0.002', 'let iout = i(vop) - i(von)', 'let gm = (iout[2] - iout[0]) / 0.004',
-             'let vos = -iout[1] / gm', 'print vos', '.endc', '.end']
+    lines = [f'* gmc_integrator offset, mismatch sample {seed}', header(info, seed), netlist,
+             f'vdd vdd 0 {info["vdd"]}', *held_bench(vc), '.control', 'set num_threads=1',
+             *gm_lines('gm'), 'let vos = -iout[1] / gm', 'print vos', '.endc', '.end']
     return '\n'.join(lines) + '\n'
 
 
 def gout_deck(netlist, info, vc, seed):
     """g_out at 1 Hz for one mismatch sample, outputs free."""
-    lines = [f'* gmc_integrator g_out, mismatch sample {seed}', f'.lib cornerMOShv.lib mos_{info["mos"]}_mismatch',
-             f'.lib cornerRES.lib res_{info["res"]}', f'.lib cornerCAP.lib cap_{info["cap"]}', f'.temp {info["temp"]}',
-             f'.option seed={seed}', netlist, f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vip inp 0 1.65',
+    lines = [f'* gmc_integrator g_out, mismatch sample {seed}', header(info, seed), netlist,
+             f'vdd vdd 0 {info["vdd"]}', f'vcv vc 0 {vc}', 'vip inp 0 1.65',
              'vin inn 0 1.65', 'vx outp outn dc 0 ac 1', 'xdut inp inn outp outn vc vdd 0 gmc_integrator', '.control',
              'set num_threads=1', 'ac lin 1 1 1', 'let gout = -real(i(vx))', 'print gout', '.endc', '.end']
     return '\n'.join(lines) + '\n'
@@ -169,7 +174,7 @@ def load_deck(netlist, corner, info, current, ratio=None):
         if ratio is not None and re.match(r'^XMP2', line, re.I):
             line = re.sub(r'\bw=' + NUMBER + r'u', f'w={width * ratio:.6f}u', line)
         lines.append(line)
-    deck = [f'* gmc_integrator load alone at {corner}', header(corner, info),
+    deck = [f'* gmc_integrator load alone at {corner}', header(info),
             f'vdd vdd 0 {info["vdd"]}', *lines,
             f'isp outp 0 {current}', f'isn outn 0 {current}', 'vx outp outn dc 0 ac 1',
             '.control', 'set num_threads=1', 'op', 'let vocm = (v(outp) + v(outn)) / 2', 'print vocm',
