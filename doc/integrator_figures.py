@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Write the figures section of the integrator's user guide from one sign-off run.
+
+    python3 doc/integrator_figures.py VALUES_CSV AC_SIM NOISE_SIM SIZING_RST OUTPUT
+
+VALUES_CSV is spec/values.csv of `signoff run signoff/olive_ladder.toml`,
+AC_SIM and NOISE_SIM the output of `signoff sim signoff/olive_ladder.toml ac
+--schematic` and `... noise --schematic --corner tt`, and SIZING_RST the
+sizing report, whose noise budget is set beside the noise bench's groups. The
+limits come from signoff/olive_ladder.limits.toml. The script judges nothing:
+each row's verdict is the sign-off's. It fails on a missing file, a row of the
+specification with no value at a CI corner, or a line it cannot read.
+"""
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[1] / 'signoff' / 'olive_ladder.limits.toml'
+NUMBER = r'[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?'
+GROUPS = ['m1', 'm2', 'm3', 'm4', 'm5', 'ms', 'mp5', 'mi', 'mp1', 'mp2']
+
+
+class FigureError(Exception):
+    pass
+
+
+def number(value):
+    """Three significant digits, without an exponent for the sizes met here."""
+    if value == 0:
+        return '0'
+    text = f'{value:.3g}'
+    if 'e' in text:
+        mantissa, exponent = text.split('e')
+        return f'{mantissa}e{int(exponent)}'
+    return text
+
+
+def table(header, rows):
+    lines = ['.. list-table::', '   :header-rows: 1', '']
+    for row in [header] + rows:
+        lines.append(f'   * - {row[0]}')
+        lines += [f'     - {cell}' for cell in row[1:]]
+    return lines + ['']
+
+
+def limit_text(spec):
+    parts = []
+    if 'min' in spec:
+        parts.append(f'at least {spec["min"]}')
+    if 'max' in spec:
+        parts.append(f'at most {spec["max"]}')
+    return ', '.join(parts)
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline='') as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ['row', 'where', 'value', 'unit', 'netlist']:
+            raise FigureError(f'integrator figures: {path} has columns {reader.fieldnames}')
+        for record in reader:
+            try:
+                values[(record['row'], record['where'], record['netlist'])] = float(record['value'])
+            except ValueError:
+                raise FigureError(f'integrator figures: {path} gives {record["value"]!r} for {record["row"]}') from None
+    return values
+
+
+def read_sim(path, bench):
+    """The figures of each run that signoff sim printed for one bench, by where."""
+    runs = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith(bench + ' ') or ' mismatch:' in line:
+            continue
+        match = re.fullmatch(re.escape(bench) + r' (\S+(?: vc=\S+)?): (.*)', line)
+        if not match:
+            raise FigureError(f'integrator figures: unreadable line {line!r} in {path}')
+        figures = {}
+        for item in match.group(2).split(', '):
+            pair = re.fullmatch(r'(\w+)=(' + NUMBER + ')', item)
+            if not pair:
+                raise FigureError(f'integrator figures: {path} run {match.group(1)} printed {item!r}')
+            figures[pair.group(1)] = float(pair.group(2))
+        runs[match.group(1)] = figures
+    if not runs:
+        raise FigureError(f'integrator figures: no {bench} run in {path}')
+    return runs
+
+
+def budget(path):
+    """The noise budget of the sizing report, nV/rtHz by device group."""
+    text = Path(path).read_text()
+    found = {}
+    for group in GROUPS + ['total']:
+        match = re.search(r'^   \* - ' + re.escape(group.upper() if group != 'total' else 'total')
+                          + r'\n     - (' + NUMBER + r')\n', text, re.M)
+        if not match:
+            raise FigureError(f'integrator figures: the sizing report has no noise budget for {group}')
+        found[group] = float(match.group(1))
+    return found
+
+
+def spec_rows(values, limits, corners):
+    binding, stretch = [], []
+    for spec in limits['spec']:
+        if spec.get('cell') != 'gmc_integrator' or '.area_um2' in spec['figure']:
+            continue
+        target = stretch if spec.get('stretch') else binding
+        name = spec['name']
+        if 'samples' in spec:
+            keys = [k for k in values if k[0] == name and k[2] == 'schematic']
+            if not keys:
+                raise FigureError(f'integrator figures: no value of {name}')
+            numbers = [values[k] for k in keys]
+            statistic = spec.get('statistic', 'every sample')
+            shown = number(numbers[0]) if len(numbers) == 1 else f'{number(min(numbers))} to {number(max(numbers))}'
+            target.append([f'{name} ({statistic}, {spec["samples"]} samples, tt)', limit_text(spec), spec['unit'],
+                           shown] + [''] * (len(corners) - 1))
+            continue
+        vcs = spec.get('at', {}).get('vc', [None])
+        for vc in vcs:
+            cells = []
+            for corner in corners:
+                where = corner if vc is None else f'{corner} vc={vc}'
+                key = (name, where, 'schematic')
+                if key not in values:
+                    raise FigureError(f'integrator figures: no value of {name} at {where}')
+                cells.append(number(values[key]))
+            label = name if vc is None else f'{name}, V_C = {vc} V'
+            target.append([label, limit_text(spec), spec['unit']] + cells)
+    return binding, stretch
+
+
+def render(values_path, ac_path, noise_path, sizing_path):
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = [corner['name'] for corner in limits['corner']]
+    values = read_values(values_path)
+    binding, stretch = spec_rows(values, limits, corners)
+    ac = read_sim(ac_path, 'ac')
+    noise = read_sim(noise_path, 'noise')
+    if 'tt' not in noise:
+        raise FigureError(f'integrator figures: no noise run at tt in {noise_path}')
+    plan = budget(sizing_path)
+    header = ['row', 'limit', 'unit'] + corners
+    out = ['.. Generated by doc/integrator_figures.py from one make test run (make doc-figures); do not edit.', '',
+           'Binding rows on the schematic', '-----------------------------', '',
+           'From ``signoff run signoff/olive_ladder.toml`` (its spec/values.csv), on the schematic netlist, at the '
+           'five CI corners. A row with samples is the statistic over 40 fixed-seed mismatch samples at tt. '
+           'The sign-off judges each row; the layout rows stay open until the layout exists.', '']
+    out += table(header, binding)
+    out += ['Stretch rows on the schematic', '-----------------------------', '',
+            'From the same run. Stretch rows are printed and gate nothing.', '']
+    out += table(header, stretch)
+    out += ['Open-loop figures of the ac bench', '---------------------------------', '',
+            'From ``signoff sim signoff/olive_ladder.toml ac --schematic``, the run that ``make check-ugf`` reads. '
+            'g_m is taken at 1 Hz with the outputs free, C is the capacitance of one output at f_u, and the last '
+            'column is the ratio of f_u to g_m / (2 pi C).', '']
+    rows = []
+    for corner in corners:
+        for where in (f'{corner} vc=1.4', corner, f'{corner} vc=2.2'):
+            if where not in ac:
+                raise FigureError(f'integrator figures: no ac run at {where}')
+            f = ac[where]
+            vc = where.split('vc=')[1] if 'vc=' in where else '1.8'
+            ratio = f['ugf_hz'] / (f['gm_us'] * 1e-6 / (2 * math.pi * f['cnode_pf'] * 1e-12))
+            rows.append([corner, vc, number(f['dc_gain_db']), number(f['gm_us']), number(f['ugf_hz'] / 1e6),
+                         number(f['phase_deg']), number(f['cnode_pf']), number(f['cmim_pf']), f'{ratio:.3f}'])
+    out += table(['corner', 'V_C (V)', 'DC gain (dB)', 'g_m (uS)', 'f_u (MHz)', 'phase at f_u (deg)',
+                  'C per output (pF)', 'MIM per output (pF)', 'f_u / (g_m / 2 pi C)'], rows)
+    out += ['Noise by device group', '---------------------', '',
+            'Input-referred density at 100 kHz, tt, V_C = 1.8 V: the noise bench with benches/noise_groups.py, '
+            'from ``signoff sim signoff/olive_ladder.toml noise --schematic --corner tt``, beside the budget '
+            'of the sizing report (doc/sizing.rst, Budgets).', '']
+    rows = []
+    for group in GROUPS:
+        key = f'vn_{group}_nv'
+        if key not in noise['tt']:
+            raise FigureError(f'integrator figures: the noise run printed no {key}')
+        rows.append([group.upper(), number(noise['tt'][key]), number(plan[group])])
+    others = [name for name in noise['tt'] if name.startswith('vn_') and name not in
+              {f'vn_{g}_nv' for g in GROUPS} | {'vn_nv', 'vn_groups_total_nv'}]
+    for name in sorted(others):
+        rows.append([name[3:-3], number(noise['tt'][name]), 'not budgeted'])
+    rows.append(['total', number(noise['tt']['vn_nv']), number(plan['total'])])
+    out += table(['group', 'noise bench (nV/rtHz)', 'sizing budget (nV/rtHz)'], rows)
+    return '\n'.join(out)
+
+
+def main(argv):
+    if len(argv) != 6:
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        return 2
+    try:
+        text = render(*argv[1:5])
+    except (OSError, FigureError, KeyError) as error:
+        print(f'integrator figures: {error}', file=sys.stderr)
+        return 1
+    Path(argv[5]).write_text(text)
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main(sys.argv))

@@ -1,0 +1,96 @@
+# Sign and scale of the integrator benches (design review cases R1 and S1)
+#
+# Each bench deck that make builds from xschem is run in plain ngspice, once
+# with the block's schematic at tt and once with stand-ins whose figures are
+# worked out by hand in their own comments (tests/cases/benches).
+
+import math
+
+import pytest
+
+from deck import run
+
+
+@pytest.fixture
+def folder(tmp_path):
+    return tmp_path
+
+
+def close(value, expected, relative):
+    return abs(value - expected) <= relative * abs(expected)
+
+
+# Case R1: a 10 MOhm resistor in place of the block reads +100 nS, both instances
+def test_resistor_reads_plus_100_ns(folder):
+    values = run('gout', folder, 'resistor_10meg.sp')
+    assert close(values['gout_ns'], 100.0, 1e-4), values
+    assert close(values['gout_self_cm_ns'], 100.0, 1e-4), values
+
+
+def test_negative_resistor_keeps_its_sign(folder):
+    values = run('gout', folder, 'resistor_minus_10meg.sp')
+    assert close(values['gout_ns'], -100.0, 1e-4), values
+    assert close(values['gout_self_cm_ns'], -100.0, 1e-4), values
+
+
+# Case S1: the sign of g_m and v_out, with a stand-in of each sign
+@pytest.mark.parametrize('standin, sign', [('transconductor_positive.sp', 1), ('transconductor_negative.sp', -1)])
+def test_tune_bench_reads_the_sign_of_gm(folder, standin, sign):
+    values = run('tune', folder, standin)
+    assert close(values['gm_us'], 20.0 * sign, 1e-3), values
+    assert close(values['gm_self_cm_us'], 20.0 * sign, 1e-3), values
+    assert abs(values['tune_up_pct']) < 1e-3 and abs(values['tune_down_pct']) < 1e-3, values
+
+
+@pytest.mark.parametrize('standin, phase', [('transconductor_positive.sp', 0.0), ('transconductor_negative.sp', 180.0)])
+def test_ac_bench_gain_phase_and_ugf(folder, standin, phase):
+    values = run('ac', folder, standin)
+    assert close(values['dc_gain_db'], 40.0, 1e-3), values
+    assert abs(abs(values['dc_phase_deg']) - phase) < 0.1, values
+    # |H| = g_m / |g_node + j w C| = 1 at f_u = sqrt(g_m^2 - g_node^2) / (2 pi C), g_node = 0.2 uS
+    f_u = math.sqrt(20e-6 ** 2 - 0.2e-6 ** 2) / (2 * math.pi * 1e-12)
+    assert close(values['ugf_hz'], f_u, 0.01), (values['ugf_hz'], f_u)
+    assert close(values['cnode_pf'], 1.0, 0.01), values
+    assert close(values['gm_us'], 20.0 * (1 if phase == 0 else -1), 1e-3), values
+
+
+@pytest.mark.parametrize('standin, sign', [('transconductor_positive.sp', 1), ('transconductor_negative.sp', -1)])
+def test_startup_bench_reads_the_sign_of_v_out(folder, standin, sign):
+    values = run('startup', folder, standin)
+    # 1 mV at a DC gain of 100; the stand-in holds its common mode at 1.8 V throughout
+    assert close(values['vout_end_mv'], 100.0 * sign, 0.01), values
+    assert values['settle_us'] == 0, values
+
+
+# Case R12: a latched output is printed as a failed settling time
+def test_startup_bench_prints_a_latch_as_a_failure(folder):
+    values = run('startup', folder, 'latch.sp')
+    assert values['vout_end_mv'] > 1000 and values['settle_us'] == 1000, values
+
+
+def test_supply_bench_reads_the_supply_current(folder):
+    values = run('supply', folder, 'transconductor_positive.sp')
+    assert close(values['idd_ua'], 33.0, 1e-3), values
+    assert close(values['vocm_v'], 1.8, 1e-3), values
+
+
+def test_offset_bench_reads_a_known_offset(folder):
+    values = run('offset', folder, 'offset_2mv.sp')
+    assert close(values['vos_mv'], 2.0, 1e-3), values
+
+
+def test_thd_bench_reads_a_known_third_harmonic(folder):
+    values = run('thd', folder, 'cubic.sp')
+    expected = 100 * (2.5e-6 * 0.4 ** 3 / 4) / (10e-6 * 0.4 + 3 * 2.5e-6 * 0.4 ** 3 / 4)
+    assert close(values['thd_pct'], expected, 0.01), (values, expected)
+    assert close(values['thd_self_cm_pct'], expected, 0.01), (values, expected)
+
+
+# The block itself at tt: a positive input gives a positive v_out and a positive g_m
+def test_block_positive_input_positive_output(folder):
+    values = run('startup', folder / 'startup')
+    assert values['vout_end_mv'] > 0, values
+    values = run('tune', folder / 'tune')
+    assert values['gm_us'] > 0 and values['gm_self_cm_us'] > 0, values
+    values = run('ac', folder / 'ac')
+    assert abs(values['dc_phase_deg']) < 1.0, values
