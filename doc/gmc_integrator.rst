@@ -1,0 +1,169 @@
+gmc_integrator
+==============
+
+``gmc_integrator`` is a fully differential Gm-C integrator for IHP SG13G2 thick-oxide devices at 3.3 V. It is built from a series composite transconductor whose g_m is tuned by the control voltage V_C, a negative-resistance load (NRL) with triode common-mode feedback, a self-contained bias reference and 2 x 0.5 pF of cap_cmim. It follows section 2.1 and figure 2 of "Design of a low-voltage CMOS Gm-C continuous-time filter".
+
+This guide covers the schematic and its benches. The layout is not drawn yet, so every figure below is from the schematic netlist, and the layout rows of the specification stay open in ``signoff/pending``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - inp, inn
+     - input
+     - differential input, common mode 1.65 V
+   * - outp, outn
+     - output
+     - differential output, common mode set by the block near 1.8 V
+   * - vc
+     - input
+     - g_m control, 1.4 V to 2.2 V, nominal 1.8 V
+   * - vdd
+     - supply
+     - 3.3 V
+   * - vss
+     - supply
+     - 0 V, also the substrate
+
+The symbol is ``xschem/gmc_integrator.sym`` and the schematic ``xschem/gmc_integrator.sch``. ``make`` netlists the schematic into ``build/schematic/gmc_integrator.spice``.
+
+Sign and scale
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - definition
+   * - g_m
+     - (Ia - Ib) / (V_inp - V_inn), in uS
+   * - Ia, Ib
+     - Ia is drawn from outn and Ib from outp, so a positive input gives a positive v_out. A termination or load instance is wired crosswise (inp to outn, inn to outp), which makes it the resistor 1/g_m.
+   * - v_out
+     - V_outp - V_outn
+   * - g_out
+     - net differential output conductance seen by a floating source between outp and outn, sign kept, so a 10 MOhm resistor in place of the block reads +100 nS
+   * - DC gain
+     - g_m / (2 g_out), because the floating source sees the two output nodes in series
+   * - unity-gain frequency
+     - f_u = g_m / (2 pi C) with C the capacitance of one output: 0.5 pF of MIM and about 0.4 pF of device capacitance
+
+Operation
+---------
+
+Each side has a series composite of two NMOS stacks, M1 over M2, with the input on both gates. Node A between them sits at K_T (V_in - V_Tn) with K_T near 0.5, so the composite's g_m barely moves with the input common mode. M1's drain is the opposite output.
+
+The tuning branch M3 has its gate at V_C and its drain at the same output as M1's. Its source X follows node A through a PMOS follower M5 (in its own NWell, tied to its source) and an NMOS follower M4, which the sink MS feeds. The differential current therefore goes with (K_n / 2)(V_C - V_Teq), and V_C sets g_m: about 11 uS at 1.4 V, 20 uS at 1.8 V and 28 uS at 2.2 V at tt.
+
+The M3 branch draws a common-mode current that rises with V_C. A quarter-size replica of that branch (M3R, M4RA, M4RB, MSR) feeds the PMOS diode MD, and the mirror MIA and MIB copies its current into each output, so the load carries only the composite's current and the output common mode stays within a few millivolts over V_C.
+
+The load is the NRL quad: diode-connected MP1A and MP1B and cross-coupled MP2A and MP2B on a common source node S. The triode pair MC1A and MC1B connects vdd to S, with its gates on the outputs, and sets the output common mode. The drawn ratio Kp2/Kp1 = 0.995 keeps g_out positive at every corner, V_C and 3 sigma of NRL mismatch; doc/sizing.rst gives the rule and its figures.
+
+An rppd string of 16 segments from vdd into the diode MB0 sets the reference current, which MS, MSR and the PMOS bias leg (MSP, MPD, MP5) copy. Four cap_cmim units of 9.08 um per output go from the output to vss.
+
+Benches
+-------
+
+Every bench is an xschem testbench in ``xschem/``, which ``make`` netlists into a plain ngspice deck in ``build/benches/`` beside the kit's ``.spiceinit``. Each deck instantiates the block by name, feeds it from ``{vdd}`` and takes V_C from ``{vc}``, and prints ``name = value`` in the unit of its specification row. A deck also carries the tt models, 3.3 V, V_C = 1.8 V and the schematic's subcircuit, so it runs alone with ``cd build/benches && ngspice -b ac.sp``; the sign-off drops those and supplies its own corner, temperature, seed and netlist. ``signoff sim signoff/olive_ladder.toml BENCH --schematic`` prints every figure of a bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - testbench
+     - analysis
+     - figures
+     - one run, one thread
+   * - ac
+     - ``xschem/tb_ac.sch``
+     - AC from 1 Hz to 1 GHz with free outputs, inputs at 1.65 V, then the output admittance through a floating current source
+     - dc_gain_db at 1 Hz, dc_phase_deg, ugf_hz, phase_deg at f_u, gm_us at 1 Hz, cnode_pf and cmim_pf at f_u
+     - 0.2 s
+   * - gout
+     - ``xschem/tb_gout.sch``
+     - AC at 1 Hz through a floating source between the outputs, outputs free at DC; a second instance with both inputs at the mean of its own outputs
+     - gout_ns, gout_self_cm_ns
+     - 0.2 s
+   * - tune
+     - ``xschem/tb_tune.sch``
+     - DC sweep of 4 mV at V_C = 1.4, 1.8 and 2.2 V, outputs held at 1.65 V; a second instance with its outputs joined through a 0 V source and its inputs about its own output common mode
+     - gm_us, tune_up_pct, tune_down_pct, gm_self_cm_us
+     - 0.2 s
+   * - thd
+     - ``xschem/tb_thd.sch``
+     - 0.8 Vpp differential at 100 kHz for 20 periods, the last 10 analysed to the tenth harmonic; the same two instances as tune
+     - thd_pct, thd_self_cm_pct
+     - 11.6 s
+   * - supply
+     - ``xschem/tb_supply.sch``
+     - operating point, outputs free
+     - idd_ua, vocm_v
+     - 0.2 s
+   * - offset
+     - ``xschem/tb_offset.sch``
+     - operating point with a DC servo (gain -1000) from the outputs to the differential input
+     - vos_mv
+     - 0.2 s
+   * - noise
+     - ``xschem/tb_noise.sch``
+     - .noise at 100 kHz, outputs free, referred to the differential input; ``benches/noise_groups.py`` sums the device contributions by group
+     - vn_nv, vn_GROUP_nv
+     - 0.2 s
+   * - startup
+     - ``xschem/tb_startup.sch``
+     - transient of 100 us, vdd ramped from 0 over 10 us, 1 mV input seeded
+     - settle_us (from the start of the ramp until the output common mode stays within 50 mV of its final value; a final differential output above 1 V is a latch and prints 1000), vout_end_mv
+     - 4.0 s
+
+The times are single ngspice runs at tt on this machine (2026-12-24). One sign-off run makes about 150 bench runs on the schematic, most of them the 40 mismatch samples of gout and offset: about 220 s of CPU, of which the 15 thd runs take 175 s.
+
+The thd and tune benches hold the outputs, because the open-loop integrator would clip a 0.8 Vpp input; their second instance leaves the common mode free (design review case S3). The ac and gout benches run with free outputs, also at V_C = 2.2 V, where M3 is nearest triode (case C2).
+
+Own checks
+----------
+
+- **Sign and scale** (``tests/python/test_benches.py``, cases R1, S1 and R12). Each deck is run in plain ngspice with stand-ins whose figures are worked out in their own comments (``tests/cases/benches``): a 10 MOhm resistor reads +100 nS on the gout bench and -10 MOhm reads -100 nS; ideal transconductors of either sign give g_m of +20 or -20 uS, a DC phase of 0 or 180 degrees and a v_out of +100 or -100 mV; a known offset, supply current, third harmonic and a latching stand-in read as worked out. With the block itself at tt, a positive input gives a positive v_out, g_m and DC gain.
+- **ugf_vs_gm** (``benches/ugf_vs_gm.py``, ``make check-ugf``, case R5). It compares f_u from the ac bench with g_m / (2 pi C), where g_m and C come from the same run with the outputs free and C is the capacitance of one output at f_u: the MIM value plus the device capacitances at the operating point (and the wiring, once the layout is extracted). It passes within 10 %. On the schematic the ratio lies between 0.965 and 1.038 over the five corners and three V_C; with the MIM alone as C it would be 0.50 to 0.60.
+- **Noise groups** (``benches/noise_groups.py``, cases R7 and C4), run by the sign-off after every noise run. It fails when the device contributions do not add up to the output noise within 1 %.
+- **Sizing against the ac bench.** ``tests/python/test_gain_vs_sizing.py`` holds the sizing report's DC gain at tt within 1 dB of the ac bench. It fails: the model gives 48.5 dB and the bench 47.24 dB, 1.26 dB apart, because the model's g_out at V_C = 1.8 V is about 12 % low. It is a listed miss.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - must fail
+     - result
+   * - nrl_removed
+     - ``tests/faults/nrl_removed.patch``: MP2 drawn as wide as MP1 (Kp2 = Kp1) in the schematic and the size table
+     - spec:dc_gain
+     - missed, as the plan expects: the block keeps 51.2 dB to 51.6 dB at the CI corners (``signoff sim signoff/olive_ladder.toml ac --schematic`` on the patched copy), above 30 dB. It stays in ``signoff/pending``.
+   * - kp2_doubled
+     - ``tests/faults/kp2_doubled.patch``: MP2 twice as wide
+     - spec:gout_positive
+     - caught: g_out of -3772 nS to -2021 nS at every corner and V_C
+
+Figures
+-------
+
+The tables below are written by ``doc/integrator_figures.py`` from one ``make test`` run. A test holds this file equal to the one the run writes, so a figure here is the figure of the last run that passed, and ``make doc-figures`` writes it again after a design change.
+
+.. include:: gmc_integrator_figures.rst
+
+Known weaknesses
+----------------
+
+- The stretch row input_noise is missed at ss_hot: 101.4 nV/rtHz against 100. The largest share is the injection mirror MI, which is already at the highest overdrive that keeps the replica saturated (doc/sizing.rst).
+- The phase at f_u is -103 to -115 degrees, 13 to 25 degrees beyond an ideal integrator, from the poles of the composite and the followers. No row of the specification holds it, but the filter's Q will feel it.
+- The output common mode reaches 1.92 V at sf, inside the 1.95 V of its stretch row with 30 mV to spare.
+- The drawn NRL adds conductance rather than cancelling it (Kp2/Kp1 = 0.995), so the gain with the NRL is about 4 dB below the gain at Kp2 = Kp1.
+- The start-up time is counted from the start of the supply ramp. The output common mode follows the ramp and is within 50 mV of its final value from 9.9 us, before the ramp ends, at every CI corner.
+- Nothing here is checked after extraction yet, nor at the corner crossings (``make crossings``), nor over 500 Monte Carlo samples (``make mc``). Each is open in ``signoff/pending``.

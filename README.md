@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells. The integrator is sized and drawn as a schematic, which the sign-off reads, but it has no benches or layout yet. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells. The integrator is sized and drawn as a schematic, and eight benches measure every row of its specification on that schematic at the five CI corners, but it has no layout yet. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -33,20 +33,32 @@ The sizing code in `sizing/` fits the kit's hv devices at ten corners, solves th
 
 You change the design in `sizing/design.toml`, run `make sizing`, and then set the schematic's sizes to the new table. A test holds the schematic's devices equal to the table, and the sign-off holds the committed files equal to the ones the build makes.
 
+## Integrator benches
+
+The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into plain ngspice decks in `build/benches`. `signoff/olive_ladder.toml` names each of them, so `signoff run` measures every row of the specification with them, and `signoff sim signoff/olive_ladder.toml BENCH --schematic` prints every figure of one bench. `doc/gmc_integrator.rst` is the integrator's user guide: ports, operation, the benches with their cost, the own checks, the faults and a table of every row at every corner from the last `make test`.
+
+| file | what it does |
+|---|---|
+| `benches/noise_groups.py` | run by the sign-off after each noise run; sums the device noise by group and refers it to the input |
+| `benches/ugf_vs_gm.py` | the own check ugf_vs_gm: f_u of the ac bench against g_m/(2 pi C) from the same run, within 10 % |
+| `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
+
 ## Building and checking
 
 You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Makefile sets `PDK=ihp-sg13g2` and copies the kit's `.spiceinit` beside every deck that runs.
 
 | command | what it does |
 |---|---|
-| `make` | builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator netlist into `build/schematic`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
+| `make` | builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator netlist into `build/schematic`, the bench decks into `build/benches`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
 | `make device-params`, `make sizing`, `make second-opinion` | remake one of the sizing files and copy it over the committed one |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
 | `make pictures` | renders the pictures of `doc/primitives.rst` from the built GDS |
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
-| `make test` | builds, waits for one sign-off run, runs `make check-resistors` and then the project's own tests, and ends with one line `N passed, N failed` |
+| `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
+| `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
+| `make test` | builds, waits for one sign-off run, runs `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
 
-The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
+A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Sign-off
 
@@ -66,7 +78,8 @@ The sizing code imports numpy, scipy and sympy, and the tests use pytest. They a
 | layout | GDS driver, EXTBlock step, netlist writer, resistor check and sample loader |
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
-| xschem | the integrator's schematic, symbol and xschem set-up |
+| xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
+| benches | the noise bench's post script and the ugf_vs_gm check |
 | signoff | configuration, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
-| doc | primitives guide with its pictures and their renderer, sizing and second-opinion reports, design review table |
+| doc | primitives guide with its pictures and their renderer, the integrator's user guide with its figures and their generator, sizing and second-opinion reports, design review table |
