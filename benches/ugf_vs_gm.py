@@ -26,12 +26,12 @@ printed an error or a line it cannot read.
 """
 import argparse
 import math
-import re
 import sys
+
+from sim_output import SimOutputError, runs
 
 TOLERANCE = 0.10
 NEEDED = ('ugf_hz', 'gm_us', 'cnode_pf', 'cmim_pf')
-NUMBER = r'[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?'
 
 
 class CheckError(Exception):
@@ -40,29 +40,15 @@ class CheckError(Exception):
 
 def parse(text):
     """The ac runs of signoff sim's output, as a list of (where, figures)."""
-    runs = []
-    for line in text.splitlines():
-        if not line.startswith('ac '):
-            continue
-        match = re.fullmatch(r'ac (\S+(?: \S+=\S+)*): (.*)', line.strip())
-        if not match:
-            raise CheckError(f'ugf_vs_gm: unreadable line {line!r}')
-        where, body = match.groups()
-        if 'mismatch' in where:
-            raise CheckError(f'ugf_vs_gm: the ac bench ran mismatch samples, which this check does not read: {line!r}')
-        figures = {}
-        for item in body.split(', '):
-            pair = re.fullmatch(r'(\w+)=(' + NUMBER + ')', item)
-            if not pair:
-                raise CheckError(f'ugf_vs_gm: run {where} printed {item!r}, not a figure')
-            figures[pair.group(1)] = float(pair.group(2))
+    try:
+        found = runs(text, 'ac')
+    except SimOutputError as error:
+        raise CheckError(f'ugf_vs_gm: {error}') from None
+    for where, figures in found.items():
         missing = [name for name in NEEDED if name not in figures]
         if missing:
             raise CheckError(f'ugf_vs_gm: run {where} printed no {", ".join(missing)}')
-        runs.append((where, figures))
-    if not runs:
-        raise CheckError('ugf_vs_gm: no run of the ac bench in the input')
-    return runs
+    return list(found.items())
 
 
 def predicted(gm_us, c_pf):

@@ -12,14 +12,16 @@ each row's verdict is the sign-off's. It fails on a missing file, a row of the
 specification with no value at a CI corner, or a line it cannot read.
 """
 import csv
-import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'benches'))
+from sim_output import NUMBER, SimOutputError, runs  # noqa: E402
+from ugf_vs_gm import CheckError, predicted  # noqa: E402
+
 LIMITS = Path(__file__).resolve().parents[1] / 'signoff' / 'olive_ladder.limits.toml'
-NUMBER = r'[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?'
 GROUPS = ['m1', 'm2', 'm3', 'm4', 'm5', 'ms', 'mp5', 'mi', 'mp1', 'mp2']
 
 
@@ -71,23 +73,10 @@ def read_values(path):
 
 def read_sim(path, bench):
     """The figures of each run that signoff sim printed for one bench, by where."""
-    runs = {}
-    for line in Path(path).read_text().splitlines():
-        if not line.startswith(bench + ' ') or ' mismatch:' in line:
-            continue
-        match = re.fullmatch(re.escape(bench) + r' (\S+(?: vc=\S+)?): (.*)', line)
-        if not match:
-            raise FigureError(f'integrator figures: unreadable line {line!r} in {path}')
-        figures = {}
-        for item in match.group(2).split(', '):
-            pair = re.fullmatch(r'(\w+)=(' + NUMBER + ')', item)
-            if not pair:
-                raise FigureError(f'integrator figures: {path} run {match.group(1)} printed {item!r}')
-            figures[pair.group(1)] = float(pair.group(2))
-        runs[match.group(1)] = figures
-    if not runs:
-        raise FigureError(f'integrator figures: no {bench} run in {path}')
-    return runs
+    try:
+        return runs(Path(path).read_text(), bench, str(path))
+    except SimOutputError as error:
+        raise FigureError(f'integrator figures: {error}') from None
 
 
 def budget(path):
@@ -165,7 +154,7 @@ def render(values_path, ac_path, noise_path, sizing_path):
                 raise FigureError(f'integrator figures: no ac run at {where}')
             f = ac[where]
             vc = where.split('vc=')[1] if 'vc=' in where else '1.8'
-            ratio = f['ugf_hz'] / (f['gm_us'] * 1e-6 / (2 * math.pi * f['cnode_pf'] * 1e-12))
+            ratio = f['ugf_hz'] / predicted(f['gm_us'], f['cnode_pf'])
             rows.append([corner, vc, number(f['dc_gain_db']), number(f['gm_us']), number(f['ugf_hz'] / 1e6),
                          number(f['phase_deg']), number(f['cnode_pf']), number(f['cmim_pf']), f'{ratio:.3f}'])
     out += table(['corner', 'V_C (V)', 'DC gain (dB)', 'g_m (uS)', 'f_u (MHz)', 'phase at f_u (deg)',
@@ -195,7 +184,7 @@ def main(argv):
         return 2
     try:
         text = render(*argv[1:5])
-    except (OSError, FigureError, KeyError) as error:
+    except (OSError, FigureError, CheckError, KeyError) as error:
         print(f'integrator figures: {error}', file=sys.stderr)
         return 1
     Path(argv[5]).write_text(text)

@@ -1,8 +1,8 @@
 # Sign and scale of the integrator benches (design review cases R1 and S1)
 #
 # Each bench deck that make builds from xschem is run in plain ngspice, once
-# with the block's schematic at tt and once with stand-ins whose figures are
-# worked out by hand in their own comments (tests/cases/benches).
+# with the block's schematic at tt and once with stand-ins whose expected
+# figures are derived in their own comments (tests/cases/benches).
 
 import math
 

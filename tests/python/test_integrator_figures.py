@@ -48,5 +48,8 @@ def test_garbled_sim_line_fails(tmp_path):
     with pytest.raises(figures.FigureError, match='oops'):
         figures.read_sim(sim, 'ac')
     sim.write_text('row dc_gain, met\n')
-    with pytest.raises(figures.FigureError, match='no ac run'):
+    with pytest.raises(figures.FigureError, match='no run of the ac bench'):
+        figures.read_sim(sim, 'ac')
+    sim.write_text('ac tt: dc_gain_db=47\nac tt: dc_gain_db=48\n')
+    with pytest.raises(figures.FigureError, match='printed twice'):
         figures.read_sim(sim, 'ac')

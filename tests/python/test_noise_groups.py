@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from deck import CASES, ROOT
+from deck import ROOT
 
 sys.path.insert(0, str(ROOT / 'benches'))
 import noise_groups as ng  # noqa: E402
@@ -33,9 +33,17 @@ def groups_of(tmp_path, vectors, points=1):
     return ng.groups(ng.read_raw(path))
 
 
-# Hand calculation: 3 and 4 at the output add to 5, and the input is 1/50 of the output
-def test_hand_case():
-    referred, total = ng.groups(ng.read_raw(CASES / 'noise_345.raw'))
+# A 3-4-5 case: 3 and 4 at the output add to 5, and the input is 1/50 of the
+# output. MP1B's part and the resistor's part, whose name holds spaces as
+# ngspice writes it, must not be counted twice.
+TRIANGLE = [('inoise_spectrum', 1e-8), ('onoise_n.xdut.xm1a1.nsg13_hv_nmos', 3e-7),
+            ('onoise_n.xdut.xm1a1.nsg13_hv_nmos_flicker', 1.8e-7), ('onoise_n.xdut.xm1a1.nsg13_hv_nmos_idid', 2.4e-7),
+            ('onoise_n.xdut.xmp1b.nsg13_hv_pmos', 4e-7), ('onoise_n.xdut.xmp1b.nsg13_hv_pmos_idid', 4e-7),
+            ('onoise_n.xdut.xr1.nr1', 0.0), ('onoise_n.xdut.xr1.nr1_body 1/f noise', 0.0), ('onoise_spectrum', 5e-7)]
+
+
+def test_hand_case(tmp_path):
+    referred, total = groups_of(tmp_path, TRIANGLE)
     assert referred['m1'] == pytest.approx(6e-9, rel=1e-9)
     assert referred['mp1'] == pytest.approx(8e-9, rel=1e-9)
     assert total == pytest.approx(10e-9, rel=1e-9)
@@ -102,7 +110,9 @@ def test_not_a_raw_file_fails(tmp_path):
 
 def test_command_exit_status(tmp_path):
     script = str(ROOT / 'benches' / 'noise_groups.py')
-    good = subprocess.run([sys.executable, script, str(CASES / 'noise_345.raw')], capture_output=True, text=True)
+    triangle = tmp_path / 'triangle.raw'
+    triangle.write_text(raw(TRIANGLE))
+    good = subprocess.run([sys.executable, script, str(triangle)], capture_output=True, text=True)
     assert good.returncode == 0 and 'vn_m1_nv = 6\n' in good.stdout
     assert subprocess.run([sys.executable, script, str(tmp_path / 'absent.raw')]).returncode == 1
     empty = subprocess.run([sys.executable, script], capture_output=True, text=True, cwd=tmp_path,

@@ -41,6 +41,7 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 |---|---|
 | `benches/noise_groups.py` | run by the sign-off after each noise run; sums the device noise by group and refers it to the input |
 | `benches/ugf_vs_gm.py` | the own check ugf_vs_gm: f_u of the ac bench against g_m/(2 pi C) from the same run, within 10 % |
+| `benches/sim_output.py` | reads the figures that `signoff sim` prints for each run, for the two scripts above and below |
 | `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
 
 ## Building and checking
@@ -79,7 +80,7 @@ The sizing code imports numpy, scipy and sympy, and the tests use pytest. They a
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
-| benches | the noise bench's post script and the ugf_vs_gm check |
+| benches | the noise bench's post script, the ugf_vs_gm check and the reader of `signoff sim` output that both use |
 | signoff | configuration, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
 | doc | primitives guide with its pictures and their renderer, the integrator's user guide with its figures and their generator, sizing and second-opinion reports, design review table |
