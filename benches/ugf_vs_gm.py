@@ -58,14 +58,14 @@ def predicted(gm_us, c_pf):
     return gm_us * 1e-6 / (2 * math.pi * c_pf * 1e-12)
 
 
-def judge(runs, corners):
+def judge(measured, corners):
     """Rows of the report, the worst run and whether every ratio and corner passed."""
-    seen = {where.split()[0] for where, _ in runs}
+    seen = {where.split()[0] for where, _ in measured}
     absent = [corner for corner in corners if corner not in seen]
     if absent:
         raise CheckError(f'ugf_vs_gm: no ac run at {", ".join(absent)}')
     rows = []
-    for where, figures in runs:
+    for where, figures in measured:
         expected = predicted(figures['gm_us'], figures['cnode_pf'])
         ratio = figures['ugf_hz'] / expected
         mim_only = figures['ugf_hz'] / predicted(figures['gm_us'], figures['cmim_pf'])

@@ -4,12 +4,15 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / 'benches'))
+from sim_output import NUMBER  # noqa: E402
+
 BENCHES = ROOT / 'build' / 'benches'
 CASES = ROOT / 'tests' / 'cases' / 'benches'
-NUMBER = r'[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?'
 
 
 def deck_text(bench, standin=None):
