@@ -19,7 +19,8 @@ SAMPLES := $(shell $(TCLSH) layout/netlist.tcl --names)
 LAYOUT_SOURCES := $(TABLES) layout/build.tcl layout/extblock.py
 NETLIST_SOURCES := $(TABLES) layout/netlist.tcl
 
-GDS := $(SAMPLES:%=build/gds/%.gds)
+BLOCKS := gmc_integrator
+GDS := $(SAMPLES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 NETLISTS := $(SAMPLES:%=build/netlist/%.spice)
 VENV := build/venv
 VENV_STAMP := $(VENV)/.installed
@@ -45,6 +46,9 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 		$(MAGIC) $(CURDIR)/layout/build.tcl </dev/null >magic.log 2>&1 \
 		|| { cat magic.log; exit 1; }
 	@$(PYTHON_EXE) layout/extblock.py $@
+
+# The integrator also reads its generator and the size table
+build/gds/gmc_integrator.gds: layout/gmc_integrator.tcl sizing/gmc_integrator.sizes
 
 build/netlist/%.spice: $(NETLIST_SOURCES)
 	@mkdir -p build/netlist

@@ -1,4 +1,4 @@
-# Sample GDS driver
+# GDS driver for the samples and blocks
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -17,7 +17,13 @@ if {[catch {
     foreach name $env(OLIVE_CELLS) {
         puts "build: drawing $name"
         load $name -silent
-        olive::samples::draw $name
+        set generator [file join $root layout $name.tcl]
+        if {[file exists $generator]} {
+            source $generator
+            olive::${name}::draw
+        } else {
+            olive::samples::draw $name
+        }
         save $name
 
         # Refuse a GDS that Magic could not write cleanly (an unfilled via, say)

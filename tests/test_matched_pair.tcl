@@ -32,9 +32,13 @@ namespace eval test_matched_pair {
     fails matched_pair/l_above_max {pair l 10.005} {l = 10.005 um is above the maximum 10.0 um}
 
     # Finger count
-    passes matched_pair/fingers_at_min {pair fingers 2}
-    fails matched_pair/fingers_zero {pair fingers 0} {fingers = 0 is below the minimum 2}
-    fails matched_pair/fingers_odd {pair fingers 3} {fingers = 3 must be even}
+    passes matched_pair/fingers_at_min {pair fingers 1}
+    passes matched_pair/fingers_two {pair fingers 2}
+    fails matched_pair/fingers_zero {pair fingers 0} {fingers = 0 is below the minimum 1}
+    fails matched_pair/fingers_odd {pair fingers 3} {fingers = 3 must be even or 1}
+    fails matched_pair/quad_single_finger {pair form quad fingers 1} {form quad needs an even finger count}
+    passes matched_pair/wells_single_finger {pair type pmos form wells source split fingers 1}
+    equals matched_pair/single_pattern {olive::matched_pair::pattern [pair fingers 1]} {dummy A B dummy}
     passes matched_pair/fingers_at_max {pair fingers 64}
     fails matched_pair/fingers_above_max {pair fingers 66} {fingers = 66 is above the maximum 64}
     fails matched_pair/fingers_fraction {pair fingers 2.0} {fingers must be a whole number, got '2.0'}

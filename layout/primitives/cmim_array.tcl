@@ -377,6 +377,7 @@ proc olive::cmim_array::draw {params} {
     set label [list [lindex $sheet 0] [lindex $sheet 1] [lindex $sheet 2] [expr {[lindex $sheet 1] + 0.50}]]
     olive::pin BOT m5 {*}$label
     dict set boxes BOT $label
+    dict set boxes sheet $sheet
     dict set boxes bbox $bounds
     return $boxes
 }

@@ -16,9 +16,9 @@ proc olive::matched_pair::check {params} {
     olive::length $cell $params w [dict get $device wmin] [dict get $device wmax] $model
     olive::length $cell $params l [dict get $device lmin] [dict get $device lmax] $model
 
-    set fingers [olive::integer $cell $params fingers 2 64]
-    if {$fingers % 2} {
-        olive::fail $cell "fingers = $fingers must be even, because the pattern places fingers in mirrored pairs"
+    set fingers [olive::integer $cell $params fingers 1 64]
+    if {$fingers % 2 && $fingers != 1} {
+        olive::fail $cell "fingers = $fingers must be even or 1, because the pattern places fingers in mirrored pairs"
     }
     olive::integer $cell $params dummies 1 4
     set source [olive::choice $cell $params source {shared split}]
@@ -31,6 +31,9 @@ proc olive::matched_pair::check {params} {
             olive::fail $cell "w2 is the finger width of the cross-coupled devices of form quad, so it must stay empty for form $form"
         }
         olive::length $cell $params w2 [dict get $device wmin] [dict get $device wmax] $model
+    }
+    if {$form eq "quad" && $fingers == 1} {
+        olive::fail $cell "form quad needs an even finger count to interleave its four devices, got fingers = 1"
     }
     if {$form eq "quad" && $source ne "shared"} {
         olive::fail $cell "form quad shares one source node, so source must be shared, got '$source'"
@@ -73,13 +76,17 @@ proc olive::matched_pair::devices {params} {
 #
 # Every form repeats a block that is its own mirror image, so each device's
 # fingers share one centroid. Form wells cannot interleave across two wells, so
-# it is only mirrored about the gap between them.
+# it is only mirrored about the gap between them. A pair of single fingers
+# cannot share a centroid, and is placed side by side.
 proc olive::matched_pair::pattern {params} {
     set ends [lrepeat [dict get $params dummies] dummy]
     set half [expr {[dict get $params fingers] / 2}]
     set order {}
     switch [dict get $params form] {
         pair {
+            if {[dict get $params fingers] == 1} {
+                return [concat $ends {A B} $ends]
+            }
             for {set i 0} {$i < $half} {incr i} {
                 lappend order A B B A
             }

@@ -192,12 +192,14 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
     set pitch [expr {2 * $half_width + 0.21}]
     set order [pattern $params]
     set count [llength $order]
-    set origin_x [expr {$x0 + $half_width + 0.75}]
+    # The links at the row ends keep 0.6 um from the dummy straps, because a
+    # strap over a finger wider than 10 um is wide metal under M1.f.
+    set origin_x [expr {$x0 + $half_width + 1.10}]
     set last_x [expr {$origin_x + ($count - 1) * $pitch}]
     set left $x0
-    set right [expr {$last_x + $half_width + 0.75}]
-    set link_right [expr {$last_x + $half_width + 0.45}]
-    set link_left [expr {$origin_x - $half_width - 0.45}]
+    set right [expr {$last_x + $half_width + 1.10}]
+    set link_right [expr {$last_x + $half_width + 0.80}]
+    set link_left [expr {$origin_x - $half_width - 0.80}]
 
     # Heights from the bottom rail up
     lassign [dict get $lower contacts] kx1 cy1 kx2 cy2

@@ -26,3 +26,7 @@ olive::samples::add mp_pmos_wells {
     primitive matched_pair
     params {type pmos w 2.0 l 1.0 fingers 2 dummies 1 source split tie 1 form wells}
 }
+olive::samples::add mp_nmos_single {
+    primitive matched_pair
+    params {type nmos w 2.0 l 1.0 fingers 1 dummies 1 source split tie 1 form pair}
+}

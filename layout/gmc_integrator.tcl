@@ -1,0 +1,506 @@
+# gmc_integrator layout generator
+
+namespace eval olive::gmc_integrator {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Routing grid and clearances, in um
+    variable wire 0.30
+    variable pitch 0.60
+    variable clearance 0.30
+    variable row_gap 1.50
+    variable ring_clearance 1.00
+    variable region_gap 2.50
+}
+
+# Size table
+#
+# Reads sizing/gmc_integrator.sizes, the table the schematic is drawn from, and
+# returns a dictionary of instance to {model w l ng group}.
+proc olive::gmc_integrator::sizes {{path {}}} {
+    variable root
+    if {$path eq {}} {
+        set path [file join $root sizing gmc_integrator.sizes]
+    }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+    set table [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != 6} {
+            error "gmc_integrator: $path line $number must hold instance, model, w, l, ng and group, got '$line'"
+        }
+        lassign $line instance model w l ng group
+        foreach value [list $w $l] {
+            if {![olive::decimal $value]} {
+                error "gmc_integrator: $path line $number has '$value' where a size in um belongs"
+            }
+        }
+        if {![regexp {^[1-9][0-9]*$} $ng]} {
+            error "gmc_integrator: $path line $number has '$ng' where a finger count belongs"
+        }
+        dict set table $instance [dict create model $model w $w l $l ng $ng group $group]
+    }
+    foreach needed {M1A1 M2A1 M3A1 M4A M5A MSA MB0 MSR MSP M4RA M3R1 MP5A MPD MIA MD MP1A MP2A MC1A R1 CA1} {
+        if {![dict exists $table $needed]} {
+            error "gmc_integrator: $path has no row for $needed"
+        }
+    }
+    return $table
+}
+
+proc olive::gmc_integrator::size {table instance key} {
+    return [dict get $table $instance $key]
+}
+
+# Primitive instances, with the block net on each port
+#
+# Each entry is name {primitive params nets region}. Series stacks (M1, M2, M3
+# and M3R) are two pair rows, upper and lower, joined by their middle nets.
+proc olive::gmc_integrator::instances {table} {
+    set result [dict create]
+    foreach {name group top bottom} {
+        m1_upper M1 {DA outn DB outp SA m1a SB m1b} M1A1
+        m1_lower M1 {DA m1a DB m1b SA a SB b} M1A2
+        m2_upper M2 {DA a DB b SA m2a SB m2b} M2A1
+        m3_upper M3 {DA outp DB outn SA m3a SB m3b} M3A1
+        m3_lower M3 {DA m3a DB m3b SA xa SB xb} M3A2
+    } {
+        set gates [expr {$group eq "M3" ? {GA vc GB vc} : {GA inp GB inn}}]
+        dict set result $name [list matched_pair \
+            [pair_params $table $bottom nmos split] [dict merge $top $gates {B vss}] nmos]
+    }
+    dict set result m2_lower [list matched_pair [pair_params $table M2A2 nmos shared] \
+        {DA m2a DB m2b GA inp GB inn S vss B vss} nmos]
+    dict set result m4 [list matched_pair [pair_params $table M4A nmos split] \
+        {DA vdd DB vdd GA ya GB yb SA xa SB xb B vss} nmos]
+    dict set result m4r [list matched_pair [pair_params $table M4RA nmos shared] \
+        {DA vdd DB vdd GA ya GB yb S xr B vss} nmos]
+    dict set result m3r [list matched_pair [pair_params $table M3R1 nmos split] \
+        {DA nr GA vc SA m3r DB m3r GB vc SB xr B vss} nmos]
+    dict set result bias [list matched_pair [pair_params $table MSR nmos shared] \
+        {DA xr DB pb GA nref GB nref S vss B vss} nmos]
+    dict set result m5 [list matched_pair \
+        [dict merge [pair_params $table M5A pmos split] {form wells}] \
+        {DA vss DB vss GA a GB b SA ya SB yb} nmos]
+
+    # Sinks from the reference diode
+    dict set result sinks [list mirror \
+        [mirror_params $table nmos MSA MB0 [list [size $table MSA ng] [size $table MSB ng]]] \
+        {IN nref OUT1 xa OUT2 xb S vss B vss} nmos]
+
+    # PMOS loads and bias
+    dict set result follower_bias [list mirror \
+        [mirror_params $table pmos MP5A MPD [list [size $table MP5A ng] [size $table MP5B ng]]] \
+        {IN pb OUT1 ya OUT2 yb S vdd B vdd} pmos]
+    dict set result injection [list mirror \
+        [mirror_params $table pmos MIA MD [list [size $table MIA ng] [size $table MIB ng]]] \
+        {IN nr OUT1 outp OUT2 outn S vdd B vdd} pmos]
+    dict set result nrl [list matched_pair \
+        [dict merge [pair_params $table MP1A pmos shared] [list form quad w2 [size $table MP2A w]]] \
+        {DA outp DB outn S s B vdd} pmos]
+    dict set result cmfb [list matched_pair [pair_params $table MC1A pmos shared] \
+        {DA s DB s GA outp GB outn S vdd B vdd} pmos]
+
+    # Reference resistor and capacitors
+    set segments [llength [lsearch -all -index 1 [dict values $table] rppd]]
+    dict set result reference [list rppd_string \
+        [list w [size $table R1 w] l [size $table R1 l] segments $segments dummies 1] \
+        {A vdd B nref SUB vss} nmos]
+    dict set result capacitors [list cmim_array \
+        [dict merge [olive::cmim_array::defaults] [list w [size $table CA1 w] l [size $table CA1 l]]] \
+        {A outp B outn BOT vss} cap]
+    return $result
+}
+
+proc olive::gmc_integrator::pair_params {table instance type source} {
+    return [list type $type w [size $table $instance w] w2 {} l [size $table $instance l] \
+        fingers [size $table $instance ng] dummies 1 source $source tie 1 form pair]
+}
+
+proc olive::gmc_integrator::mirror_params {table type output input counts} {
+    return [list type $type w [size $table $output w] l [size $table $output l] \
+        input_fingers [size $table $input ng] output_fingers $counts cascode 0 cascode_l 1.0 \
+        dummies 1 tie 1 ring none]
+}
+
+# Floorplan, shelves from the bottom up, each listed from left to right
+proc olive::gmc_integrator::floorplan {} {
+    return {
+        nmos {
+            {sinks}
+            {m3_lower m3_upper}
+            {m4 m5 m4r}
+            {m1_lower m1_upper bias}
+            {m2_upper m2_lower m3r reference}
+        }
+        pmos {
+            {follower_bias cmfb}
+            {injection nrl}
+        }
+    }
+}
+
+# Drawing helpers
+
+proc olive::gmc_integrator::grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+proc olive::gmc_integrator::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [lmap value [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] {
+        olive::snap $value
+    }]
+}
+
+proc olive::gmc_integrator::union {boxes} {
+    set result {}
+    foreach box $boxes {
+        if {$result eq {}} {
+            set result $box
+            continue
+        }
+        lassign $result a1 b1 a2 b2
+        lassign $box x1 y1 x2 y2
+        set result [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
+    }
+    return $result
+}
+
+# Draw one via of a kind centred at x, y, with square pads on both metals
+proc olive::gmc_integrator::via {kind x y {pad 0.29}} {
+    set lower [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $kind]
+    set upper [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $kind]
+    set half [expr {$pad / 2.0}]
+    olive::rect $kind [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    olive::rect $lower [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    olive::rect $upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Subcells
+#
+# Each primitive is drawn into a cell of its own, so that its port labels stay
+# local and the top cell carries only the block's ports.
+proc olive::gmc_integrator::draw_cell {cell primitive params} {
+    set top [cellname list self]
+    load $cell -silent
+    set boxes [olive::${primitive}::draw $params]
+    save $cell
+    load $top
+    return $boxes
+}
+
+# Placement of the shelves of one region, from x0, y0 upwards
+#
+# Returns a dictionary of instance to its offset and the region's outline.
+proc olive::gmc_integrator::place_region {shelves outlines x0 y0} {
+    variable row_gap
+    set offsets [dict create]
+    set y $y0
+    set all {}
+    foreach shelf $shelves {
+        set x $x0
+        set height 0
+        foreach name $shelf {
+            lassign [dict get $outlines $name] x1 y1 x2 y2
+            dict set offsets $name [list [expr {$x - $x1}] [expr {$y - $y1}]]
+            lappend all [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+            set x [expr {$x + $x2 - $x1 + $row_gap}]
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set y [expr {$y + $height + $row_gap}]
+    }
+    return [dict create offsets $offsets outline [union $all]]
+}
+
+# Routing
+#
+# Every net gets one horizontal Metal4 track. Each pin on Metal1 or Metal2
+# (a bus or rail of a primitive) rises to it on a vertical Metal3 drop, and
+# each pin on Metal5 or TopMetal1 (the capacitor's bottom sheet and plate
+# spines) takes a via stack straight up from the track where it passes under.
+# Drops and tracks are placed one net at a time on a 0.6 um grid, and a place
+# is taken only where it keeps clear of every other net on its layer.
+
+proc olive::gmc_integrator::clear_of {occupied layer net box} {
+    variable clearance
+    if {![dict exists $occupied $layer]} {
+        return 1
+    }
+    lassign $box x1 y1 x2 y2
+    foreach item [dict get $occupied $layer] {
+        lassign $item other a1 b1 a2 b2
+        if {$other eq $net} {
+            continue
+        }
+        if {$x1 < $a2 + $clearance && $a1 < $x2 + $clearance &&
+            $y1 < $b2 + $clearance && $b1 < $y2 + $clearance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc olive::gmc_integrator::grid_points {low high {step 0.60}} {
+    set points {}
+    set value [expr {ceil($low / $step) * $step}]
+    while {$value <= $high + 1e-9} {
+        lappend points [olive::snap $value]
+        set value [expr {$value + $step}]
+    }
+    return $points
+}
+
+# Candidates sorted by distance from a preferred value
+proc olive::gmc_integrator::nearest {points preferred} {
+    return [lsort -real -command [list apply {{preferred a b} {
+        expr {abs($a - $preferred) < abs($b - $preferred) ? -1 : (abs($a - $preferred) > abs($b - $preferred) ? 1 : 0)}
+    }} $preferred] $points]
+}
+
+# Metal3 drop from a pin at y_pin to a track at y_track
+proc olive::gmc_integrator::drop_box {x y_pin y_track} {
+    variable wire
+    set half [expr {$wire / 2.0}]
+    set low [expr {min($y_pin, $y_track) - $half}]
+    set high [expr {max($y_pin, $y_track) + $half}]
+    if {$high - $low < 0.60} {
+        set high [expr {$low + 0.60}]
+    }
+    return [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+}
+
+# Try one track height for a net; return its drops, or {} where a pin finds no place
+proc olive::gmc_integrator::try_track {occupied net pins y centre} {
+    variable wire
+    set half [expr {$wire / 2.0}]
+    set plan {}
+    foreach pin $pins {
+        lassign $pin layer box
+        lassign $box x1 y1 x2 y2
+        if {$layer in {m5 m6}} {
+            # Via stack where the track passes under the sheet or spine
+            if {$y < $y1 + 0.60 || $y > $y2 - 0.60} {
+                return {}
+            }
+            set x [olive::snap [expr {$layer eq "m6" ? ($x1 + $x2) / 2.0 : $x1 + 0.30}]]
+            if {$layer eq "m6" && ![clear_of $occupied m5 $net [list [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]]]} {
+                return {}
+            }
+            lappend plan [list stack $layer $x $y]
+            continue
+        }
+        set y_pin [olive::snap [expr {($y1 + $y2) / 2.0}]]
+        set found 0
+        set candidates [grid_points [expr {$x1 + 0.45}] [expr {$x2 - 0.45}]]
+        if {$candidates eq {}} {
+            set candidates [list [olive::snap [expr {($x1 + $x2) / 2.0}]]]
+        }
+        foreach x [nearest $candidates $centre] {
+            set drop [drop_box $x $y_pin $y]
+            if {![clear_of $occupied m3 $net $drop]} {
+                continue
+            }
+            if {$layer eq "m1" && ![clear_of $occupied m2 $net [list [expr {$x - 0.25}] [expr {$y_pin - 0.15}] [expr {$x + 0.25}] [expr {$y_pin + 0.15}]]]} {
+                continue
+            }
+            lappend plan [list drop $layer $x $y_pin]
+            set found 1
+            break
+        }
+        if {!$found} {
+            variable last_failure "$layer pin at [format {%.2f %.2f %.2f %.2f} {*}$box]"
+            return {}
+        }
+    }
+
+    # Track from the leftmost to the rightmost drop
+    set xs [lmap step $plan {lindex $step 2}]
+    set track [list [expr {min([tcl::mathfunc::min {*}$xs], $centre) - $half}] [expr {$y - $half}] \
+                    [expr {max([tcl::mathfunc::max {*}$xs], $centre) + $half}] [expr {$y + $half}]]
+    if {[lindex $track 2] - [lindex $track 0] < 0.60} {
+        lset track 2 [expr {[lindex $track 0] + 0.60}]
+    }
+    if {![clear_of $occupied m4 $net $track]} {
+        return {}
+    }
+    return [list $track $plan]
+}
+
+proc olive::gmc_integrator::occupy {occupied_name layer net box} {
+    upvar 1 $occupied_name occupied
+    dict lappend occupied $layer [concat [list $net] $box]
+}
+
+# Route one net and paint it; returns its track box
+proc olive::gmc_integrator::route_net {occupied_name net pins} {
+    upvar 1 $occupied_name occupied
+    set ys {}
+    set xs {}
+    foreach pin $pins {
+        lassign [lindex $pin 1] x1 y1 x2 y2
+        lappend ys [expr {($y1 + $y2) / 2.0}]
+        lappend xs [expr {($x1 + $x2) / 2.0}]
+    }
+    set ys [lsort -real $ys]
+    set middle [lindex $ys [expr {[llength $ys] / 2}]]
+    set centre [olive::snap [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    set low [expr {[lindex $ys 0] - 30.0}]
+    set high [expr {[lindex $ys end] + 30.0}]
+
+    foreach y [nearest [grid_points $low $high] $middle] {
+        set result [try_track $occupied $net $pins $y $centre]
+        if {$result eq {}} {
+            continue
+        }
+        lassign $result track plan
+        olive::rect m4 {*}$track
+        occupy occupied m4 $net $track
+        foreach step $plan {
+            lassign $step kind layer x y_pin
+            if {$kind eq "stack"} {
+                via via4 $x $y
+                if {$layer eq "m6"} {
+                    olive::rect via5 [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]
+                    occupy occupied m5 $net [list [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]]
+                }
+                continue
+            }
+            set drop [drop_box $x $y_pin $y]
+            olive::rect m3 {*}$drop
+            occupy occupied m3 $net $drop
+            via via3 $x $y
+            if {$layer eq "m1"} {
+                via via1 $x $y_pin
+                set pad [list [expr {$x - 0.25}] [expr {$y_pin - 0.15}] [expr {$x + 0.25}] [expr {$y_pin + 0.15}]]
+                olive::rect m2 {*}$pad
+                occupy occupied m2 $net $pad
+            }
+            via via2 $x $y_pin
+        }
+        return $track
+    }
+    variable last_failure
+    error "gmc_integrator: no track height gives net $net a place for every pin (last refused: $last_failure)"
+}
+
+# Pins of one placed instance, as {net layer box}
+proc olive::gmc_integrator::pins_of {primitive nets boxes dx dy} {
+    set pins {}
+    dict for {port net} $nets {
+        switch -- $primitive {
+            rppd_string {set layer m1}
+            cmim_array {set layer [expr {$port eq "BOT" ? "m5" : "m6"}]}
+            default {set layer [expr {$port eq "B" ? "m1" : "m2"}]}
+        }
+        set key [expr {$port eq "BOT" ? "sheet" : $port}]
+        lappend pins [list $net $layer [shift [dict get $boxes $key] $dx $dy]]
+    }
+    return $pins
+}
+
+# Paint the whole block into the current cell and return its port boxes
+proc olive::gmc_integrator::draw {{sizes_path {}}} {
+    variable ring_clearance
+    variable region_gap
+    set top [cellname list self]
+    set table [sizes $sizes_path]
+    set instances [instances $table]
+
+    # Primitive cells
+    set boxes [dict create]
+    set outlines [dict create]
+    dict for {name entry} $instances {
+        lassign $entry primitive params
+        puts "gmc_integrator: drawing $name ($primitive)"
+        dict set boxes $name [draw_cell gmc_$name $primitive $params]
+        dict set outlines $name [dict get $boxes $name bbox]
+    }
+
+    # Regions, NMOS at the bottom and PMOS above, centred on each other
+    set plan [floorplan]
+    set nmos [place_region [dict get $plan nmos] $outlines 0 0]
+    lassign [dict get $nmos outline] nx1 ny1 nx2 ny2
+    set probe [place_region [dict get $plan pmos] $outlines 0 0]
+    lassign [dict get $probe outline] px1 py1 px2 py2
+    set ring 0.50
+    set well 0.62
+    set x0 [olive::snap [expr {($nx1 + $nx2) / 2.0 - ($px2 - $px1) / 2.0}]]
+    set y0 [olive::snap [expr {$ny2 + 2 * ($ring_clearance + $ring) + $region_gap + $well}]]
+    set pmos [place_region [dict get $plan pmos] $outlines $x0 $y0]
+    set offsets [dict merge [dict get $nmos offsets] [dict get $pmos offsets]]
+
+    # Capacitor array over the NMOS region, its top at the region's top
+    lassign [dict get $outlines capacitors] cx1 cy1 cx2 cy2
+    dict set offsets capacitors [list \
+        [olive::snap [expr {($nx1 + $nx2) / 2.0 - ($cx1 + $cx2) / 2.0}]] \
+        [olive::snap [expr {$ny2 - $cy2}]]]
+
+    # Place the cells
+    dict for {name offset} $offsets {
+        lassign $offset dx dy
+        olive::place gmc_$name $dx $dy
+    }
+
+    # Guard rings, ptap round the NMOS region and ntap round the PMOS region
+    set pins {}
+    foreach {region type net} [list $nmos ptap vss $pmos ntap vdd] {
+        set inner [lmap value [grow [dict get $region outline] $ring_clearance] {olive::snap $value}]
+        set cell gmc_ring_$type
+        load $cell -silent
+        set drawn [olive::guard_ring::draw [dict merge [olive::guard_ring::defaults] \
+            [list type $type inner $inner net $net width $ring]]]
+        save $cell
+        load $top
+        olive::place $cell 0 0
+        lappend pins [list $net m1 [dict get $drawn ring]]
+    }
+
+    # Pins of every instance
+    dict for {name entry} $instances {
+        lassign $entry primitive params nets
+        lassign [dict get $offsets $name] dx dy
+        lappend pins {*}[pins_of $primitive $nets [dict get $boxes $name] $dx $dy]
+    }
+    set by_net [dict create]
+    foreach pin $pins {
+        lassign $pin net layer box
+        dict lappend by_net $net [list $layer $box]
+    }
+
+    # Route, supplies first, then the outputs and the rest by falling pin count
+    set occupied [dict create]
+    lassign [dict get $offsets capacitors] dx dy
+    occupy occupied m5 vss [shift [dict get $boxes capacitors sheet] $dx $dy]
+    set order [list vss vdd outp outn]
+    foreach net [lsort -command [list apply {{table a b} {
+        expr {[llength [dict get $table $b]] - [llength [dict get $table $a]]}
+    }} $by_net] [dict keys $by_net]] {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    set tracks [dict create]
+    foreach net $order {
+        set net_pins [dict get $by_net $net]
+        if {[llength $net_pins] < 2} {
+            error "gmc_integrator: net $net has only one pin"
+        }
+        dict set tracks $net [route_net occupied $net $net_pins]
+    }
+
+    # Ports on their Metal4 tracks
+    foreach net {inp inn outp outn vc vdd vss} {
+        olive::pin $net m4 {*}[dict get $tracks $net]
+    }
+    set outline [olive::extent "*"]
+    puts "gmc_integrator: [llength $order] nets routed"
+    return [dict merge $tracks [dict create bbox $outline]]
+}
