@@ -87,7 +87,7 @@ refresh: netlists
 	cp $(NETLISTS) layout/samples/
 
 # Pictures of the primitives guide, committed with their renderer
-PICTURES := mp_pmos_quad mirror_nmos_cascode mp_nmos_ring rs_typ cmim_pair
+PICTURES := mp_pmos_quad mirror_nmos_cascode mp_nmos_ring rs_typ cmim_pair gmc_integrator
 
 pictures: $(PICTURES:%=build/gds/%.gds)
 	@for cell in $(PICTURES); do $(PYTHON_EXE) doc/render.py build/gds/$$cell.gds doc/pictures/$$cell.png || exit 1; done
@@ -182,24 +182,32 @@ check-resistors: $(RESISTOR_CELLS:%=build/extracted/%.spice)
 # drawn yet, so the runs are on the schematic.
 CI_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/olive_ladder.limits.toml", "rb"))["corner"]))')
 
-check-ugf: $(DECKS) build/benches/.spiceinit build/schematic/gmc_integrator.spice
+check-ugf: $(SIGNOFF_OUT)
 	@mkdir -p build/checks
-	@$(SIGNOFF) sim $(CONFIG) ac --schematic >build/checks/ac_sim.txt 2>&1 \
+	@$(SIGNOFF) sim $(CONFIG) ac >build/checks/ac_sim.txt 2>&1 \
 		|| { cat build/checks/ac_sim.txt; echo "check-ugf: signoff sim failed"; exit 1; }
 	@status=0; $(PYTHON) benches/ugf_vs_gm.py build/checks/ac_sim.txt --corners "$(CI_CORNERS)" \
 		>build/checks/ugf_vs_gm.txt 2>&1 || status=$$?; cat build/checks/ugf_vs_gm.txt; exit $$status
 
+# Every bench once more on the schematic, for the guide's comparison and the noise groups
+SCHEMATIC_SIMS := $(BENCHES:%=build/checks/schematic_%.txt)
+
+build/checks/schematic_%.txt: $(SIGNOFF_OUT)
+	@mkdir -p build/checks
+	@echo "schematic: $* bench at every corner"
+	@$(SIGNOFF) sim $(CONFIG) $* --schematic >$@.tmp 2>&1 \
+		|| { cat $@.tmp; echo "schematic: signoff sim $* failed"; exit 1; }
+	@mv $@.tmp $@
+
 # Figures of the integrator's guide from this sign-off run, the ac runs of
-# check-ugf and one noise run at tt; a test holds doc/gmc_integrator_figures.rst
+# check-ugf and the schematic runs; a test holds doc/gmc_integrator_figures.rst
 # equal to them, and make doc-figures copies them over after a design change.
 FIGURES := build/doc/gmc_integrator_figures.rst
 
-integrator-figures: check-ugf $(SIGNOFF_OUT)
+integrator-figures: check-ugf $(SIGNOFF_OUT) $(SCHEMATIC_SIMS)
 	@mkdir -p build/doc
-	@$(SIGNOFF) sim $(CONFIG) noise --schematic --corner tt >build/checks/noise_sim.txt 2>&1 \
-		|| { cat build/checks/noise_sim.txt; echo "integrator-figures: signoff sim failed"; exit 1; }
 	@$(PYTHON) doc/integrator_figures.py build/signoff/olive_ladder/spec/values.csv build/checks/ac_sim.txt \
-		build/checks/noise_sim.txt doc/sizing.rst $(FIGURES)
+		build/checks doc/sizing.rst build/signoff/olive_ladder/netlists/gmc_integrator.spice $(FIGURES)
 
 doc-figures: integrator-figures
 	cp $(FIGURES) doc/gmc_integrator_figures.rst

@@ -14,39 +14,65 @@ namespace eval olive::gmc_integrator {
 
 # Size table
 #
-# Reads sizing/gmc_integrator.sizes, the table the schematic is drawn from, and
-# returns a dictionary of instance to {model w l ng group}.
+# Reads sizing/gmc_integrator.sizes, the table the schematic is drawn from, into
+# a dictionary of instance to {model w l ng group}, w being the finger width.
+proc olive::gmc_integrator::read_sizes {path} {
+    if {![file readable $path]} {
+        error "no size table at $path"
+    }
+    set file [open $path]
+    set lines [split [read $file] \n]
+    close $file
+
+    set table [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        set where "$path line $number"
+        if {![regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> \
+                  instance model width length fingers group]} {
+            error "$where: unreadable line '$line', expected instance model finger_w_um l_um ng group"
+        }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $instance]} {
+            error "$where: unreadable instance name '$instance'"
+        }
+        if {$model ni {sg13_hv_nmos sg13_hv_pmos rppd cap_cmim}} {
+            error "$where: model '$model' is not a kit device"
+        }
+        foreach {key value} [list finger_w_um $width l_um $length] {
+            if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || [scan $value %f] == 0} {
+                error "$where: $key must be a positive number in um, got '$value'"
+            }
+        }
+        if {![regexp {^[1-9][0-9]*$} $fingers]} {
+            error "$where: ng must be a whole number from 1, got '$fingers'"
+        }
+        if {$model in {rppd cap_cmim} && $fingers != 1} {
+            error "$where: ng of $model must be 1, got $fingers"
+        }
+        if {[dict exists $table $instance]} {
+            error "$where: instance $instance is listed twice"
+        }
+        dict set table $instance [dict create model $model w $width l $length ng $fingers group $group]
+    }
+    if {![dict size $table]} {
+        error "no device in the size table $path"
+    }
+    return $table
+}
+
+# The block's own table, with every instance that the generator draws
 proc olive::gmc_integrator::sizes {{path {}}} {
     variable root
     if {$path eq {}} {
         set path [file join $root sizing gmc_integrator.sizes]
     }
-    set file [open $path]
-    set lines [split [read $file] \n]
-    close $file
-    set table [dict create]
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[llength $line] != 6} {
-            error "gmc_integrator: $path line $number must hold instance, model, w, l, ng and group, got '$line'"
-        }
-        lassign $line instance model w l ng group
-        foreach value [list $w $l] {
-            if {![olive::decimal $value]} {
-                error "gmc_integrator: $path line $number has '$value' where a size in um belongs"
-            }
-        }
-        if {![regexp {^[1-9][0-9]*$} $ng]} {
-            error "gmc_integrator: $path line $number has '$ng' where a finger count belongs"
-        }
-        dict set table $instance [dict create model $model w $w l $l ng $ng group $group]
-    }
-    foreach needed {M1A1 M2A1 M3A1 M4A M5A MSA MB0 MSR MSP M4RA M3R1 MP5A MPD MIA MD MP1A MP2A MC1A R1 CA1} {
+    set table [read_sizes $path]
+    foreach needed {M1A1 M1A2 M2A1 M2A2 M3A1 M3A2 M4A M5A MSA MSB MB0 MSR MSP M4RA M3R1 MP5A MP5B MPD
+                    MIA MIB MD MP1A MP2A MC1A R1 CA1} {
         if {![dict exists $table $needed]} {
             error "gmc_integrator: $path has no row for $needed"
         }
@@ -235,13 +261,14 @@ proc olive::gmc_integrator::clear_of {occupied layer net box} {
         return 1
     }
     lassign $box x1 y1 x2 y2
+    set limit [expr {$clearance - 1e-6}]
     foreach item [dict get $occupied $layer] {
         lassign $item other a1 b1 a2 b2
         if {$other eq $net} {
             continue
         }
-        if {$x1 < $a2 + $clearance && $a1 < $x2 + $clearance &&
-            $y1 < $b2 + $clearance && $b1 < $y2 + $clearance} {
+        if {$x1 < $a2 + $limit && $a1 < $x2 + $limit &&
+            $y1 < $b2 + $limit && $b1 < $y2 + $limit} {
             return 0
         }
     }
@@ -339,6 +366,147 @@ proc olive::gmc_integrator::occupy {occupied_name layer net box} {
     dict lappend occupied $layer [concat [list $net] $box]
 }
 
+# Paint one net's track, drops and via stacks, and mark them taken
+proc olive::gmc_integrator::paint_net {occupied_name net track plan y} {
+    upvar 1 $occupied_name occupied
+    olive::rect m4 {*}$track
+    occupy occupied m4 $net $track
+    foreach step $plan {
+        lassign $step kind layer x y_pin
+        if {$kind eq "stack"} {
+            via via4 $x $y
+            if {$layer eq "m6"} {
+                set pad [list [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]]
+                olive::rect via5 {*}$pad
+                occupy occupied m5 $net $pad
+            }
+            continue
+        }
+        set drop [drop_box $x $y_pin $y]
+        olive::rect m3 {*}$drop
+        occupy occupied m3 $net $drop
+        via via3 $x $y
+        if {$layer eq "m1"} {
+            via via1 $x $y_pin
+            set pad [list [expr {$x - 0.25}] [expr {$y_pin - 0.15}] [expr {$x + 0.25}] [expr {$y_pin + 0.15}]]
+            olive::rect m2 {*}$pad
+            occupy occupied m2 $net $pad
+        }
+        via via2 $x $y_pin
+    }
+}
+
+# Route the two outputs as a pair
+#
+# The two tracks lie one pitch apart and span the same length, and the drops
+# of each instance's two output pins stand side by side, so that outp and outn
+# see the same wiring. The capacitor's plate spines sit at opposite ends of the
+# tracks.
+proc olive::gmc_integrator::route_pair {occupied_name first second pins} {
+    upvar 1 $occupied_name occupied
+    variable pitch
+    variable wire
+    set half [expr {$wire / 2.0}]
+
+    # Pair each pin of the first net with its partner on the same instance
+    set partners {DA DB DB DA GA GB GB GA SA SB SB SA OUT1 OUT2 OUT2 OUT1 A B B A}
+    set pairs {}
+    set ys {}
+    foreach pin [dict get $pins $first] {
+        lassign $pin layer box name port
+        set mate {}
+        foreach other [dict get $pins $second] {
+            if {[lindex $other 2] eq $name && [lindex $other 3] eq [dict get $partners $port]} {
+                set mate $other
+            }
+        }
+        if {$mate eq {}} {
+            error "gmc_integrator: $name.$port of $first has no partner on $second"
+        }
+        lappend pairs [list $pin $mate]
+        lappend ys [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+    }
+    if {[llength $pairs] != [llength [dict get $pins $second]]} {
+        error "gmc_integrator: $first and $second have different pin counts"
+    }
+    set ys [lsort -real $ys]
+    set middle [lindex $ys [expr {[llength $ys] / 2}]]
+
+    foreach y [nearest [grid_points [expr {[lindex $ys 0] - 30.0}] [expr {[lindex $ys end] + 30.0}]] $middle] {
+        set y_second [olive::snap [expr {$y + $pitch}]]
+        set plans [dict create $first {} $second {}]
+        set xs {}
+        set failed 0
+        foreach pair $pairs {
+            lassign $pair one two
+            lassign $one layer box_one
+            lassign $two - box_two
+            if {$layer eq "m6"} {
+                set placed 1
+                foreach net [list $first $second] box [list $box_one $box_two] track [list $y $y_second] {
+                    lassign $box x1 y1 x2 y2
+                    set x [olive::snap [expr {($x1 + $x2) / 2.0}]]
+                    set pad [list [expr {$x - 0.50}] [expr {$track - 0.50}] [expr {$x + 0.50}] [expr {$track + 0.50}]]
+                    if {$track < $y1 + 0.60 || $track > $y2 - 0.60 || ![clear_of $occupied m5 $net $pad]} {
+                        set placed 0
+                    }
+                    dict lappend plans $net [list stack m6 $x $track]
+                    lappend xs $x
+                }
+                if {!$placed} {
+                    variable last_failure "capacitor spines at track $y"
+                    set failed 1
+                    break
+                }
+                continue
+            }
+
+            # Side by side drops inside both buses
+            lassign $box_one a1 b1 a2 b2
+            lassign $box_two c1 d1 c2 d2
+            set y_one [olive::snap [expr {($b1 + $b2) / 2.0}]]
+            set y_two [olive::snap [expr {($d1 + $d2) / 2.0}]]
+            set low [expr {max($a1, $c1 - $pitch) + 0.45}]
+            set high [expr {min($a2, $c2 - $pitch) - 0.45}]
+            set found 0
+            foreach x [nearest [grid_points $low $high] [expr {($low + $high) / 2.0}]] {
+                set x_two [olive::snap [expr {$x + $pitch}]]
+                if {[clear_of $occupied m3 $first [drop_box $x $y_one $y]] &&
+                    [clear_of $occupied m3 $second [drop_box $x_two $y_two $y_second]]} {
+                    dict lappend plans $first [list drop $layer $x $y_one]
+                    dict lappend plans $second [list drop $layer $x_two $y_two]
+                    lappend xs $x $x_two
+                    set found 1
+                    break
+                }
+            }
+            if {!$found} {
+                variable last_failure "[lindex $one 2].[lindex $one 3] at track $y"
+                set failed 1
+                break
+            }
+        }
+        if {$failed} {
+            continue
+        }
+
+        # Both tracks over the whole span
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+        set tracks [dict create $first [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]] \
+                               $second [list $x1 [expr {$y_second - $half}] $x2 [expr {$y_second + $half}]]]
+        if {![clear_of $occupied m4 $first [dict get $tracks $first]] ||
+            ![clear_of $occupied m4 $second [dict get $tracks $second]]} {
+            continue
+        }
+        paint_net occupied $first [dict get $tracks $first] [dict get $plans $first] $y
+        paint_net occupied $second [dict get $tracks $second] [dict get $plans $second] $y_second
+        return $tracks
+    }
+    variable last_failure
+    error "gmc_integrator: no track height gives the pair $first and $second a place for every pin (last refused: $last_failure)"
+}
+
 # Route one net and paint it; returns its track box
 proc olive::gmc_integrator::route_net {occupied_name net pins} {
     upvar 1 $occupied_name occupied
@@ -361,30 +529,7 @@ proc olive::gmc_integrator::route_net {occupied_name net pins} {
             continue
         }
         lassign $result track plan
-        olive::rect m4 {*}$track
-        occupy occupied m4 $net $track
-        foreach step $plan {
-            lassign $step kind layer x y_pin
-            if {$kind eq "stack"} {
-                via via4 $x $y
-                if {$layer eq "m6"} {
-                    olive::rect via5 [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]
-                    occupy occupied m5 $net [list [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]]
-                }
-                continue
-            }
-            set drop [drop_box $x $y_pin $y]
-            olive::rect m3 {*}$drop
-            occupy occupied m3 $net $drop
-            via via3 $x $y
-            if {$layer eq "m1"} {
-                via via1 $x $y_pin
-                set pad [list [expr {$x - 0.25}] [expr {$y_pin - 0.15}] [expr {$x + 0.25}] [expr {$y_pin + 0.15}]]
-                olive::rect m2 {*}$pad
-                occupy occupied m2 $net $pad
-            }
-            via via2 $x $y_pin
-        }
+        paint_net occupied $net $track $plan $y
         return $track
     }
     variable last_failure
@@ -392,7 +537,7 @@ proc olive::gmc_integrator::route_net {occupied_name net pins} {
 }
 
 # Pins of one placed instance, as {net layer box}
-proc olive::gmc_integrator::pins_of {primitive nets boxes dx dy} {
+proc olive::gmc_integrator::pins_of {name primitive nets boxes dx dy} {
     set pins {}
     dict for {port net} $nets {
         switch -- $primitive {
@@ -401,7 +546,7 @@ proc olive::gmc_integrator::pins_of {primitive nets boxes dx dy} {
             default {set layer [expr {$port eq "B" ? "m1" : "m2"}]}
         }
         set key [expr {$port eq "BOT" ? "sheet" : $port}]
-        lappend pins [list $net $layer [shift [dict get $boxes $key] $dx $dy]]
+        lappend pins [list $net $layer [shift [dict get $boxes $key] $dx $dy] $name $port]
     }
     return $pins
 }
@@ -460,34 +605,46 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
         save $cell
         load $top
         olive::place $cell 0 0
-        lappend pins [list $net m1 [dict get $drawn ring]]
+        lappend pins [list $net m1 [dict get $drawn ring] ring_$type ring]
     }
+
+    # Stretch both plate spines over the array's height, so that the output tracks
+    # can meet them at any height and see the same TopMetal1
+    set array [dict get $boxes capacitors]
+    lassign [dict get $array bbox] - low - high
+    foreach spine {A B} {
+        lassign [dict get $array $spine] x1 - x2 -
+        dict set array $spine [list $x1 $low $x2 $high]
+        lassign [dict get $offsets capacitors] dx dy
+        olive::rect m6 {*}[shift [dict get $array $spine] $dx $dy]
+    }
+    dict set boxes capacitors $array
 
     # Pins of every instance
     dict for {name entry} $instances {
         lassign $entry primitive params nets
         lassign [dict get $offsets $name] dx dy
-        lappend pins {*}[pins_of $primitive $nets [dict get $boxes $name] $dx $dy]
+        lappend pins {*}[pins_of $name $primitive $nets [dict get $boxes $name] $dx $dy]
     }
     set by_net [dict create]
     foreach pin $pins {
-        lassign $pin net layer box
-        dict lappend by_net $net [list $layer $box]
+        lassign $pin net layer box name port
+        dict lappend by_net $net [list $layer $box $name $port]
     }
 
     # Route, supplies first, then the outputs and the rest by falling pin count
     set occupied [dict create]
     lassign [dict get $offsets capacitors] dx dy
     occupy occupied m5 vss [shift [dict get $boxes capacitors sheet] $dx $dy]
-    set order [list vss vdd outp outn]
+    set tracks [route_pair occupied outp outn $by_net]
+    set order [list vss vdd]
     foreach net [lsort -command [list apply {{table a b} {
         expr {[llength [dict get $table $b]] - [llength [dict get $table $a]]}
     }} $by_net] [dict keys $by_net]] {
-        if {$net ni $order} {
+        if {$net ni $order && $net ni {outp outn}} {
             lappend order $net
         }
     }
-    set tracks [dict create]
     foreach net $order {
         set net_pins [dict get $by_net $net]
         if {[llength $net_pins] < 2} {

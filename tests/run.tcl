@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests harness.tcl]
 source [file join $root layout samples.tcl]
 olive::samples::load_all $root
+source [file join $root layout gmc_integrator.tcl]
 harness::load_misses [file join $root tests misses.txt]
 
 # Run every test file, or those named on the command line

@@ -25,53 +25,12 @@ namespace eval test_schematic {
         return [expr {[scan $mantissa %f] * $scale}]
     }
 
-    # Read the size table into instance, model, total w, l and ng
+    # Read the size table through the generator's reader, with total w
     proc read_sizes {path} {
-        variable kit
-        if {![file readable $path]} {
-            error "no size table at $path"
-        }
-        set file [open $path]
-        set lines [split [read $file] \n]
-        close $file
-
-        set table {}
-        set number 0
-        foreach line $lines {
-            incr number
-            if {[regexp {^\s*(#|$)} $line]} {
-                continue
-            }
-            set where "$path line $number"
-            if {![regexp {^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> \
-                      instance model width length fingers group]} {
-                error "$where: unreadable line '$line', expected instance model finger_w_um l_um ng group"
-            }
-            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $instance]} {
-                error "$where: unreadable instance name '$instance'"
-            }
-            if {![dict exists $kit $model]} {
-                error "$where: model '$model' is not a kit device"
-            }
-            foreach {key value} [list finger_w_um $width l_um $length] {
-                if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || [scan $value %f] == 0} {
-                    error "$where: $key must be a positive number in um, got '$value'"
-                }
-            }
-            if {![regexp {^[1-9][0-9]*$} $fingers]} {
-                error "$where: ng must be a whole number from 1, got '$fingers'"
-            }
-            if {$model in {rppd cap_cmim} && $fingers != 1} {
-                error "$where: ng of $model must be 1, got $fingers"
-            }
-            if {[dict exists $table $instance]} {
-                error "$where: instance $instance is listed twice"
-            }
-            dict set table $instance [dict create model $model w [expr {[scan $width %f] * $fingers}] \
-                l [scan $length %f] ng $fingers group $group]
-        }
-        if {![dict size $table]} {
-            error "no device in the size table $path"
+        set table [olive::gmc_integrator::read_sizes $path]
+        dict for {instance entry} $table {
+            dict set table $instance w [expr {[dict get $entry w] * [dict get $entry ng]}]
+            dict set table $instance l [scan [dict get $entry l] %f]
         }
         return $table
     }
