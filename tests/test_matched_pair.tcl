@@ -73,7 +73,57 @@ namespace eval test_matched_pair {
     fails matched_pair/wells_shared {pair type pmos form wells} {so source must be split, got 'shared'}
     fails matched_pair/wells_untied {pair type pmos form wells source split tie 0} {form wells needs tie 1}
 
-    # Keys
+    # Buses over the fingers, three of them for a shared source and four for a split one
+    passes matched_pair/buses_beside {pair buses beside}
+    passes matched_pair/buses_over {pair buses over}
+    fails matched_pair/buses_unknown {pair buses above} {buses must be one of beside, over, got 'above'}
+    fails matched_pair/buses_empty {pair buses {}} {buses must be one of beside, over, got ''}
+    equals matched_pair/over_minimum_3 {olive::over_minimum 3} 1.45
+    equals matched_pair/over_minimum_4 {olive::over_minimum 4} 1.96
+    passes matched_pair/over_shared_w_at_min {pair buses over w 1.45}
+    fails matched_pair/over_shared_w_below_min {pair buses over w 1.445} \
+        {w = 1.445 um is below the minimum 1.45 um for buses over, which must hold 3 Metal2 buses inside the finger}
+    passes matched_pair/over_split_w_at_min {pair buses over source split w 1.96}
+    fails matched_pair/over_split_w_below_min {pair buses over source split w 1.955} \
+        {w = 1.955 um is below the minimum 1.96 um for buses over, which must hold 4 Metal2 buses}
+    passes matched_pair/over_wells_w_at_min {pair type pmos form wells source split buses over w 1.96}
+    fails matched_pair/over_wells_w_below_min {pair type pmos form wells source split buses over w 1.955} \
+        {w = 1.955 um is below the minimum 1.96 um for buses over}
+    passes matched_pair/over_quad_w2_at_min {pair type pmos form quad buses over w 2.05 w2 1.45}
+    fails matched_pair/over_quad_w2_below_min {pair type pmos form quad buses over w 2.05 w2 1.445} \
+        {w2 = 1.445 um is below the minimum 1.45 um for buses over}
+    fails matched_pair/over_narrowest_finger {pair buses over w 0.30} {w = 0.30 um is below the minimum 1.45 um}
+    passes matched_pair/beside_narrowest_finger {pair buses beside w 0.30}
+
+    # Bus centres keep the kit's Metal2 space and stay between the via limits
+    equals matched_pair/over_levels_tight {olive::over_levels 0.0 1.53 4} {0.000 0.510 1.020 1.530}
+    equals matched_pair/over_levels_spread {olive::over_levels -4.435 4.625 3} {-4.435 0.095 4.625}
+    equals matched_pair/over_levels_odd_spare {olive::over_levels 0.0 1.035 3} {0.000 0.515 1.030}
+    fails matched_pair/over_levels_too_short {olive::over_levels 0.0 1.525 4} {cannot hold 4 buses over the fingers}
+
+    # Dummy gate length, from the device's minimum up to l
+    passes matched_pair/dummy_l_empty {pair dummy_l {}}
+    passes matched_pair/nmos_dummy_l_at_min {pair dummy_l 0.45}
+    fails matched_pair/nmos_dummy_l_below_min {pair dummy_l 0.445} {dummy_l = 0.445 um is below the minimum 0.45 um of sg13_hv_nmos}
+    passes matched_pair/pmos_dummy_l_at_min {pair type pmos dummy_l 0.40}
+    fails matched_pair/pmos_dummy_l_below_min {pair type pmos dummy_l 0.395} {dummy_l = 0.395 um is below the minimum 0.40 um of sg13_hv_pmos}
+    passes matched_pair/dummy_l_at_l {pair l 10.0 dummy_l 10.0}
+    fails matched_pair/dummy_l_above_l {pair l 4.0 dummy_l 4.005} {dummy_l = 4.005 um is above the maximum 4.0 um, the length l of the devices}
+    fails matched_pair/dummy_l_off_grid {pair dummy_l 0.502} {dummy_l = 0.502 um is off the kit's 0.005 um grid}
+    fails matched_pair/dummy_l_garbled {pair dummy_l 1.0um} {dummy_l must be a number in um, got '1.0um'}
+    fails matched_pair/dummy_l_hex {pair dummy_l 0x1} {dummy_l must be a number in um, got '0x1'}
+    equals matched_pair/dummy_l_resolved {olive::dummy_length matched_pair [pair l 4.0] [olive::device nmos]} 4.0
+    equals matched_pair/dummy_l_given {olive::dummy_length matched_pair [pair l 4.0 dummy_l 1.0] [olive::device nmos]} 1.0
+    equals matched_pair/netlist_short_dummy {
+        lrange [split [olive::matched_pair::netlist cell [pair l 10.0 dummy_l 1.0 buses over]] \n] 1 2
+    } [list "XMA DA GA S B sg13_hv_nmos w=4.000u l=10.0u ng=2" "XMB DB GB S B sg13_hv_nmos w=4.000u l=10.0u ng=2"]
+
+    # Keys, where buses and dummy_l may be left out
+    foreach key {buses dummy_l} {
+        equals matched_pair/key_optional_$key {
+            dict get [olive::matched_pair::check [dict remove [olive::matched_pair::defaults] $key]] $key
+        } [dict get [olive::matched_pair::defaults] $key]
+    }
     fails matched_pair/key_missing {olive::matched_pair::check [dict remove [olive::matched_pair::defaults] l]} {missing parameter 'l'}
     fails matched_pair/key_unknown {pair width 2} {unknown parameter 'width'}
     fails matched_pair/not_a_dictionary {olive::matched_pair::check {type nmos w}} {must be a dictionary}

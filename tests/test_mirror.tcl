@@ -99,8 +99,44 @@ namespace eval test_mirror {
     fails mirror/pmos_ptap {mirror type pmos ring ptap} {ring must be one of none, ntap for sg13_hv_pmos, got 'ptap'}
     fails mirror/ring_unknown {mirror ring nwell} {ring must be one of none, ptap}
 
-    # Keys
+    # Buses over the fingers, S and one a device
+    passes mirror/buses_beside {mirror buses beside}
+    passes mirror/buses_over {mirror buses over}
+    fails mirror/buses_unknown {mirror buses on} {buses must be one of beside, over, got 'on'}
+    passes mirror/over_w_at_min {mirror buses over w 1.45}
+    fails mirror/over_w_below_min {mirror buses over w 1.445} \
+        {w = 1.445 um is below the minimum 1.45 um for buses over, which must hold 3 Metal2 buses inside the finger}
+    passes mirror/over_two_outputs_at_min {mirror buses over w 1.96 output_fingers {2 2}}
+    fails mirror/over_two_outputs_below_min {mirror buses over w 1.955 output_fingers {2 2}} \
+        {w = 1.955 um is below the minimum 1.96 um for buses over, which must hold 4 Metal2 buses}
+    passes mirror/over_eight_outputs_at_min {mirror buses over w 5.02 output_fingers {2 2 2 2 2 2 2 2}}
+    fails mirror/over_eight_outputs_below_min {mirror buses over w 5.015 output_fingers {2 2 2 2 2 2 2 2}} \
+        {w = 5.015 um is below the minimum 5.02 um for buses over, which must hold 10 Metal2 buses}
+    fails mirror/over_cascode {mirror buses over cascode 1 w 5.0} {buses over needs cascode 0}
+    passes mirror/beside_cascode {mirror buses beside cascode 1}
+
+    # Dummy gate length, from the device's minimum up to l, and only without cascode
+    passes mirror/dummy_l_empty {mirror dummy_l {}}
+    passes mirror/nmos_dummy_l_at_min {mirror dummy_l 0.45}
+    fails mirror/nmos_dummy_l_below_min {mirror dummy_l 0.445} {dummy_l = 0.445 um is below the minimum 0.45 um of sg13_hv_nmos}
+    passes mirror/pmos_dummy_l_at_min {mirror type pmos dummy_l 0.40}
+    fails mirror/pmos_dummy_l_below_min {mirror type pmos dummy_l 0.395} {dummy_l = 0.395 um is below the minimum 0.40 um of sg13_hv_pmos}
+    passes mirror/dummy_l_at_l {mirror l 2.0 dummy_l 2.0}
+    fails mirror/dummy_l_above_l {mirror l 2.0 dummy_l 2.005} {dummy_l = 2.005 um is above the maximum 2.0 um, the length l of the devices}
+    fails mirror/dummy_l_off_grid {mirror dummy_l 1.001} {dummy_l = 1.001 um is off the kit's 0.005 um grid}
+    fails mirror/dummy_l_garbled {mirror dummy_l short} {dummy_l must be a number in um, got 'short'}
+    fails mirror/dummy_l_cascode {mirror cascode 1 dummy_l 1.0} {dummy_l must stay empty for cascode 1}
+    passes mirror/dummy_l_empty_cascode {mirror cascode 1 dummy_l {}}
+    passes mirror/over_short_dummy {mirror type pmos w 3.515 l 10.0 input_fingers 1 output_fingers {4 4} buses over dummy_l 1.0}
+
+    # Keys, where buses and dummy_l may be left out
     foreach key [dict keys [olive::mirror::defaults]] {
+        if {$key in {buses dummy_l}} {
+            equals mirror/key_optional_$key {
+                dict get [olive::mirror::check [dict remove [olive::mirror::defaults] $key]] $key
+            } [dict get [olive::mirror::defaults] $key]
+            continue
+        }
         fails mirror/key_missing_$key {olive::mirror::check [dict remove [olive::mirror::defaults] $key]} "missing parameter '$key'"
     }
     fails mirror/key_unknown {mirror ratio 2} {unknown parameter 'ratio'}

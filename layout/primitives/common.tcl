@@ -17,7 +17,9 @@ proc olive::fail {cell message} {
     error "$cell: $message" {} [list OLIVE PARAMETER $cell]
 }
 
-proc olive::require_keys {cell defaults params} {
+# Keys named in optional may be left out and take their default, so that
+# callers written before those keys existed keep their drawing.
+proc olive::require_keys {cell defaults params {optional {}}} {
     if {[catch {dict size $params}]} {
         olive::fail $cell "parameters must be a dictionary of key and value pairs, got '$params'"
     }
@@ -27,10 +29,15 @@ proc olive::require_keys {cell defaults params} {
         }
     }
     foreach key [dict keys $defaults] {
-        if {![dict exists $params $key]} {
+        if {[dict exists $params $key]} {
+            continue
+        }
+        if {$key ni $optional} {
             olive::fail $cell "missing parameter '$key'"
         }
+        dict set params $key [dict get $defaults $key]
     }
+    return $params
 }
 
 # Plain decimal numbers only, because Tcl also reads hex, octal, NaN and padded strings as numbers
@@ -96,6 +103,73 @@ proc olive::length {cell params key minimum maximum {what {}}} {
 proc olive::device {type} {
     variable devices
     return [dict get $devices $type]
+}
+
+# Check dummy_l and return the dummies' gate length, which is l when it is empty
+proc olive::dummy_length {cell params device} {
+    set length [dict get $params dummy_l]
+    if {$length eq {}} {
+        return [dict get $params l]
+    }
+    olive::length $cell $params dummy_l [dict get $device lmin] [dict get $device lmax] [dict get $device model]
+    if {$length > [dict get $params l] + 1e-9} {
+        olive::fail $cell "dummy_l = $length um is above the maximum [dict get $params l] um, the length l of the devices"
+    }
+    return $length
+}
+
+# Metal2 buses over the fingers
+#
+# Each bus is 0.30 um wide and keeps the kit's 0.21 um Metal2 space (M2.b) to
+# the next. A via1 pad must stay on its contact stripe, which the kit's
+# generator draws 0.07 um inside the finger at both ends.
+namespace eval olive {
+    variable bus_width 0.30
+    variable bus_space 0.21
+    variable contact_inset 0.07
+    variable via_pad 0.29
+}
+
+# Return the narrowest finger that holds count buses over it
+proc olive::over_minimum {count} {
+    variable bus_width
+    variable bus_space
+    variable contact_inset
+    variable via_pad
+    set width [expr {2 * $contact_inset + $via_pad + ($count - 1) * ($bus_width + $bus_space)}]
+    return [regsub {\.?0+$} [olive::snap $width] {}]
+}
+
+# Refuse a finger width that cannot hold count buses
+proc olive::over_fits {cell params key count} {
+    set minimum [olive::over_minimum $count]
+    set width [dict get $params $key]
+    if {$width < $minimum - 1e-9} {
+        olive::fail $cell "$key = $width um is below the minimum $minimum um for buses over,\
+            which must hold $count Metal2 buses inside the finger"
+    }
+}
+
+# Spread the bus centres evenly between the lowest and the highest via centre
+proc olive::over_levels {low high count} {
+    variable grid
+    variable bus_width
+    variable bus_space
+    set pitch [expr {$bus_width + $bus_space}]
+    if {$count > 1} {
+        set spread [expr {floor(($high - $low) / ($count - 1) / $grid + 1e-6) * $grid}]
+        set pitch [expr {max($pitch, $spread)}]
+    }
+    set spare [expr {$high - $low - ($count - 1) * $pitch}]
+    if {$spare < -1e-9} {
+        error "olive: [format %.3f [expr {$high - $low}]] um of contact stripe cannot hold $count buses over the fingers"
+    }
+    set start [expr {$low + floor($spare / 2 / $grid + 1e-6) * $grid}]
+    set levels {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend levels [olive::snap [expr {$start + $index * $pitch}]]
+    }
+    return $levels
 }
 
 # Geometry
@@ -183,6 +257,7 @@ proc olive::finger_cell {type w l} {
         dict create diffusion [olive::extent "hvndiff,hvndc,hvpdiff,hvpdc"] \
             contacts [olive::extent $contact] \
             gate_pad [olive::extent pc] \
+            poly [olive::extent poly] \
             metal [olive::extent m1]
     }]
 }

@@ -3,12 +3,12 @@
 namespace eval olive::matched_pair {}
 
 proc olive::matched_pair::defaults {} {
-    return {type nmos w 2.0 w2 {} l 1.0 fingers 2 dummies 1 source shared tie 1 form pair}
+    return {type nmos w 2.0 w2 {} l 1.0 fingers 2 dummies 1 source shared tie 1 form pair buses beside dummy_l {}}
 }
 
 proc olive::matched_pair::check {params} {
     set cell matched_pair
-    olive::require_keys $cell [defaults] $params
+    set params [olive::require_keys $cell [defaults] $params {buses dummy_l}]
 
     set type [olive::choice $cell $params type {nmos pmos}]
     set device [olive::device $type]
@@ -47,6 +47,17 @@ proc olive::matched_pair::check {params} {
         }
         if {!$tie} {
             olive::fail $cell "form wells needs tie 1, because each well's tie is its device's bulk"
+        }
+    }
+
+    # Dummy length and bus placement
+    olive::dummy_length $cell $params $device
+    set placement [olive::choice $cell $params buses {beside over}]
+    if {$placement eq "over"} {
+        set count [llength [lindex [buses $params] 0]]
+        olive::over_fits $cell $params w $count
+        if {[dict get $params w2] ne {}} {
+            olive::over_fits $cell $params w2 $count
         }
     }
     return $params
@@ -156,68 +167,82 @@ proc olive::matched_pair::buses {params} {
 # Paint the devices into the current cell with the lower left near x0, y0.
 #
 # Every finger is its own diffusion island from the kit's generator, with the
-# gate contact below. Drains and sources rise on Metal1 to Metal2 buses above
-# the row, gates drop to Metal2 buses below it, and the bulk rail runs along the
-# bottom. A dummy has its drain, gate and source strapped on Metal1 straight
-# down to the rail.
+# gate contact below. Gates drop to Metal2 buses below the row, and the bulk
+# rail runs along the bottom. With buses beside, drains and sources rise on
+# Metal1 to Metal2 buses above the row. With buses over, those buses run across
+# the fingers inside their width, and each contact stripe takes a via1 straight
+# up to its bus. A dummy has its drain, gate and source strapped on Metal1
+# straight down to the rail.
 proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     set params [check $params]
     set type [dict get $params type]
     set form [dict get $params form]
+    set over [expr {[dict get $params buses] eq "over"}]
     set devices [devices $params]
     set order [pattern $params]
     lassign [buses $params] upper lower
 
     # Finger variants
     set fingers [dict create]
+    set dummy_length [olive::dummy_length matched_pair $params [olive::device $type]]
     foreach role [concat dummy [dict keys $devices]] {
         set width [width_of $params [expr {$role eq "dummy" ? "A" : $role}]]
-        dict set fingers $role [olive::finger_cell $type $width [dict get $params l]]
+        set length [expr {$role eq "dummy" ? $dummy_length : [dict get $params l]}]
+        dict set fingers $role [olive::finger_cell $type $width $length]
     }
     set tallest -1e9
     set lowest 1e9
+    set poly_top -1e9
     dict for {role finger} $fingers {
         set tallest [expr {max($tallest, [lindex [dict get $finger contacts] 3])}]
         set lowest [expr {min($lowest, [lindex [dict get $finger gate_pad] 1])}]
+        set poly_top [expr {max($poly_top, [lindex [dict get $finger poly] 3])}]
     }
-    lassign [dict get $fingers dummy diffusion] dx1 - dx2 -
 
     # Row geometry
     set stripe 0.13
     set bus_width 0.30
     set bus_pitch 0.60
-    set pitch [expr {($dx2 - $dx1) + 0.21}]
+    set spacing 0.21
 
     # Two NWells of different nets keep 1.80 um apart (NW.b1), each 0.62 um past its tie (NW.e1),
     # which reaches 0.30 um past the fingers.
     set gap [expr {2 * (0.30 + 0.62) + 1.80 + 0.01}]
-    set origin_x [expr {$x0 - $dx1 + 0.5}]
     set top_y [expr {$tallest + 0.40}]
     set gate_y [expr {$lowest - 0.40}]
     set rail_height [expr {[dict get $params tie] ? 0.50 : 0.30}]
     set rail_y [expr {$gate_y - [llength $lower] * $bus_pitch - 0.10}]
     set origin_y [expr {$y0 - ($rail_y - $rail_height) + ($type eq "pmos" ? 1.12 : 0.5)}]
 
-    # Slot positions, one segment a well
-    set x $origin_x
-    set start $x
+    # Place the slots one after another, since a short dummy is narrower than a device finger
     set segments {}
     set places {}
+    set start {}
+    set edge {}
+    set step $spacing
     foreach role $order {
         if {$role eq "gap"} {
-            lappend segments [list $start [lindex $places end 1]]
-            set x [expr {$x - $pitch + ($dx2 - $dx1) + $gap}]
-            set start $x
+            lappend segments [list $start $edge]
+            set start {}
+            set step $gap
             continue
         }
+        lassign [dict get $fingers $role diffusion] fx1 - fx2 -
+        if {$edge eq {}} {
+            set x [expr {$x0 - $fx1 + 0.5}]
+        } else {
+            set x [expr {$edge + $step - $fx1}]
+        }
+        if {$start eq {}} {
+            set start [expr {$x + $fx1}]
+        }
         lappend places [list $role $x [llength $segments]]
-        set x [expr {$x + $pitch}]
+        set edge [expr {$x + $fx2}]
+        set step $spacing
     }
-    lappend segments [list $start [lindex $places end 1]]
-    set first [lindex $places 0 1]
-    set last [lindex $places end 1]
-    set left [expr {$first + $dx1 - 0.30}]
-    set right [expr {$last + $dx2 + 0.30}]
+    lappend segments [list $start $edge]
+    set left [expr {[lindex $segments 0 0] - 0.30}]
+    set right [expr {[lindex $segments end 1] + 0.30}]
 
     # Ends of the row carry the straps that join a bus to another bus or to the rail
     set links {}
@@ -232,19 +257,39 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
         set bus_right [expr {$right + 0.65}]
     }
 
-    # Buses above and below the row
-    set boxes [dict create]
+    # Heights of the buses above the row, or over it
     set bus_y [dict create]
-    foreach nets [list $upper $lower] direction {1 -1} start [list $top_y $gate_y] {
+    if {$over} {
+        set low -1e9
+        set high 1e9
+        foreach role [dict keys $devices] {
+            lassign [dict get $fingers $role contacts] - cy1 - cy2
+            set low [expr {max($low, $cy1 + 0.145)}]
+            set high [expr {min($high, $cy2 - 0.145)}]
+        }
+        foreach net $upper y [olive::over_levels $low $high [llength $upper]] {
+            dict set bus_y $net [expr {$origin_y + $y}]
+        }
+    } else {
         set index 0
-        foreach net $nets {
-            set y [expr {$origin_y + $start + $direction * ($index * $bus_pitch + $bus_width / 2)}]
-            dict set bus_y $net $y
-            set box [list $bus_left [expr {$y - $bus_width / 2}] $bus_right [expr {$y + $bus_width / 2}]]
-            olive::rect m2 {*}$box
-            dict set boxes $net $box
+        foreach net $upper {
+            dict set bus_y $net [expr {$origin_y + $top_y + $index * $bus_pitch + $bus_width / 2}]
             incr index
         }
+    }
+    set index 0
+    foreach net $lower {
+        dict set bus_y $net [expr {$origin_y + $gate_y - $index * $bus_pitch - $bus_width / 2}]
+        incr index
+    }
+
+    # Buses
+    set boxes [dict create]
+    foreach net [concat $upper $lower] {
+        set y [dict get $bus_y $net]
+        set box [list $bus_left [expr {$y - $bus_width / 2}] $bus_right [expr {$y + $bus_width / 2}]]
+        olive::rect m2 {*}$box
+        dict set boxes $net $box
     }
 
     # Bulk rails, one a segment, with tie diffusion when asked
@@ -253,7 +298,7 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     set index 0
     foreach segment $segments {
         lassign $segment start end
-        set box [list [expr {$start + $dx1 - 0.30}] $rail_bottom [expr {$end + $dx2 + 0.30}] $rail_top]
+        set box [list [expr {$start - 0.30}] $rail_bottom [expr {$end + 0.30}] $rail_top]
         if {[dict get $params tie]} {
             olive::tie_strip $type {*}$box
         } else {
@@ -305,8 +350,10 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
         }
         foreach {x_strap net} [list $drain [dict get $nets drain] $source [dict get $nets source]] {
             set y [dict get $bus_y $net]
-            olive::rect m1 [expr {$x_strap - $stripe}] [expr {$origin_y + $cy1}] \
-                [expr {$x_strap + $stripe}] [expr {$y + $bus_width / 2}]
+            if {!$over} {
+                olive::rect m1 [expr {$x_strap - $stripe}] [expr {$origin_y + $cy1}] \
+                    [expr {$x_strap + $stripe}] [expr {$y + $bus_width / 2}]
+            }
             olive::via1 $x_strap $y
         }
         set gate_net [expr {$form eq "quad" ? "G[dict get $nets gate]" : [dict get $nets gate]}]
@@ -342,7 +389,11 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     }
 
     # Outline, wells included
-    set outer [list $bus_left $rail_bottom $bus_right [lindex [dict get $boxes [lindex $upper end]] 3]]
+    set top [lindex [dict get $boxes [lindex $upper end]] 3]
+    if {$over} {
+        set top [expr {$origin_y + $poly_top}]
+    }
+    set outer [list $bus_left $rail_bottom $bus_right $top]
     dict for {key box} $boxes {
         if {[string match well* $key]} {
             set outer [list [expr {min([lindex $outer 0], [lindex $box 0])}] \

@@ -8,7 +8,7 @@ namespace eval olive::mirror {
 
 proc olive::mirror::defaults {} {
     return {type nmos w 2.0 l 2.0 input_fingers 2 output_fingers {4} cascode 0 cascode_l 1.0
-        dummies 1 tie 1 ring none}
+        dummies 1 tie 1 ring none buses beside dummy_l {}}
 }
 
 proc olive::mirror::check {params} {
@@ -16,7 +16,7 @@ proc olive::mirror::check {params} {
     variable max_outputs
     variable max_row
     set cell mirror
-    olive::require_keys $cell [defaults] $params
+    set params [olive::require_keys $cell [defaults] $params {buses dummy_l}]
 
     # Device and sizes
     set type [olive::choice $cell $params type {nmos pmos}]
@@ -57,13 +57,26 @@ proc olive::mirror::check {params} {
     }
 
     # Options
-    olive::choice $cell $params cascode {0 1}
+    set cascode [olive::choice $cell $params cascode {0 1}]
     olive::integer $cell $params dummies 1 4
     olive::choice $cell $params tie {0 1}
     set rings [expr {$type eq "nmos" ? {none ptap} : {none ntap}}]
     set ring [dict get $params ring]
     if {$ring ni $rings} {
         olive::fail $cell "ring must be one of [join $rings {, }] for $model, got '$ring'"
+    }
+
+    # Dummy length and bus placement, for the mirror without cascode
+    olive::dummy_length $cell $params $device
+    set placement [olive::choice $cell $params buses {beside over}]
+    if {$cascode && [dict get $params dummy_l] ne {}} {
+        olive::fail $cell "dummy_l must stay empty for cascode 1, because the cascode row keeps full-length dummies"
+    }
+    if {$placement eq "over"} {
+        if {$cascode} {
+            olive::fail $cell "buses over needs cascode 0, because the cascode row drops into the channel above the bottom row"
+        }
+        olive::over_fits $cell $params w [expr {1 + [dict size [devices $params]]}]
     }
     return $params
 }
@@ -163,24 +176,29 @@ proc olive::mirror::rail {type tie x1 y1 x2 y2} {
 # Every finger is its own diffusion island from the kit's generator, with the
 # drain on the left and the gate contact below. The bottom row sits on the bulk
 # rail with the IN gate bus between them, and its drains and sources rise to
-# Metal2 buses above it. With cascode on, the cascode row is placed upside down
-# above those buses, so that its drains and sources drop into the same channel
-# and its gates rise to CG under a second bulk rail. Both rows keep one finger
-# order, and each branch has a middle bus (IN_MID, OUT1_MID and so on) in the
-# channel between its bottom drains and its cascode sources. A Metal1 link at
-# the right end joins the IN gate bus to the IN drain bus, and one at the left
-# end joins the two rails.
+# Metal2 buses above it. With buses over, those buses run across the fingers
+# inside their width instead, and each contact stripe takes a via1 straight up
+# to its bus. With cascode on, the cascode row is placed upside down above the
+# buses, so that its drains and sources drop into the same channel and its
+# gates rise to CG under a second bulk rail. Both rows keep one finger order,
+# and each branch has a middle bus (IN_MID, OUT1_MID and so on) in the channel
+# between its bottom drains and its cascode sources. A Metal1 link at the right
+# end joins the IN gate bus to the IN drain bus, and one at the left end joins
+# the two rails.
 proc olive::mirror::draw {params {x0 0} {y0 0}} {
     set params [check $params]
     set type [dict get $params type]
     set cascode [dict get $params cascode]
     set tie [dict get $params tie]
+    set over [expr {[dict get $params buses] eq "over"}]
     set lower [olive::finger_cell $type [dict get $params w] [dict get $params l]]
+    set dummy [olive::finger_cell $type [dict get $params w] \
+        [olive::dummy_length mirror $params [olive::device $type]]]
     if {$cascode} {
         set upper [olive::finger_cell $type [dict get $params w] [dict get $params cascode_l]]
     }
 
-    # Row geometry, both rows on one pitch
+    # Row geometry, both rows on one slot width
     set stripe 0.13
     set half_bus 0.15
     set bus_pitch 0.60
@@ -189,38 +207,57 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
     if {$cascode} {
         set half_width [expr {max($half_width, [lindex [dict get $upper diffusion] 2])}]
     }
-    set pitch [expr {2 * $half_width + 0.21}]
+    set dummy_half [expr {$cascode ? $half_width : [lindex [dict get $dummy diffusion] 2]}]
     set order [pattern $params]
     set count [llength $order]
+
+    # Place the slots one after another, since a short dummy is narrower than a device finger
+    #
     # The links at the row ends keep 0.6 um from the dummy straps, because a
     # strap over a finger wider than 10 um is wide metal under M1.f.
-    set origin_x [expr {$x0 + $half_width + 1.10}]
-    set last_x [expr {$origin_x + ($count - 1) * $pitch}]
+    set slots {}
+    set edge [expr {$x0 + 1.10}]
+    foreach role $order {
+        set half [expr {$role eq "dummy" ? $dummy_half : $half_width}]
+        set x [expr {$edge + $half}]
+        lappend slots $x
+        set edge [expr {$x + $half + 0.21}]
+    }
     set left $x0
-    set right [expr {$last_x + $half_width + 1.10}]
-    set link_right [expr {$last_x + $half_width + 0.80}]
-    set link_left [expr {$origin_x - $half_width - 0.80}]
+    set right [expr {[lindex $slots end] + $dummy_half + 1.10}]
+    set link_right [expr {[lindex $slots end] + $dummy_half + 0.80}]
+    set link_left [expr {[lindex $slots 0] - $dummy_half - 0.80}]
 
     # Heights from the bottom rail up
-    lassign [dict get $lower contacts] kx1 cy1 kx2 cy2
-    lassign [dict get $lower gate_pad] gx1 gy1 gx2 gy2
+    lassign [dict get $lower contacts] - cy1 - cy2
+    lassign [dict get $lower gate_pad] - gy1 - gy2
     set rail_height [expr {$tie ? 0.50 : 0.30}]
     set rail_top [expr {$y0 + $rail_height}]
     set gate_y [expr {$rail_top + $clear + $half_bus}]
-    set lower_y [expr {$gate_y + $half_bus + $clear - $gy1}]
+    set lower_y [expr {$gate_y + $half_bus + $clear - min($gy1, [lindex [dict get $dummy gate_pad] 1])}]
     set branches [dict keys [devices $params]]
     set channel [list S]
     if {$cascode} {
         set channel [concat $channel [lmap branch $branches {string cat $branch _MID}]]
     }
     set channel [concat $channel $branches]
-    set index 0
-    foreach net $channel {
-        set y [expr {$lower_y + $cy2 + $clear + $index * $bus_pitch + $half_bus}]
-        dict set bus_y $net $y
-        incr index
+    if {$over} {
+        set low [expr {$lower_y + $cy1 + 0.145}]
+        set high [expr {$lower_y + $cy2 - 0.145}]
+        foreach net $channel y [olive::over_levels $low $high [llength $channel]] {
+            dict set bus_y $net $y
+        }
+        set poly_top [expr {max([lindex [dict get $lower poly] 3], [lindex [dict get $dummy poly] 3])}]
+        set top [expr {$lower_y + $poly_top}]
+    } else {
+        set index 0
+        foreach net $channel {
+            set y [expr {$lower_y + $cy2 + $clear + $index * $bus_pitch + $half_bus}]
+            dict set bus_y $net $y
+            incr index
+        }
+        set top [expr {$y + $half_bus}]
     }
-    set top [expr {$y + $half_bus}]
     if {$cascode} {
         lassign [dict get $upper contacts] jx1 ky1 jx2 ky2
         lassign [dict get $upper gate_pad] hx1 hy1 hx2 hy2
@@ -260,8 +297,11 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
     # Bottom row
     for {set slot 0} {$slot < $count} {incr slot} {
         set role [lindex $order $slot]
-        set x [expr {$origin_x + $slot * $pitch}]
-        olive::place [dict get $lower name] $x $lower_y
+        set x [lindex $slots $slot]
+        set finger [expr {$role eq "dummy" ? $dummy : $lower}]
+        lassign [dict get $finger contacts] kx1 - kx2 -
+        lassign [dict get $finger gate_pad] gx1 - gx2 -
+        olive::place [dict get $finger name] $x $lower_y
         set drain [expr {$x + $kx1 + 0.08}]
         set source [expr {$x + $kx2 - 0.08}]
         set gate [expr {$x + ($gx1 + $gx2) / 2}]
@@ -275,8 +315,10 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
         set drain_net [expr {$cascode ? "${role}_MID" : $role}]
         foreach {x_strap net} [list $source S $drain $drain_net] {
             set y [dict get $bus_y $net]
-            olive::rect m1 [expr {$x_strap - $stripe}] [expr {$lower_y + $cy1}] \
-                [expr {$x_strap + $stripe}] [expr {$y + $half_bus}]
+            if {!$over} {
+                olive::rect m1 [expr {$x_strap - $stripe}] [expr {$lower_y + $cy1}] \
+                    [expr {$x_strap + $stripe}] [expr {$y + $half_bus}]
+            }
             olive::via1 $x_strap $y
         }
 
@@ -289,7 +331,7 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
     if {$cascode} {
         for {set slot 0} {$slot < $count} {incr slot} {
             set role [lindex $order $slot]
-            set x [expr {$origin_x + $slot * $pitch}]
+            set x [lindex $slots $slot]
             olive::place [dict get $upper name] $x $upper_y v
             set drain [expr {$x + $jx1 + 0.08}]
             set source [expr {$x + $jx2 - 0.08}]
@@ -317,9 +359,16 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
     }
 
     # NWell over the whole mirror, ties included
+    #
+    # With buses over, the well ends 0.62 um past the diffusion (NW.c1), which
+    # also covers the poly end caps and the well of each finger cell.
     set bbox [list $left $y0 $right $top]
     if {$type eq "pmos"} {
-        set bbox [list [expr {$left - 0.62}] [expr {$y0 - 0.62}] [expr {$right + 0.62}] [expr {$top + 0.62}]]
+        set well_top [expr {$top + 0.62}]
+        if {$over} {
+            set well_top [expr {$lower_y + [lindex [dict get $lower diffusion] 3] + 0.62}]
+        }
+        set bbox [list [expr {$left - 0.62}] [expr {$y0 - 0.62}] [expr {$right + 0.62}] $well_top]
         olive::rect nwell {*}$bbox
     }
 
