@@ -7,9 +7,10 @@ namespace eval olive::gmc_integrator {
     variable wire 0.30
     variable pitch 0.60
     variable clearance 0.30
-    variable row_gap 1.50
-    variable ring_clearance 1.00
-    variable region_gap 2.50
+    variable row_gap 0.60
+    variable ring_clearance 0.50
+    variable region_gap 1.00
+    variable dummy_length 1.0
 }
 
 # Size table
@@ -115,15 +116,25 @@ proc olive::gmc_integrator::instances {table} {
         [dict merge [pair_params $table M5A pmos split] {form wells}] \
         {DA vss DB vss GA a GB b SA ya SB yb} nmos]
 
-    # Sinks from the reference diode
-    dict set result sinks [list mirror \
-        [mirror_params $table nmos MSA MB0 [list [size $table MSA ng] [size $table MSB ng]]] \
-        {IN nref OUT1 xa OUT2 xb S vss B vss} nmos]
+    # Sinks and follower bias, each mirror split into two rows so that the block
+    # stays narrow; each row keeps its own centroid and its own diode finger
+    foreach {name type output other input nets} {
+        sinks nmos MSA MSB MB0 {IN nref OUT1 xa OUT2 xb S vss B vss}
+        follower pmos MP5A MP5B MPD {IN pb OUT1 ya OUT2 yb S vdd B vdd}
+    } {
+        set diode [halves $table $input 1]
+        set first [halves $table $output 0]
+        set second [halves $table $other 0]
+        foreach row {1 2} index {0 1} {
+            dict set result ${name}_$row [list mirror \
+                [dict merge [mirror_params $table $type $output $input {}] \
+                    [list input_fingers [lindex $diode $index] \
+                          output_fingers [list [lindex $first $index] [lindex $second $index]]]] \
+                $nets [expr {$type eq "nmos" ? "nmos" : "pmos"}]]
+        }
+    }
 
-    # PMOS loads and bias
-    dict set result follower_bias [list mirror \
-        [mirror_params $table pmos MP5A MPD [list [size $table MP5A ng] [size $table MP5B ng]]] \
-        {IN pb OUT1 ya OUT2 yb S vdd B vdd} pmos]
+    # PMOS loads
     dict set result injection [list mirror \
         [mirror_params $table pmos MIA MD [list [size $table MIA ng] [size $table MIB ng]]] \
         {IN nr OUT1 outp OUT2 outn S vdd B vdd} pmos]
@@ -132,6 +143,12 @@ proc olive::gmc_integrator::instances {table} {
         {DA outp DB outn S s B vdd} pmos]
     dict set result cmfb [list matched_pair [pair_params $table MC1A pmos shared] \
         {DA s DB s GA outp GB outn S vdd B vdd} pmos]
+
+    # Compact every transistor row
+    dict for {name entry} $result {
+        lassign $entry primitive params nets region
+        dict set result $name [list $primitive [compact $primitive $params] $nets $region]
+    }
 
     # Reference resistor and capacitors
     set segments [llength [lsearch -all -index 1 [dict values $table] rppd]]
@@ -142,6 +159,20 @@ proc olive::gmc_integrator::instances {table} {
         [dict merge [olive::cmim_array::defaults] [list w [size $table CA1 w] l [size $table CA1 l]]] \
         {A outp B outn BOT vss} cap]
     return $result
+}
+
+# Fingers of one device shared out over two mirror rows. An output's share is
+# even in both rows, because a mirror row allows only its input an odd count.
+proc olive::gmc_integrator::halves {table instance odd} {
+    set count [size $table $instance ng]
+    if {$count % 2} {
+        error "gmc_integrator: $instance has $count fingers, which two mirror rows cannot share"
+    }
+    set half [expr {$count / 2}]
+    if {$odd || $half % 2 == 0} {
+        return [list $half $half]
+    }
+    return [list [expr {$half - 1}] [expr {$half + 1}]]
 }
 
 proc olive::gmc_integrator::pair_params {table instance type source} {
@@ -155,19 +186,39 @@ proc olive::gmc_integrator::mirror_params {table type output input counts} {
         dummies 1 tie 1 ring none]
 }
 
+# Compact rows: buses over the fingers wherever the finger width holds them,
+# and dummies 1 um long (or l, if shorter)
+proc olive::gmc_integrator::compact {primitive params} {
+    variable dummy_length
+    set params [dict merge $params [list dummy_l [expr {min($dummy_length, [dict get $params l])}]]]
+    if {![catch {olive::${primitive}::check [dict merge $params {buses over}]}]} {
+        return [dict merge $params {buses over}]
+    }
+    return [dict merge $params {buses beside}]
+}
+
 # Floorplan, shelves from the bottom up, each listed from left to right
+#
+# A shelf item is one instance, or a column of instances stacked from the
+# bottom up. The shelves were found by a search for the least outline over the
+# rows' drawn sizes, and the reference string stands in a column of its own.
 proc olive::gmc_integrator::floorplan {} {
     return {
         nmos {
-            {sinks}
-            {m3_lower m3_upper}
-            {m4 m5 m4r}
-            {m1_lower m1_upper bias}
-            {m2_upper m2_lower m3r reference}
+            {sinks_1}
+            {sinks_2}
+            {m4}
+            {m3_lower}
+            {m3_upper}
+            {m5}
+            {reference {bias m1_lower m2_upper} {m3r m4r}}
+            {m1_upper m2_lower}
         }
         pmos {
-            {follower_bias cmfb}
-            {injection nrl}
+            {injection}
+            {nrl}
+            {{follower_1} cmfb}
+            {follower_2}
         }
     }
 }
@@ -234,12 +285,18 @@ proc olive::gmc_integrator::place_region {shelves outlines x0 y0} {
     foreach shelf $shelves {
         set x $x0
         set height 0
-        foreach name $shelf {
-            lassign [dict get $outlines $name] x1 y1 x2 y2
-            dict set offsets $name [list [expr {$x - $x1}] [expr {$y - $y1}]]
-            lappend all [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
-            set x [expr {$x + $x2 - $x1 + $row_gap}]
-            set height [expr {max($height, $y2 - $y1)}]
+        foreach column $shelf {
+            set width 0
+            set y_item $y
+            foreach name $column {
+                lassign [dict get $outlines $name] x1 y1 x2 y2
+                dict set offsets $name [list [expr {$x - $x1}] [expr {$y_item - $y1}]]
+                lappend all [list $x $y_item [expr {$x + $x2 - $x1}] [expr {$y_item + $y2 - $y1}]]
+                set width [expr {max($width, $x2 - $x1)}]
+                set y_item [expr {$y_item + $y2 - $y1 + $row_gap}]
+            }
+            set height [expr {max($height, $y_item - $row_gap - $y)}]
+            set x [expr {$x + $width + $row_gap}]
         }
         set y [expr {$y + $height + $row_gap}]
     }
@@ -314,7 +371,7 @@ proc olive::gmc_integrator::try_track {occupied net pins y centre} {
         lassign $box x1 y1 x2 y2
         if {$layer in {m5 m6}} {
             # Via stack where the track passes under the sheet or spine
-            if {$y < $y1 + 0.60 || $y > $y2 - 0.60} {
+            if {$y < $y1 + 0.70 || $y > $y2 - 0.70} {
                 return {}
             }
             set x [olive::snap [expr {$layer eq "m6" ? ($x1 + $x2) / 2.0 : $x1 + 0.30}]]
@@ -447,7 +504,7 @@ proc olive::gmc_integrator::route_pair {occupied_name first second pins} {
                     lassign $box x1 y1 x2 y2
                     set x [olive::snap [expr {($x1 + $x2) / 2.0}]]
                     set pad [list [expr {$x - 0.50}] [expr {$track - 0.50}] [expr {$x + 0.50}] [expr {$track + 0.50}]]
-                    if {$track < $y1 + 0.60 || $track > $y2 - 0.60 || ![clear_of $occupied m5 $net $pad]} {
+                    if {$track < $y1 + 0.70 || $track > $y2 - 0.70 || ![clear_of $occupied m5 $net $pad]} {
                         set placed 0
                     }
                     dict lappend plans $net [list stack m6 $x $track]
@@ -567,6 +624,11 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
         puts "gmc_integrator: drawing $name ($primitive)"
         dict set boxes $name [draw_cell gmc_$name $primitive $params]
         dict set outlines $name [dict get $boxes $name bbox]
+
+        # Keep wells of other nets 0.62 um from the region's ties (NW.f1)
+        if {[dict exists $params form] && [dict get $params form] eq "wells"} {
+            dict set outlines $name [grow [dict get $outlines $name] 0.10]
+        }
     }
 
     # Regions, NMOS at the bottom and PMOS above, centred on each other

@@ -153,15 +153,18 @@ proc olive::matched_pair::netlist {name params} {
 }
 
 # Bus nets above the row (nearest first) and below it
+#
+# The drains take the outer buses, each beside a bus of its own device or the
+# shared source, so that both drains see the same coupling.
 proc olive::matched_pair::buses {params} {
     switch [dict get $params form] {
-        quad {return {{S DA DB} {GDA GDB}}}
-        wells {return {{SA SB DA DB} {GA GB}}}
+        quad {return {{DA S DB} {GDA GDB}}}
+        wells {return {{DA SA SB DB} {GA GB}}}
     }
     if {[dict get $params source] eq "shared"} {
-        return {{S DA DB} {GA GB}}
+        return {{DA S DB} {GA GB}}
     }
-    return {{SA SB DA DB} {GA GB}}
+    return {{DA SA SB DB} {GA GB}}
 }
 
 # Paint the devices into the current cell with the lower left near x0, y0.
@@ -172,7 +175,8 @@ proc olive::matched_pair::buses {params} {
 # Metal1 to Metal2 buses above the row. With buses over, those buses run across
 # the fingers inside their width, and each contact stripe takes a via1 straight
 # up to its bus. A dummy has its drain, gate and source strapped on Metal1
-# straight down to the rail.
+# straight down to the rail. Beside the port boxes, the result lists each
+# device finger's drain and source stripes (role, two x and the y span).
 proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     set params [check $params]
     set type [dict get $params type]
@@ -324,6 +328,7 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     }
 
     # Fingers and their straps
+    set stripes {}
     foreach place $places {
         lassign $place role x segment
         set finger [dict get $fingers $role]
@@ -339,6 +344,8 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
                 [expr {$origin_y + $cy2}]
             continue
         }
+
+        lappend stripes [list $role $stripe_left $stripe_right [expr {$origin_y + $cy1}] [expr {$origin_y + $cy2}]]
 
         # Mirror the right-hand well, so the two wells are images of each other
         set nets [dict get $devices $role]
@@ -403,5 +410,6 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
         }
     }
     dict set boxes bbox $outer
+    dict set boxes fingers $stripes
     return $boxes
 }

@@ -241,6 +241,11 @@ proc olive::mirror::draw {params {x0 0} {y0 0}} {
         set channel [concat $channel [lmap branch $branches {string cat $branch _MID}]]
     }
     set channel [concat $channel $branches]
+
+    # Two outputs take the outer buses, each beside a quiet one (IN or S), so that both see the same coupling
+    if {!$cascode && [llength $branches] == 3} {
+        set channel {OUT1 IN S OUT2}
+    }
     if {$over} {
         set low [expr {$lower_y + $cy1 + 0.145}]
         set high [expr {$lower_y + $cy2 - 0.145}]
