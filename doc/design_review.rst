@@ -16,7 +16,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - A floating source between the outputs sees both output nodes in series, so the DC gain is g_m/(2 g_out). A window taken from g_m/g_out is 6 dB optimistic.
      - serious
      - A0 = g_m/(2 g_out) is fixed once in the conventions, and the g_out window is g_m/6000 to g_m/200.
-     - the gout bench (``xschem/tb_gout.sch``), run by ``signoff run signoff/olive_ladder.toml`` in ``make test`` at the five CI corners on the schematic, and the test in ``tests/python/test_benches.py`` in which a 10 MOhm resistor in place of the block reads +100 nS and -10 MOhm reads -100 nS. The ac bench prints the DC gain directly. Open after extraction, with the layout
+     - the gout bench (``xschem/tb_gout.sch``), run by ``signoff run signoff/olive_ladder.toml`` in ``make test`` at the five CI corners on the extracted layout, and the test in ``tests/python/test_benches.py`` in which a 10 MOhm resistor in place of the block reads +100 nS and -10 MOhm reads -100 nS. The ac bench prints the DC gain directly
    * - R2
      - A plain series hv NMOS and PMOS has V_Teq near 1.45 V and carries only nanoamperes at V_C = 1.8 V, so tuning and THD fail.
      - serious
@@ -26,17 +26,17 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - Without the NRL the block already reaches 37 to 46 dB, so the cancelling ratio lies within 0.6 % to 1.6 % of 1, and mismatch and V_C move it by as much.
      - serious
      - The ratio is set by finger width at the worst corner, V_C and 3 sigma, with large NRL devices in one quad. The gain at Kp2 = Kp1 is reported.
-     - the corner report in doc/sizing.rst (cancelled fraction, g_out and gain at every corner, crossing and V_C, beside the gain at Kp2 = Kp1). The 3 sigma rule gives Kp2/Kp1 below 1 there, so the drawn quad adds conductance instead of cancelling it. The fault nrl_removed (``tests/faults/nrl_removed.patch``) is planted and missed, as the plan expects: ``signoff sim signoff/olive_ladder.toml ac --schematic`` on the patched copy gives 51.2 dB to 51.6 dB. It stays open as ``olive_ladder:faults:nrl_removed``
+     - the corner report in doc/sizing.rst (cancelled fraction, g_out and gain at every corner, crossing and V_C, beside the gain at Kp2 = Kp1). The 3 sigma rule gives Kp2/Kp1 below 1 there, so the drawn quad adds conductance instead of cancelling it. The fault nrl_removed (``tests/faults/nrl_removed.patch``) is planted and missed, as the plan expects: the fault's run in ``signoff run`` gives 51.2 dB to 51.6 dB after extraction. It stays open as ``olive_ladder:faults:nrl_removed``
    * - R4
      - The output common mode follows V_C (1.94 V, 1.65 V and 1.24 V in a hand model), and benches that hold the inputs at 1.65 V do not see it.
      - serious
      - The load current is held nearly constant over V_C, and the gout, tune and thd benches print a figure at the block's own output common mode.
-     - a replica of the M3 branch (M3R, M4RA, M4RB, MSR) whose current MIA and MIB copy into the outputs, so the load carries only the series composite's current. ``signoff run signoff/olive_ladder.toml`` in ``make test`` measures the stretch rows output_common_mode (1.79 V to 1.92 V over the CI corners and V_C), gout_positive_self_cm and thd_self_cm on the schematic, all met (doc/gmc_integrator.rst). Open after extraction
+     - a replica of the M3 branch (M3R, M4RA, M4RB, MSR) whose current MIA and MIB copy into the outputs, so the load carries only the series composite's current. ``signoff run signoff/olive_ladder.toml`` in ``make test`` measures the stretch rows output_common_mode (1.79 V to 1.92 V over the CI corners and V_C), gout_positive_self_cm and thd_self_cm on the extracted layout, all met (doc/gmc_integrator.rst)
    * - R5
      - Each output carries 0.15 pF to 0.5 pF of device capacitance beside the MIM, so f_u lies 25 % to 50 % below g_m/(2 pi 0.5 pF).
      - serious
      - C is taken per corner from the MIM, the operating point and the extracted wiring, and g_m from the same operating point.
-     - the own check ugf_vs_gm (``benches/ugf_vs_gm.py``, ``make check-ugf`` in ``make test``), which compares f_u with g_m/(2 pi C) from the same run of the ac bench at every CI corner and V_C, with C per output at f_u (MIM plus device capacitance, 0.87 pF to 0.94 pF). Ratios 0.965 to 1.038 on the schematic, against 0.50 to 0.60 with the MIM alone. Open after extraction, where C takes the wiring
+     - the own check ugf_vs_gm (``benches/ugf_vs_gm.py``, ``make check-ugf`` in ``make test``), which compares f_u with g_m/(2 pi C) from the same run of the ac bench at every CI corner and V_C, with C per output at f_u. It runs ``signoff sim signoff/olive_ladder.toml ac`` on the extracted layout, where C holds the MIM, the device capacitance and the wiring (1.11 pF to 1.18 pF). Ratios 0.966 to 1.027 after extraction, against 0.39 to 0.48 with the MIM alone (doc/gmc_integrator.rst). The wiring on each output, summed from the extracted netlist by ``benches/wiring.py``, is compared at tt with the growth of C per output from the schematic to the extracted netlist
    * - R6
      - ``make`` ran the sign-off and CI ran it again, which put CI near 95 minutes against 60, and a report test on a fresh clone found no report.
      - serious
@@ -46,7 +46,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - The four NRL devices add 57 to 64 nV/rtHz at the input, so the noise target is used up before flicker, CMFB and bias noise.
      - serious
      - The sizing code budgets noise per device group, checked with .noise on the schematic before layout.
-     - the per-group noise budget in doc/sizing.rst, and the noise bench with ``benches/noise_groups.py``, which prints the same groups from .noise of the schematic in ``signoff run signoff/olive_ladder.toml`` in ``make test``; the two sit side by side in doc/gmc_integrator.rst. The stretch row input_noise is met at four corners and missed at ss_hot (101.4 nV/rtHz against 100), listed as ``olive:integrator:stretch:input_noise``
+     - the per-group noise budget in doc/sizing.rst, and the noise bench with ``benches/noise_groups.py``, which prints the same groups from .noise of the schematic in ``signoff run signoff/olive_ladder.toml`` in ``make test``; the two sit side by side in doc/gmc_integrator.rst. The stretch row input_noise is met at four corners and missed at ss_hot (101.2 nV/rtHz against 100 after extraction), listed as ``olive:integrator:stretch:input_noise``
    * - R8
      - Forty clean Monte Carlo samples bound the failure rate only below 7.2 %, and 500 below 0.6 %, which shows no 3 sigma.
      - serious
@@ -71,7 +71,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - A symmetric netlist cannot show a latch, and differential recovery takes about 37 us.
      - minor
      - The startup bench seeds a 1 mV input offset and prints a latch as a failure.
-     - the startup bench (``xschem/tb_startup.sch``), which seeds 1 mV and prints a final output above 1 V as a settling time of 1000 us, run by ``signoff run signoff/olive_ladder.toml`` in ``make test`` (9.9 us at every CI corner on the schematic), and the latching stand-in of ``tests/python/test_benches.py``, which the bench prints as 1000 us
+     - the startup bench (``xschem/tb_startup.sch``), which seeds 1 mV and prints a final output above 1 V as a settling time of 1000 us, run by ``signoff run signoff/olive_ladder.toml`` in ``make test`` (9.9 us at every CI corner after extraction), and the latching stand-in of ``tests/python/test_benches.py``, which the bench prints as 1000 us
    * - R13
      - At 3.6 V an output pulled low puts about 3.4 V across MP2 and MC1, above the hv rating, and no check looks at device voltages.
      - minor
@@ -116,12 +116,12 @@ A second reading of the plan and the specification, with nothing simulated, foun
      - M5a and M5b each need their NWell tied to their own source, which moves with the signal. One NWell for every PMOS would short both sources to each other and to the load wells, and tying the wells to vdd instead raises V_Teq through body effect.
      - serious
      - matched_pair has a form wells that puts each PMOS in an NWell of its own, tied to its source, with 1.80 um (NW.b1) between the wells. The integrator layout must use it for M5.
-     - the sample mp_pmos_wells, which passes drc and lvs in ``signoff run``. The integrator layout is open as ``olive:integrator:layout:m5_wells``
+     - the cell gmc_m5 of ``layout/gmc_integrator.tcl``, a matched_pair in form wells whose NWells are tied to ya and yb. ``signoff run signoff/olive_ladder.toml`` in ``make test`` passes drc and lvs on the integrator (lvs compares each device's bulk, so a well on the wrong net fails it), and every row after extraction
 
 Review of the changed composite
 -------------------------------
 
-The plan's composite was changed after a feasibility run, and one more reviewer worked the new composite against the load, the budgets and the benches. Each case below is entered with what this repository now does about it. The figures quoted as covered come from ``make sizing`` (doc/sizing.rst), ``make second-opinion`` (doc/second_opinion.rst) and the benches of ``signoff run signoff/olive_ladder.toml`` in ``make test`` (doc/gmc_integrator.rst), all on the schematic of this commit.
+The plan's composite was changed after a feasibility run, and one more reviewer worked the new composite against the load, the budgets and the benches. Each case below is entered with what this repository now does about it. The figures quoted as covered come from ``make sizing`` (doc/sizing.rst), ``make second-opinion`` (doc/second_opinion.rst) and the benches of ``signoff run signoff/olive_ladder.toml`` in ``make test`` (doc/gmc_integrator.rst). The bench figures are after extraction of this commit's layout, the others on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -141,22 +141,22 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - M3 leaves saturation once the opposite output falls below V_C - V_T3, and the held outputs of the thd and tune benches hide it. At an output common mode of 1.24 V the gain drops to 21 dB to 27 dB at V_C = 2.2 V.
      - serious
      - The output common mode is designed at 1.8 V and held over V_C by the replica injection of R4. The sizing report lists V_C - V_T3 beside the output common mode at every corner and crossing.
-     - the headroom table of doc/sizing.rst, and the ac and gout benches with free outputs at V_C = 2.2 V in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 44.8 dB to 44.9 dB and 59.5 nS to 110 nS on the schematic at the CI corners. open: ``make crossings``
+     - the headroom table of doc/sizing.rst, and the ac and gout benches with free outputs at V_C = 2.2 V in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 44.8 dB to 44.9 dB and 59.5 nS to 110 nS after extraction at the CI corners. open: ``make crossings``
    * - C3
      - The follower chain puts the V_T of M3, M4 and M5 and the sink mismatch in series with the signal, about 9 mV of offset sigma with small devices.
      - serious
      - The sizing code budgets the offset of every device group. The followers take their gate area from an offset share, and M1, M2 and M3 are stacks of two 10 um devices.
-     - the offset budget in doc/sizing.rst, and the offset bench over 40 fixed-seed mismatch samples at tt in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 1.92 mV sigma, inside the stretch row offset_sigma (4 mV)
+     - the offset budget in doc/sizing.rst, and the offset bench over 40 fixed-seed mismatch samples at tt in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 1.59 mV sigma after extraction, inside the stretch row offset_sigma (4 mV)
    * - C4
      - The chain and the sinks add 76 nV/rtHz at 100 kHz, mostly flicker, and even with four times the area the chain gives 53 nV/rtHz.
      - serious
      - The noise budget holds thermal and flicker noise of every device, with the kit's flicker exponent. The followers run at about 30 uA, and M4, M5 and the sinks are wide.
-     - the noise budget in doc/sizing.rst, and the noise bench at the five CI corners in ``signoff run signoff/olive_ladder.toml`` in ``make test``, with each group beside the budget in doc/gmc_integrator.rst: 79.0 nV/rtHz at tt, 101.4 at ss_hot, where the stretch row input_noise is missed (``olive:integrator:stretch:input_noise``)
+     - the noise budget in doc/sizing.rst, and the noise bench at the five CI corners in ``signoff run signoff/olive_ladder.toml`` in ``make test``, with each group beside the budget in doc/gmc_integrator.rst: 78.8 nV/rtHz at tt, 101.2 at ss_hot after extraction, where the stretch row input_noise is missed (``olive:integrator:stretch:input_noise``)
    * - C5
      - With 80 uA sinks the core draws about 211 uA with every bias leg, against 200 uA in the targets.
      - minor
      - The sinks carry 42 uA at tt, and every bias leg is listed in the supply budget.
-     - the supply budget in doc/sizing.rst, and the supply bench in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 167 uA to 214 uA on the schematic at the CI corners. Open after extraction, with the layout
+     - the supply budget in doc/sizing.rst, and the supply bench in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 167 uA to 214 uA after extraction at the CI corners
    * - C6
      - A dV_A/dV_in of 0.5 does not cancel the input common mode, because M1's body effect also changes I_1.
      - minor

@@ -3,7 +3,7 @@ gmc_integrator
 
 ``gmc_integrator`` is a fully differential Gm-C integrator for IHP SG13G2 thick-oxide devices at 3.3 V. It is built from a series composite transconductor whose g_m is tuned by the control voltage V_C, a negative-resistance load (NRL) with triode common-mode feedback, a self-contained bias reference and 2 x 0.5 pF of cap_cmim. It follows section 2.1 and figure 2 of "Design of a low-voltage CMOS Gm-C continuous-time filter".
 
-This guide covers the schematic and its benches. The layout is not drawn yet, so every figure below is from the schematic netlist, and the layout rows of the specification stay open in ``signoff/pending``.
+This guide covers the schematic, the layout and the benches. Every row of the specification is measured on the netlist that the sign-off extracts from the layout, with the schematic's worst figure beside it.
 
 Ports
 -----
@@ -65,6 +65,74 @@ The M3 branch draws a common-mode current that rises with V_C. A quarter-size re
 The load is the NRL quad: diode-connected MP1A and MP1B and cross-coupled MP2A and MP2B on a common source node S. The triode pair MC1A and MC1B connects vdd to S, with its gates on the outputs, and sets the output common mode. The drawn ratio Kp2/Kp1 = 0.995 keeps g_out positive at every corner, V_C and 3 sigma of NRL mismatch; doc/sizing.rst gives the rule and its figures.
 
 An rppd string of 16 segments from vdd into the diode MB0 sets the reference current, which MS, MSR and the PMOS bias leg (MSP, MPD, MP5) copy. Four cap_cmim units of 9.08 um per output go from the output to vss.
+
+Layout
+------
+
+``layout/gmc_integrator.tcl`` draws the block from the library's primitives, reading the same size table as the schematic (``sizing/gmc_integrator.sizes``), and ``make`` writes ``build/gds/gmc_integrator.gds``. A fault patch or a new sizing therefore changes one table, and LVS holds the schematic and the layout to it.
+
+.. figure:: pictures/gmc_integrator.png
+
+   The integrator, with the PMOS region at the top and the capacitor array over the NMOS region.
+
+Each row below is one primitive in a cell of its own. The NMOS rows, the M5 wells and the reference string sit in one ptap guard ring, and the PMOS rows in one ntap guard ring whose NWell is tied to vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - primitive
+     - devices
+   * - gmc_m1_upper, gmc_m1_lower
+     - matched_pair, split sources
+     - M1A1 and M1B1, then M1A2 and M1B2, the two halves of the M1 stacks
+   * - gmc_m2_upper, gmc_m2_lower
+     - matched_pair
+     - M2A1 and M2B1, then M2A2 and M2B2 on a shared source at vss
+   * - gmc_m3_upper, gmc_m3_lower
+     - matched_pair, split sources
+     - M3A1 and M3B1, then M3A2 and M3B2
+   * - gmc_m4
+     - matched_pair, split sources
+     - M4A and M4B
+   * - gmc_m5
+     - matched_pair, form wells
+     - M5A and M5B, each in an NWell tied to its own source (ya, yb)
+   * - gmc_sinks_1, gmc_sinks_2
+     - mirror
+     - MB0 (one finger in each row), MSA and MSB (four fingers each in each row)
+   * - gmc_bias
+     - matched_pair
+     - MSR and MSP
+   * - gmc_m4r, gmc_m3r
+     - matched_pair, one finger
+     - M4RA and M4RB, then M3R1 and M3R2
+   * - gmc_follower_1, gmc_follower_2
+     - mirror
+     - MPD (one finger in each row), MP5A and MP5B (two fingers each in one row, four in the other)
+   * - gmc_injection
+     - mirror
+     - MD, MIA and MIB
+   * - gmc_nrl
+     - matched_pair, form quad
+     - MP1A, MP1B, MP2A and MP2B
+   * - gmc_cmfb
+     - matched_pair
+     - MC1A and MC1B
+   * - gmc_reference
+     - rppd_string
+     - R1 to R16, with a dummy at each end
+   * - gmc_capacitors
+     - cmim_array
+     - CA1 to CA4 and CB1 to CB4 in one row ABBAABBA, with a dummy ring
+
+Every row runs its drain and source buses over the fingers where the finger width holds them (all but the two M2 rows) and has dummies 1 um long, and the two wide mirrors are split over two rows, each with its own diode finger and its own centroid. The rows are packed in shelves, the wide ones alone and the short ones in columns beside the reference string.
+
+The capacitor array lies over the NMOS region. Its Metal5 bottom plate is one sheet at vss, so every wire below it is shielded from both top plates, and no output wire passes over a capacitor of the other side. Both plate spines run the full height of the array.
+
+The block is routed on two layers above the primitives. Each net has one horizontal Metal4 track, and each bus or rail of the net rises to it on a vertical Metal3 drop (through via1 as well where the pin is a Metal1 rail). The capacitor's spines and sheet take a via stack straight up from the track where it passes under them. outp and outn are routed as a pair: their tracks lie one pitch apart over the same length, reaching spine A at one end and spine B at the other, and each instance's two output buses get drops side by side. Every port is labelled on its Metal4 track in the top cell.
+
+The first floorplan, drawn with the primitives as they were, covered 27,202 um2. Buses over the fingers and 1 um dummies brought it to 20,954 um2, and the split mirrors and the packed shelves to the figure in the table of rows below, under the 15,000 um2 of the area row. Each step was measured by ``signoff run signoff/olive_ladder.toml --only drc,lvs,pex`` on the GDS of that step.
 
 Benches
 -------
@@ -145,11 +213,15 @@ Faults
    * - nrl_removed
      - ``tests/faults/nrl_removed.patch``: MP2 drawn as wide as MP1 (Kp2 = Kp1) in the schematic and the size table
      - spec:dc_gain
-     - missed, as the plan expects: the block keeps 51.2 dB to 51.6 dB at the CI corners (``signoff sim signoff/olive_ladder.toml ac --schematic`` on the patched copy), above 30 dB. It stays in ``signoff/pending``.
+     - missed, as the plan expects: the block keeps 51.2 dB to 51.6 dB after extraction at the CI corners (the fault's run in ``signoff run``), above 30 dB. It stays in ``signoff/pending``.
    * - kp2_doubled
      - ``tests/faults/kp2_doubled.patch``: MP2 twice as wide
      - spec:gout_positive
      - caught: g_out of -3772 nS to -2021 nS at every corner and V_C
+   * - cmfb_short
+     - ``tests/faults/cmfb_short.patch``: a Metal1 strap across the drain and source stripes of MC1A's first finger, in the generator only
+     - lvs
+     - caught: node S joins vdd, so the layout has one net fewer than the schematic
 
 Figures
 -------
@@ -166,4 +238,9 @@ Known weaknesses
 - The output common mode reaches 1.92 V at sf, inside the 1.95 V of its stretch row with 30 mV to spare.
 - The drawn NRL adds conductance rather than cancelling it (Kp2/Kp1 = 0.995), so the gain with the NRL is about 4 dB below the gain at Kp2 = Kp1.
 - The start-up time is counted from the start of the supply ramp. The output common mode follows the ramp and is within 50 mV of its final value from 9.9 us, before the ramp ends, at every CI corner.
-- Nothing here is checked after extraction yet, nor at the corner crossings (``make crossings``), nor over 500 Monte Carlo samples (``make mc``). Each is open in ``signoff/pending``.
+- Nothing here is checked at the corner crossings (``make crossings``) or over 500 Monte Carlo samples (``make mc``). Each is open in ``signoff/pending``.
+- The wiring adds about a quarter of a picofarad to each output (see Wiring on the outputs), most of it in the primitives' Metal2 buses and the Metal4 tracks under the Metal5 sheet, so f_u at tt falls by about a fifth from the schematic (2.72 MHz against 3.44 MHz at V_C = 1.8 V). The two outputs differ by a few percent.
+- The paired output tracks and drops couple outp to outn by about 61 fF, which acts in the differential path as part of C per output. Other neighbouring tracks and buses couple bias nodes to signal nodes (pb to ya about 49 fF). No row is affected, but the extracted netlist carries them.
+- The noise groups follow the schematic's instance names, so they are given on the schematic only.
+- The capacitor array lies over active devices, which the kit allows but which puts the Metal5 sheet within the reach of substrate noise from the rows below.
+- No own layout rule (guard ring, LU.b, wide-metal spacing) runs on this layout yet, and the fault guard_ring_deleted is not planted.

@@ -39,6 +39,8 @@ def number(value):
     """Three significant digits, without an exponent for the sizes met here."""
     if value == 0:
         return '0'
+    if abs(value) >= 1000:
+        return f'{value:.0f}'
     text = f'{value:.3g}'
     if 'e' in text:
         mantissa, exponent = text.split('e')

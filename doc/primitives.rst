@@ -43,11 +43,17 @@ matched_pair
      - 0.45 um (nmos) or 0.40 um (pmos) to 10 um, on the 5 nm grid
      - gate length
    * - fingers
-     - even, 2 to 64
+     - 1, or even from 2 to 64 (even only in form quad)
      - fingers per device
    * - dummies
      - 1 to 4
      - dummy fingers at each end, tied to the bulk
+   * - dummy_l
+     - empty, or the device's least length to l
+     - gate length of the dummies (empty means l)
+   * - buses
+     - beside, over
+     - drain and source buses above the row, or across the fingers
    * - source
      - shared, split
      - one source bus S, or SA and SB
@@ -58,7 +64,7 @@ matched_pair
      - pair, quad, wells
      - see below
 
-Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop to Metal2 buses below it. Each form has its own ports, each labelled in the top cell.
+Gates drop to Metal2 buses below the row. With ``buses beside``, drains and sources rise on Metal1 to Metal2 buses above the row. With ``buses over``, those buses run across the fingers inside their width, and each contact stripe takes a via1 straight up to its bus, which saves the channel above the row. The check refuses ``over`` when the finger width cannot hold the row's buses at the kit's Metal2 spacing: w (and w2) must be at least 0.43 um plus 0.51 um for each bus after the first, 1.45 um for three buses and 1.96 um for four. The drains take the outer buses, each beside a bus of its own device or the shared source, so both drains see the same coupling. A dummy shorter than the devices (``dummy_l``) keeps the end finger's diffusion and poly neighbour at a fraction of a long device's slot. Each form has its own ports, each labelled in the top cell. Besides the port boxes, ``draw`` returns each device finger's drain and source stripes.
 
 .. list-table::
    :header-rows: 1
@@ -79,6 +85,8 @@ Drains and sources rise on Metal1 to Metal2 buses above the row, and gates drop 
      - PMOS A and B, each in an NWell of its own tied to its source
      - A fingers in the left well, B in the right, mirrored about the gap
      - DA, DB, GA, GB, SA, SB
+
+A pair of single fingers (``fingers 1``) cannot share a centroid and is placed side by side, A then B.
 
 Form quad sets the ratio of the cross-coupled to the diode-connected devices through w2, so a ratio slightly above 1 is set by width within one centroid. Form wells serves a PMOS whose body must follow its source. Its two wells keep the 1.80 um of NW.b1 between them, and they cannot be interleaved, so that form is mirrored but not common centroid.
 
@@ -124,6 +132,12 @@ With ``cascode 1``, each device gets a cascode device of length ``cascode_l`` wi
    * - dummies
      - 1 to 4
      - dummy fingers at each end of each row, tied to the bulk
+   * - dummy_l
+     - empty, or the device's least length to l (empty with cascode 1)
+     - gate length of the dummies (empty means l)
+   * - buses
+     - beside, over (beside with cascode 1)
+     - drain and source buses above the row, or across the fingers
    * - tie
      - 0, 1
      - bulk tie diffusion under each bulk rail (0 leaves the rails for a guard ring or the level above to feed)
@@ -149,7 +163,7 @@ The whole row holds at most 128 fingers. The lengths and counts must be written 
    * - B
      - bulk, the bulk rails and the guard ring
 
-The bottom row sits above the bulk rail with the IN gate bus between them, and its drains and sources rise on Metal1 to Metal2 buses above it. The cascode row is placed upside down above those buses, so that its drains and sources drop into the same channel and its gates rise to CG under a second bulk rail. Metal1 links at the row ends join the IN gate bus to the IN drain bus and the two bulk rails to each other.
+The bottom row sits above the bulk rail with the IN gate bus between them, and its drains and sources rise on Metal1 to Metal2 buses above it, or with ``buses over`` take a via1 straight up to buses across the fingers, under the same width rule as matched_pair. With two outputs the buses run OUT1, IN, S, OUT2, so each output lies beside one quiet bus and both see the same coupling. The cascode row is placed upside down above those buses, so that its drains and sources drop into the same channel and its gates rise to CG under a second bulk rail. Metal1 links at the row ends join the IN gate bus to the IN drain bus and the two bulk rails to each other. Each link keeps 0.6 um from the dummy strap beside it, because a dummy strap over a finger wider than 10 um is wide metal under M1.f.
 
 .. figure:: pictures/mirror_nmos_cascode.png
 
@@ -306,6 +320,16 @@ The samples are defined in one table per primitive under ``layout/samples/``. Th
      - PMOS quad, cross-coupled fingers 2.1 um against 2.0 um
    * - mp_pmos_wells
      - PMOS pair in two source-tied NWells
+   * - mp_nmos_single
+     - NMOS pair of single fingers of 2 um by 1 um, side by side
+   * - mp_nmos_over
+     - NMOS pair, 2 fingers each of 9.485 um by 10 um, buses over the fingers, 1 um dummies
+   * - mp_pmos_quad_over
+     - PMOS quad of 2.05 um and 2.04 um by 10 um fingers, buses over the fingers, 1 um dummies
+   * - mp_pmos_wells_over
+     - PMOS pair in two source-tied NWells, four buses over 1.96 um fingers (the least width for four)
+   * - mp_nmos_short_dummy
+     - NMOS pair of 2 um by 4 um fingers with two 0.45 um dummies at each end, inside a ptap guard ring
    * - mirror_nmos_1to2
      - NMOS mirror 1:2, 2 input and 4 output fingers of 2 um by 2 um, own tie
    * - mirror_nmos_min
@@ -316,6 +340,12 @@ The samples are defined in one table per primitive under ``layout/samples/``. Th
      - PMOS mirror 1:1, 2 and 2 fingers of 2 um by 2 um, inside an ntap guard ring
    * - mirror_pmos_cascode
      - PMOS cascode mirror 1:2 (1 and 2 fingers of 1 um by 1 um, cascodes 2 um long), 2 dummies at each end, fed only by its ntap guard ring
+   * - mirror_pmos_over
+     - PMOS mirror 1:4:4 of 3.515 um by 10 um fingers, buses over the fingers, 1 um dummies
+   * - mirror_nmos_over_ring
+     - NMOS mirror 2:2:2 of 1.96 um by 2 um fingers, four buses over the fingers, inside a ptap guard ring
+   * - mirror_nmos_short_dummy
+     - NMOS mirror 1:2 of 2 um by 4 um fingers with two 0.5 um dummies at each end
    * - rs_typ
      - rppd string of 8 segments of 0.50 um by 10 um, one dummy at each end
    * - rs_min

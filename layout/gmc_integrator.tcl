@@ -200,8 +200,8 @@ proc olive::gmc_integrator::compact {primitive params} {
 # Floorplan, shelves from the bottom up, each listed from left to right
 #
 # A shelf item is one instance, or a column of instances stacked from the
-# bottom up. The shelves were found by a search for the least outline over the
-# rows' drawn sizes, and the reference string stands in a column of its own.
+# bottom up. The wide rows take a shelf each, and the 30 um tall reference
+# string stands beside two columns of the short rows.
 proc olive::gmc_integrator::floorplan {} {
     return {
         nmos {

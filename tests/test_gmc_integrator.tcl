@@ -21,11 +21,17 @@ namespace eval test_gmc_integrator {
     # Floorplan against the instance list
     equals gmc_integrator/floorplan_places_each_once {
         set instances [olive::gmc_integrator::instances [olive::gmc_integrator::sizes]]
-        set placed [concat {*}[dict values [olive::gmc_integrator::floorplan]]]
-        set placed [concat {*}$placed]
+        set placed {}
+        foreach shelves [dict values [olive::gmc_integrator::floorplan]] {
+            foreach shelf $shelves {
+                foreach column $shelf {
+                    lappend placed {*}$column
+                }
+            }
+        }
         list [llength $placed] [llength [lsort -unique $placed]] \
             [lsort [lmap name [dict keys $instances] {expr {$name in $placed || $name eq "capacitors" ? [continue] : $name}}]]
-    } {17 17 {}}
+    } {19 19 {}}
 
     # Every instance reaches the block's nets only, with the ports of its primitive
     equals gmc_integrator/instance_ports {

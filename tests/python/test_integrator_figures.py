@@ -22,7 +22,7 @@ def test_committed_figures_equal_this_run():
 
 
 @pytest.mark.parametrize('value, text', [(47.2375, '47.2'), (0.080434, '0.0804'), (213.62, '214'), (4.258e-11, '4.26e-11'),
-                                         (-107.79, '-108'), (0, '0')])
+                                         (-107.79, '-108'), (0, '0'), (14402.91, '14403'), (999.6, '1e3')])
 def test_number_format(value, text):
     assert figures.number(value) == text
 

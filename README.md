@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells. The integrator is sized and drawn as a schematic, and eight benches measure every row of its specification on that schematic at the five CI corners, but it has no layout yet. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -35,7 +35,7 @@ You change the design in `sizing/design.toml`, run `make sizing`, and then set t
 
 ## Integrator benches
 
-The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into plain ngspice decks in `build/benches`. `signoff/olive_ladder.toml` names each of them, so `signoff run` measures every row of the specification with them, and `signoff sim signoff/olive_ladder.toml BENCH --schematic` prints every figure of one bench. `doc/gmc_integrator.rst` is the integrator's user guide: ports, operation, the benches with their cost, the own checks, the faults and a table of every row at every corner from the last `make test`.
+The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into plain ngspice decks in `build/benches`. `signoff/olive_ladder.toml` names each of them, so `signoff run` measures every row of the specification with them, and `signoff sim signoff/olive_ladder.toml BENCH --schematic` prints every figure of one bench. `doc/gmc_integrator.rst` is the integrator's user guide: ports, operation, the layout, the benches with their cost, the own checks, the faults and a table of every row at every corner after extraction, beside the schematic's worst figure, from the last `make test`.
 
 | file | what it does |
 |---|---|
@@ -53,7 +53,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, the 
 | `make` | builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator netlist into `build/schematic`, the bench decks into `build/benches`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
 | `make device-params`, `make sizing`, `make second-opinion` | remake one of the sizing files and copy it over the committed one |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
-| `make pictures` | renders the pictures of `doc/primitives.rst` from the built GDS |
+| `make pictures` | renders the pictures of `doc/primitives.rst` and `doc/gmc_integrator.rst` from the built GDS |
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
 | `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
@@ -76,7 +76,7 @@ The sizing code imports numpy, scipy and sympy, and the tests use pytest. They a
 | folder | contents |
 |---|---|
 | layout/primitives | one Tcl file per primitive, and the shared helpers |
-| layout | GDS driver, EXTBlock step, netlist writer, resistor check and sample loader |
+| layout | the integrator's generator, GDS driver, EXTBlock step, netlist writer, resistor check and sample loader |
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
