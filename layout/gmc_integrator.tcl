@@ -87,7 +87,7 @@ proc olive::gmc_integrator::size {table instance key} {
 
 # Primitive instances, with the block net on each port
 #
-# Each entry is name {primitive params nets region}. Series stacks (M1, M2, M3
+# Each entry is name {primitive params nets}. Series stacks (M1, M2, M3
 # and M3R) are two pair rows, upper and lower, joined by their middle nets.
 proc olive::gmc_integrator::instances {table} {
     set result [dict create]
@@ -100,21 +100,21 @@ proc olive::gmc_integrator::instances {table} {
     } {
         set gates [expr {$group eq "M3" ? {GA vc GB vc} : {GA inp GB inn}}]
         dict set result $name [list matched_pair \
-            [pair_params $table $bottom nmos split] [dict merge $top $gates {B vss}] nmos]
+            [pair_params $table $bottom nmos split] [dict merge $top $gates {B vss}]]
     }
     dict set result m2_lower [list matched_pair [pair_params $table M2A2 nmos shared] \
-        {DA m2a DB m2b GA inp GB inn S vss B vss} nmos]
+        {DA m2a DB m2b GA inp GB inn S vss B vss}]
     dict set result m4 [list matched_pair [pair_params $table M4A nmos split] \
-        {DA vdd DB vdd GA ya GB yb SA xa SB xb B vss} nmos]
+        {DA vdd DB vdd GA ya GB yb SA xa SB xb B vss}]
     dict set result m4r [list matched_pair [pair_params $table M4RA nmos shared] \
-        {DA vdd DB vdd GA ya GB yb S xr B vss} nmos]
+        {DA vdd DB vdd GA ya GB yb S xr B vss}]
     dict set result m3r [list matched_pair [pair_params $table M3R1 nmos split] \
-        {DA nr GA vc SA m3r DB m3r GB vc SB xr B vss} nmos]
+        {DA nr GA vc SA m3r DB m3r GB vc SB xr B vss}]
     dict set result bias [list matched_pair [pair_params $table MSR nmos shared] \
-        {DA xr DB pb GA nref GB nref S vss B vss} nmos]
+        {DA xr DB pb GA nref GB nref S vss B vss}]
     dict set result m5 [list matched_pair \
         [dict merge [pair_params $table M5A pmos split] {form wells}] \
-        {DA vss DB vss GA a GB b SA ya SB yb} nmos]
+        {DA vss DB vss GA a GB b SA ya SB yb}]
 
     # Sinks and follower bias, each mirror split into two rows so that the block
     # stays narrow; each row keeps its own centroid and its own diode finger
@@ -130,34 +130,34 @@ proc olive::gmc_integrator::instances {table} {
                 [dict merge [mirror_params $table $type $output $input {}] \
                     [list input_fingers [lindex $diode $index] \
                           output_fingers [list [lindex $first $index] [lindex $second $index]]]] \
-                $nets [expr {$type eq "nmos" ? "nmos" : "pmos"}]]
+                $nets]
         }
     }
 
     # PMOS loads
     dict set result injection [list mirror \
         [mirror_params $table pmos MIA MD [list [size $table MIA ng] [size $table MIB ng]]] \
-        {IN nr OUT1 outp OUT2 outn S vdd B vdd} pmos]
+        {IN nr OUT1 outp OUT2 outn S vdd B vdd}]
     dict set result nrl [list matched_pair \
         [dict merge [pair_params $table MP1A pmos shared] [list form quad w2 [size $table MP2A w]]] \
-        {DA outp DB outn S s B vdd} pmos]
+        {DA outp DB outn S s B vdd}]
     dict set result cmfb [list matched_pair [pair_params $table MC1A pmos shared] \
-        {DA s DB s GA outp GB outn S vdd B vdd} pmos]
+        {DA s DB s GA outp GB outn S vdd B vdd}]
 
     # Compact every transistor row
     dict for {name entry} $result {
-        lassign $entry primitive params nets region
-        dict set result $name [list $primitive [compact $primitive $params] $nets $region]
+        lassign $entry primitive params nets
+        dict set result $name [list $primitive [compact $primitive $params] $nets]
     }
 
     # Reference resistor and capacitors
     set segments [llength [lsearch -all -index 1 [dict values $table] rppd]]
     dict set result reference [list rppd_string \
         [list w [size $table R1 w] l [size $table R1 l] segments $segments dummies 1] \
-        {A vdd B nref SUB vss} nmos]
+        {A vdd B nref SUB vss}]
     dict set result capacitors [list cmim_array \
         [dict merge [olive::cmim_array::defaults] [list w [size $table CA1 w] l [size $table CA1 l]]] \
-        {A outp B outn BOT vss} cap]
+        {A outp B outn BOT vss}]
     return $result
 }
 
@@ -407,8 +407,8 @@ proc olive::gmc_integrator::try_track {occupied net pins y centre} {
 
     # Track from the leftmost to the rightmost drop
     set xs [lmap step $plan {lindex $step 2}]
-    set track [list [expr {min([tcl::mathfunc::min {*}$xs], $centre) - $half}] [expr {$y - $half}] \
-                    [expr {max([tcl::mathfunc::max {*}$xs], $centre) + $half}] [expr {$y + $half}]]
+    set track [list [expr {[tcl::mathfunc::min {*}$xs] - $half}] [expr {$y - $half}] \
+                    [expr {[tcl::mathfunc::max {*}$xs] + $half}] [expr {$y + $half}]]
     if {[lindex $track 2] - [lindex $track 0] < 0.60} {
         lset track 2 [expr {[lindex $track 0] + 0.60}]
     }
@@ -608,7 +608,7 @@ proc olive::gmc_integrator::pins_of {name primitive nets boxes dx dy} {
     return $pins
 }
 
-# Paint the whole block into the current cell and return its port boxes
+# Paint the whole block into the current cell and return each net's track
 proc olive::gmc_integrator::draw {{sizes_path {}}} {
     variable ring_clearance
     variable region_gap
@@ -694,7 +694,7 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
         dict lappend by_net $net [list $layer $box $name $port]
     }
 
-    # Route, supplies first, then the outputs and the rest by falling pin count
+    # Route the outputs first, then the supplies and the rest by falling pin count
     set occupied [dict create]
     lassign [dict get $offsets capacitors] dx dy
     occupy occupied m5 vss [shift [dict get $boxes capacitors sheet] $dx $dy]
@@ -719,7 +719,6 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
     foreach net {inp inn outp outn vc vdd vss} {
         olive::pin $net m4 {*}[dict get $tracks $net]
     }
-    set outline [olive::extent "*"]
-    puts "gmc_integrator: [llength $order] nets routed"
-    return [dict merge $tracks [dict create bbox $outline]]
+    puts "gmc_integrator: [expr {[llength $order] + 2}] nets routed"
+    return $tracks
 }
