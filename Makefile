@@ -86,7 +86,7 @@ benches: $(DECKS) build/benches/.spiceinit
 refresh: netlists
 	cp $(NETLISTS) layout/samples/
 
-# Pictures of the primitives guide, committed with their renderer
+# Pictures of the guides, committed with their renderer
 PICTURES := mp_pmos_quad mirror_nmos_cascode mp_nmos_ring rs_typ cmim_pair gmc_integrator
 
 pictures: $(PICTURES:%=build/gds/%.gds)
@@ -177,9 +177,9 @@ check-resistors: $(RESISTOR_CELLS:%=build/extracted/%.spice)
 
 # Own check: the unity-gain frequency against g_m/(2 pi C) at every CI corner
 #
-# It runs the ac bench once more through signoff sim, which prints every figure
-# of every run, and compares them in benches/ugf_vs_gm.py. The layout is not
-# drawn yet, so the runs are on the schematic.
+# It runs the ac bench once more through signoff sim on the extracted layout,
+# which prints every figure of every run, and compares them in
+# benches/ugf_vs_gm.py.
 CI_CORNERS = $(shell $(PYTHON) -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/olive_ladder.limits.toml", "rb"))["corner"]))')
 
 check-ugf: $(SIGNOFF_OUT)

@@ -132,7 +132,7 @@ The capacitor array lies over the NMOS region. Its Metal5 bottom plate is one sh
 
 The block is routed on two layers above the primitives. Each net has one horizontal Metal4 track, and each bus or rail of the net rises to it on a vertical Metal3 drop (through via1 as well where the pin is a Metal1 rail). The capacitor's spines and sheet take a via stack straight up from the track where it passes under them. outp and outn are routed as a pair: their tracks lie one pitch apart over the same length, reaching spine A at one end and spine B at the other, and each instance's two output buses get drops side by side. Every port is labelled on its Metal4 track in the top cell.
 
-The first floorplan, drawn with the primitives as they were, covered 27,202 um2. Buses over the fingers and 1 um dummies brought it to 20,954 um2, and the split mirrors and the packed shelves to the figure in the table of rows below, under the 15,000 um2 of the area row. Each step was measured by ``signoff run signoff/olive_ladder.toml --only drc,lvs,pex`` on the GDS of that step.
+The first floorplan, drawn with the primitives as they were, covered 27,202 um2 in the sign-off's area figure. Buses over the fingers and 1 um dummies brought the bounding box to 20,954 um2 (read from that step's GDS with KLayout), and the split mirrors and the packed shelves to the figure in the table of rows below, under the 15,000 um2 of the area row.
 
 Benches
 -------
