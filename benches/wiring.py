@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-NUMBER = r'[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?'
+from sim_output import NUMBER
 SCALE = {'': 1.0, 'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3}
 
 

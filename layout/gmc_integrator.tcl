@@ -349,6 +349,25 @@ proc olive::gmc_integrator::nearest {points preferred} {
     }} $preferred] $points]
 }
 
+# TopVia1 pad of a via stack at x, y
+proc olive::gmc_integrator::stack_pad {x y} {
+    return [list [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]]
+}
+
+# Where a track at y takes a via stack up to a sheet (m5) or spine (m6), or {}
+# where it passes outside the pin or the stack's pad would meet another net
+proc olive::gmc_integrator::stack_at {occupied net layer box y} {
+    lassign $box x1 y1 x2 y2
+    if {$y < $y1 + 0.70 || $y > $y2 - 0.70} {
+        return {}
+    }
+    set x [olive::snap [expr {$layer eq "m6" ? ($x1 + $x2) / 2.0 : $x1 + 0.30}]]
+    if {$layer eq "m6" && ![clear_of $occupied m5 $net [stack_pad $x $y]]} {
+        return {}
+    }
+    return $x
+}
+
 # Metal3 drop from a pin at y_pin to a track at y_track
 proc olive::gmc_integrator::drop_box {x y_pin y_track} {
     variable wire
@@ -370,12 +389,8 @@ proc olive::gmc_integrator::try_track {occupied net pins y centre} {
         lassign $pin layer box
         lassign $box x1 y1 x2 y2
         if {$layer in {m5 m6}} {
-            # Via stack where the track passes under the sheet or spine
-            if {$y < $y1 + 0.70 || $y > $y2 - 0.70} {
-                return {}
-            }
-            set x [olive::snap [expr {$layer eq "m6" ? ($x1 + $x2) / 2.0 : $x1 + 0.30}]]
-            if {$layer eq "m6" && ![clear_of $occupied m5 $net [list [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]]]} {
+            set x [stack_at $occupied $net $layer $box $y]
+            if {$x eq {}} {
                 return {}
             }
             lappend plan [list stack $layer $x $y]
@@ -433,7 +448,7 @@ proc olive::gmc_integrator::paint_net {occupied_name net track plan y} {
         if {$kind eq "stack"} {
             via via4 $x $y
             if {$layer eq "m6"} {
-                set pad [list [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]]
+                set pad [stack_pad $x $y]
                 olive::rect via5 {*}$pad
                 occupy occupied m5 $net $pad
             }
@@ -501,11 +516,10 @@ proc olive::gmc_integrator::route_pair {occupied_name first second pins} {
             if {$layer eq "m6"} {
                 set placed 1
                 foreach net [list $first $second] box [list $box_one $box_two] track [list $y $y_second] {
-                    lassign $box x1 y1 x2 y2
-                    set x [olive::snap [expr {($x1 + $x2) / 2.0}]]
-                    set pad [list [expr {$x - 0.50}] [expr {$track - 0.50}] [expr {$x + 0.50}] [expr {$track + 0.50}]]
-                    if {$track < $y1 + 0.70 || $track > $y2 - 0.70 || ![clear_of $occupied m5 $net $pad]} {
+                    set x [stack_at $occupied $net m6 $box $track]
+                    if {$x eq {}} {
                         set placed 0
+                        break
                     }
                     dict lappend plans $net [list stack m6 $x $track]
                     lappend xs $x
