@@ -82,6 +82,20 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 
 benches: $(DECKS) build/benches/.spiceinit
 
+# Own layout rules on every GDS that make builds
+#
+# make rules-doc copies the table of figures into the rules guide, after a
+# layout change; a test holds the committed table equal to this run's.
+RULES_REPORT := build/rules/report.txt
+RULES_TABLE := build/rules/figures.rst
+.PHONY: rules rules-doc
+
+rules: $(GDS)
+	@$(PYTHON_EXE) rules/run_rules.py --out $(RULES_REPORT) --table $(RULES_TABLE) $(GDS)
+
+rules-doc: rules
+	cp $(RULES_TABLE) doc/rules_figures.rst
+
 # Copy the rebuilt reference netlists over the committed ones, after a change to the samples
 refresh: netlists
 	cp $(NETLISTS) layout/samples/
@@ -217,6 +231,7 @@ doc-figures: integrator-figures
 # The resistor check runs after the sign-off run, so that the two never
 # extract at once.
 test: all $(SIGNOFF_OUT)
+	@$(MAKE) --no-print-directory rules
 	@$(MAKE) --no-print-directory check-resistors
 	@$(MAKE) --no-print-directory integrator-figures
 	@$(TCLSH) tests/run.tcl

@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -54,10 +54,11 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, the 
 | `make device-params`, `make sizing`, `make second-opinion` | remake one of the sizing files and copy it over the committed one |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
 | `make pictures` | renders the pictures of `doc/primitives.rst` and `doc/gmc_integrator.rst` from the built GDS |
+| `make rules` | runs the library's own layout rules (guard ring, LU.b, space beside a wide line) on every GDS, described in `doc/rules.rst`; `make rules-doc` copies their figures into that guide |
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
 | `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
-| `make test` | builds, waits for one sign-off run, runs `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
+| `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
 
 A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -80,7 +81,8 @@ The sizing code imports numpy, scipy and sympy, and the tests use pytest. They a
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
+| rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
 | benches | the noise bench's post script, the ugf_vs_gm check and the reader of `signoff sim` output that both use |
 | signoff | configuration, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
-| doc | primitives guide with its pictures and their renderer, the integrator's user guide with its figures and their generator, sizing and second-opinion reports, design review table |
+| doc | primitives guide with its pictures and their renderer, the integrator's user guide with its figures and their generator, the own layout rules' guide with its figures, sizing and second-opinion reports, design review table |
