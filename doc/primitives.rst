@@ -82,13 +82,13 @@ Gates drop to Metal2 buses below the row. With ``buses beside``, drains and sour
      - A1 B1 A2 B2 B2 A2 B1 A1 repeated
      - DA, DB, S, B
    * - wells
-     - PMOS A and B, each in an NWell of its own tied to its source
+     - PMOS A and B, each in an NWell of its own tied to its source by a closed ntap ring
      - A fingers in the left well, B in the right, mirrored about the gap
      - DA, DB, GA, GB, SA, SB
 
 A pair of single fingers (``fingers 1``) cannot share a centroid and is placed side by side, A then B.
 
-Form quad sets the ratio of the cross-coupled to the diode-connected devices through w2, so a ratio slightly above 1 is set by width within one centroid. Form wells serves a PMOS whose body must follow its source. Its two wells keep the 1.80 um of NW.b1 between them, and they cannot be interleaved, so that form is mirrored but not common centroid.
+Form quad sets the ratio of the cross-coupled to the diode-connected devices through w2, so a ratio slightly above 1 is set by width within one centroid. Form wells serves a PMOS whose body must follow its source. The tie of each well is a closed ntap ring round the well's fingers (0.50 um wide, 0.40 um clear of the fingers and above every bus over them), so that the fingers lie inside a ring of their own well, as the library's guard-ring rule asks (doc/rules.rst). Its two wells keep the 1.80 um of NW.b1 between them, and they cannot be interleaved, so that form is mirrored but not common centroid.
 
 .. figure:: pictures/mp_pmos_quad.png
 

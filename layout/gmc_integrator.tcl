@@ -641,7 +641,7 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
 
         # Keep wells of other nets 0.62 um from the region's ties (NW.f1)
         if {[dict exists $params form] && [dict get $params form] eq "wells"} {
-            dict set outlines $name [grow [dict get $outlines $name] 0.10]
+            dict set outlines $name [grow [dict get $outlines $name] [expr {0.62 + 0.01 - $ring_clearance}]]
         }
     }
 

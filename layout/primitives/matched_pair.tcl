@@ -209,9 +209,14 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
     set bus_pitch 0.60
     set spacing 0.21
 
-    # Two NWells of different nets keep 1.80 um apart (NW.b1), each 0.62 um past its tie (NW.e1),
-    # which reaches 0.30 um past the fingers.
-    set gap [expr {2 * (0.30 + 0.62) + 1.80 + 0.01}]
+    # Two NWells of different nets keep 1.80 um apart (NW.b1), each 0.62 um past its tie (NW.e1).
+    # The tie reaches 0.30 um past the fingers, or in form wells, where it closes into
+    # a ring round each well, 0.40 um of clearance and a 0.50 um strip.
+    set wells [expr {$form eq "wells"}]
+    set ring_clearance 0.40
+    set ring_width 0.50
+    set reach [expr {$wells ? $ring_clearance + $ring_width : 0.30}]
+    set gap [expr {2 * ($reach + 0.62) + 1.80 + 0.01}]
     set top_y [expr {$tallest + 0.40}]
     set gate_y [expr {$lowest - 0.40}]
     set rail_height [expr {[dict get $params tie] ? 0.50 : 0.30}]
@@ -296,13 +301,24 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
         dict set boxes $net $box
     }
 
+    # Top of a well's ring, clear of the fingers, their poly and any bus above them
+    set ring_y -1e9
+    dict for {role finger} $fingers {
+        set ring_y [expr {max($ring_y, [lindex [dict get $finger diffusion] 3] + $ring_clearance,
+                              [lindex [dict get $finger poly] 3] + 0.30)}]
+    }
+    set ring_y [expr {$origin_y + $ring_y}]
+    if {!$over && $upper ne {}} {
+        set ring_y [expr {max($ring_y, [dict get $bus_y [lindex $upper end]] + $bus_width / 2 + 0.30)}]
+    }
+
     # Bulk rails, one a segment, with tie diffusion when asked
     set rail_top [expr {$origin_y + $rail_y}]
     set rail_bottom [expr {$rail_top - $rail_height}]
     set index 0
     foreach segment $segments {
         lassign $segment start end
-        set box [list [expr {$start - 0.30}] $rail_bottom [expr {$end + 0.30}] $rail_top]
+        set box [list [expr {$start - $reach}] $rail_bottom [expr {$end + $reach}] $rail_top]
         if {[dict get $params tie]} {
             olive::tie_strip $type {*}$box
         } else {
@@ -310,10 +326,19 @@ proc olive::matched_pair::draw {params {x0 0} {y0 0}} {
         }
         dict set boxes rail$index $box
 
+        # Close the tie of each well into a ring, so that its PMOS lie inside an ntap ring of their own well
+        lassign $box bx1 by1 bx2 by2
+        set tie_top $by2
+        if {$wells} {
+            set tie_top [expr {$ring_y + $ring_width}]
+            olive::tie_strip $type $bx1 $ring_y $bx2 $tie_top
+            olive::tie_strip $type $bx1 $by1 [expr {$bx1 + $ring_width}] $tie_top
+            olive::tie_strip $type [expr {$bx2 - $ring_width}] $by1 $bx2 $tie_top
+        }
+
         # NWell over the segment, tie included
         if {$type eq "pmos"} {
-            lassign $box bx1 by1 bx2 by2
-            set well_top -1e9
+            set well_top [expr {$tie_top + 0.62}]
             dict for {role finger} $fingers {
                 set well_top [expr {max($well_top, $origin_y + [lindex [dict get $finger diffusion] 3] + 0.62)}]
             }
