@@ -146,7 +146,7 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - The follower chain puts the V_T of M3, M4 and M5 and the sink mismatch in series with the signal, about 9 mV of offset sigma with small devices.
      - serious
      - The sizing code budgets the offset of every device group. The followers take their gate area from an offset share, and M1, M2 and M3 are stacks of two 10 um devices.
-     - the offset budget in doc/sizing.rst, and the offset bench over 40 fixed-seed mismatch samples at tt in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 1.59 mV sigma after extraction, inside the stretch row offset_sigma (4 mV)
+     - the offset budget in doc/sizing.rst, and the offset bench over 40 fixed-seed mismatch samples at tt in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 1.34 mV sigma after extraction, inside the stretch row offset_sigma (4 mV)
    * - C4
      - The chain and the sinks add 76 nV/rtHz at 100 kHz, mostly flicker, and even with four times the area the chain gives 53 nV/rtHz.
      - serious

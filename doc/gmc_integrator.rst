@@ -75,7 +75,7 @@ Layout
 
    The integrator, with the PMOS region at the top and the capacitor array over the NMOS region.
 
-Each row below is one primitive in a cell of its own. The NMOS rows, the M5 wells and the reference string sit in one ptap guard ring, and the PMOS rows in one ntap guard ring whose NWell is tied to vdd.
+Each row below is one primitive in a cell of its own. The NMOS rows, the M5 wells and the reference string sit in one ptap guard ring, and the PMOS rows in one ntap guard ring whose NWell is tied to vdd. Each M5 well has a closed ntap ring of its own, tied to the follower's source.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The capacitor array lies over the NMOS region. Its Metal5 bottom plate is one sh
 
 The block is routed on two layers above the primitives. Each net has one horizontal Metal4 track, and each bus or rail of the net rises to it on a vertical Metal3 drop (through via1 as well where the pin is a Metal1 rail). The capacitor's spines and sheet take a via stack straight up from the track where it passes under them. outp and outn are routed as a pair: their tracks lie one pitch apart over the same length, reaching spine A at one end and spine B at the other, and each instance's two output buses get drops side by side. Every port is labelled on its Metal4 track in the top cell.
 
-The first floorplan, drawn with the primitives as they were, covered 27,202 um2 in the sign-off's area figure. Buses over the fingers and 1 um dummies brought the bounding box to 20,954 um2 (read from that step's GDS with KLayout), and the split mirrors and the packed shelves to the figure in the table of rows below, under the 15,000 um2 of the area row.
+The first floorplan, drawn with the primitives as they were, covered 27,202 um2 in the sign-off's area figure. Buses over the fingers and 1 um dummies brought the bounding box to 20,954 um2 (read from that step's GDS with KLayout), and the split mirrors and the packed shelves to 14,403 um2 in the sign-off's figure. The closed ntap rings round the two M5 wells, drawn for the guard-ring rule, raised it to the figure in the table of rows below, under the 15,000 um2 of the area row.
 
 Benches
 -------
@@ -198,6 +198,7 @@ Own checks
 - **Sign and scale** (``tests/python/test_benches.py``, cases R1, S1 and R12). Each deck is run in plain ngspice with stand-ins whose figures are worked out in their own comments (``tests/cases/benches``): a 10 MOhm resistor reads +100 nS on the gout bench and -10 MOhm reads -100 nS; ideal transconductors of either sign give g_m of +20 or -20 uS, a DC phase of 0 or 180 degrees and a v_out of +100 or -100 mV; a known offset, supply current, third harmonic and a latching stand-in read as worked out. With the block itself at tt, a positive input gives a positive v_out, g_m and DC gain.
 - **ugf_vs_gm** (``benches/ugf_vs_gm.py``, ``make check-ugf``, case R5). It compares f_u from the ac bench with g_m / (2 pi C), where g_m and C come from the same run with the outputs free and C is the capacitance of one output at f_u: the MIM value plus the device capacitances at the operating point (and the wiring, once the layout is extracted). It passes within 10 %. On the schematic the ratio lies between 0.965 and 1.038 over the five corners and three V_C; with the MIM alone as C it would be 0.50 to 0.60.
 - **Noise groups** (``benches/noise_groups.py``, cases R7 and C4), run by the sign-off after every noise run. It fails when the device contributions do not add up to the output noise within 1 %.
+- **Own layout rules** (``rules/``, ``make rules``, described in doc/rules.rst). The guard-ring rule finds every NMOS of the block inside the ptap ring and every PMOS inside an ntap ring of its own NWell, the M5 pair inside the rings of their own wells. The largest distance from N+ Activ to a substrate tie (LU.b) and the smallest space beside a wide line on each metal layer are given in that guide's table.
 - **Sizing against the ac bench.** ``tests/python/test_gain_vs_sizing.py`` holds the sizing report's DC gain at tt within 1 dB of the ac bench. It fails: the model gives 48.5 dB and the bench 47.24 dB, 1.26 dB apart, because the model's g_out at V_C = 1.8 V is about 12 % low. It is a listed miss.
 
 Faults
@@ -222,6 +223,10 @@ Faults
      - ``tests/faults/cmfb_short.patch``: a Metal1 strap across the drain and source stripes of MC1A's first finger, in the generator only
      - lvs
      - caught: node S joins vdd, so the layout has one net fewer than the schematic
+   * - guard_ring_deleted
+     - ``tests/faults/guard_ring_deleted.patch``: neither guard ring drawn, in the generator only
+     - the own guard-ring rule, ``make rules``
+     - caught: 143 of the 163 devices lie outside a closed ring of their type; the M5 pair stays inside the rings of its own wells (``make rules`` on the patched copy)
 
 Figures
 -------
@@ -243,4 +248,3 @@ Known weaknesses
 - The paired output tracks and drops couple outp to outn by about 61 fF, which acts in the differential path as part of C per output. Other neighbouring tracks and buses couple bias nodes to signal nodes (pb to ya about 49 fF). No row is affected, but the extracted netlist carries them.
 - The noise groups follow the schematic's instance names, so they are given on the schematic only.
 - The capacitor array lies over active devices, which the kit allows but which puts the Metal5 sheet within the reach of substrate noise from the rows below.
-- No own layout rule (guard ring, LU.b, wide-metal spacing) runs on this layout yet, and the fault guard_ring_deleted is not planted.
