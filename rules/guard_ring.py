@@ -97,8 +97,9 @@ def check(layout, arguments=None):
     }
     tie_bands = {"ptap": ptap, "ntap": ntap}
 
-    # Any closed ring, whatever its well, to name a ring of the wrong tie type
-    enclosing = {kind: interior(band["contacts"]) for kind, band in tie_bands.items()}
+    # Any closed ring, whatever its well, to name a ring of the wrong tie type;
+    # a ptap ring has no well, so its closed interior is the one above
+    enclosing = {"ptap": rings["ptap"]["contacts"], "ntap": interior(ntap["contacts"])}
 
     failures = []
     for polygon in crossing.each():
