@@ -26,7 +26,7 @@ VENV := build/venv
 VENV_STAMP := $(VENV)/.installed
 
 .DELETE_ON_ERROR:
-.PHONY: all gds netlists venv benches signoff check-ugf integrator-figures doc-figures test check-resistors refresh pictures lock clean
+.PHONY: all gds netlists venv benches signoff check-ugf integrator-figures doc-figures crossings mc rc-compare test check-resistors refresh pictures lock clean
 
 all: gds netlists venv benches
 
@@ -225,6 +225,73 @@ integrator-figures: check-ugf $(SIGNOFF_OUT) $(SCHEMATIC_SIMS)
 
 doc-figures: integrator-figures
 	cp $(FIGURES) doc/gmc_integrator_figures.rst
+
+# Monte Carlo at tt on the extracted layout, 500 fixed-seed mismatch samples, outside CI
+#
+# Each bench runs into a folder of its own, because check-ugf and the schematic
+# runs empty build/signoff/olive_ladder.sim.BENCH. A sim's exit status is kept
+# out of make; a run that failed leaves no figures, and the report fails on that.
+MC_SAMPLES := 500
+MC := build/mc
+
+mc: build/gds/gmc_integrator.gds build/schematic/gmc_integrator.spice $(DECKS) build/benches/.spiceinit | $(VENV_STAMP)
+	@rm -rf $(MC) && mkdir -p $(MC)
+	@echo "mc: gout, $(MC_SAMPLES) samples at three V_C"
+	@$(SIGNOFF) sim $(CONFIG) gout --corner tt --samples $(MC_SAMPLES) --at vc=1.4,1.8,2.2 --out $(MC)/gout >$(MC)/gout.txt 2>&1 || true
+	@echo "mc: offset, $(MC_SAMPLES) samples"
+	@$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples $(MC_SAMPLES) --out $(MC)/offset >$(MC)/offset.txt 2>&1 || true
+	@echo "mc: ac, $(MC_SAMPLES) samples"
+	@$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples $(MC_SAMPLES) --out $(MC)/ac >$(MC)/ac.txt 2>&1 || true
+	@echo "mc: tune, $(MC_SAMPLES) samples"
+	@$(SIGNOFF) sim $(CONFIG) tune --corner tt --samples $(MC_SAMPLES) --out $(MC)/tune >$(MC)/tune.txt 2>&1 || true
+	@$(VENV)/bin/python benches/mc_report.py --samples $(MC_SAMPLES) \
+		--gout $(MC)/gout --offset $(MC)/offset --ac $(MC)/ac --tune $(MC)/tune \
+		--doc doc/monte_carlo.rst --pictures doc/pictures \
+		--spiceinit build/benches/.spiceinit --rerun-in $(MC)/rerun
+
+# Shortest benches at the corner crossings, outside CI
+#
+# Each bench runs once at every corner of signoff/crossings.toml, the CI
+# corners among them, with no mismatch samples. A failed bench is recorded and
+# judged by the report, which writes doc/crossings.rst.
+CROSSINGS_CONFIG := signoff/crossings.toml
+CROSSING_BENCHES := gout ac tune thd supply noise startup devvolt
+CROSSING_AT_VC := gout ac thd supply devvolt
+
+crossings: all
+	@rm -rf build/crossings
+	@mkdir -p build/crossings/devvolt
+	@for bench in $(CROSSING_BENCHES); do \
+		at=; case " $(CROSSING_AT_VC) " in *" $$bench "*) at="--at vc=1.4,1.8,2.2";; esac; \
+		echo "crossings: $$bench bench at every corner"; \
+		status=0; $(SIGNOFF) sim $(CROSSINGS_CONFIG) $$bench --samples 0 $$at >build/crossings/$$bench.txt 2>&1 \
+			|| status=$$?; \
+		echo $$status >build/crossings/$$bench.status; \
+		cp build/signoff/crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv 2>/dev/null || true; \
+	done
+	@for run in build/signoff/crossings.sim.devvolt/spec/devvolt/*/; do \
+		cp $$run/device_voltages.json build/crossings/devvolt/$$(basename $$run).json 2>/dev/null || true; \
+	done
+	@$(PYTHON) benches/crossings_report.py build/crossings doc/crossings.rst
+
+# Row figures with wire resistance, outside CI
+#
+# The sign-off extracts capacitance only, and with parasitics = "rc" on the
+# integrator its rows take far longer than CI allows. This writes a copy of the
+# configuration with rc, runs its rows and compares them with the last sign-off
+# run into doc/rc_figures.rst.
+RC := build/rc
+
+$(RC)/olive_ladder_rc.toml: $(CONFIG)
+	@mkdir -p $(RC)
+	@sed '/^ports = "inp inn outp outn vc vdd vss"$$/a parasitics = "rc"' $< >$@
+	@grep -q '^parasitics = "rc"$$' $@ || { echo "rc-compare: no integrator ports line in $<"; rm -f $@; exit 1; }
+
+rc-compare: $(SIGNOFF_OUT) $(RC)/olive_ladder_rc.toml
+	@echo "rc-compare: signoff run $(RC)/olive_ladder_rc.toml --only spec"
+	@$(SIGNOFF) run $(RC)/olive_ladder_rc.toml --only spec >$(RC)/run.txt 2>&1 || true
+	@$(PYTHON) benches/rc_compare.py build/signoff/olive_ladder/spec/values.csv \
+		build/signoff/olive_ladder_rc/spec/values.csv doc/rc_figures.rst
 
 # Own tests; those that read the sign-off report wait for one run of it
 #

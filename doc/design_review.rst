@@ -51,7 +51,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - Forty clean Monte Carlo samples bound the failure rate only below 7.2 %, and 500 below 0.6 %, which shows no 3 sigma.
      - serious
      - ``make mc`` reports mean and sigma of gout_ns at each V_C and checks that the mean less 3 sigma stays positive.
-     - open: ``make mc`` and its report
+     - ``make mc`` (``benches/mc_report.py``, doc/monte_carlo.rst), 500 samples at tt on the extracted layout in the run of 2026-12-24: the mean less 3 sigma of gout_ns is 7.05 nS, 25.9 nS and 62.4 nS at V_C = 1.4 V, 1.8 V and 2.2 V, and no sample is at or below 0, which bounds the failure rate below 0.6 %. The same run finds one sample of the 500 below the 30 dB of dc_gain (``olive:mc:dc_gain``)
    * - R9
      - Under the locked row ``olive_ladder:*`` a row that was met could fail again and still read as open.
      - serious
@@ -76,7 +76,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - At 3.6 V an output pulled low puts about 3.4 V across MP2 and MC1, above the hv rating, and no check looks at device voltages.
      - minor
      - The crossings and the high-supply run report the largest device voltages.
-     - open: ``make crossings``
+     - the devvolt bench of ``make crossings`` (``benches/device_voltages.py``, doc/crossings.rst, run of 2026-12-24), which also holds each output at vss in turn. In normal operation no device sees more than 3.09 V at any crossing. With an output held at vss the whole supply lies across MIA and MC1A, 3.6 V at tt_3v6 and ff_cold_3v6, above the 3.3 V rating, which stays open as ``olive:crossings:device_vds``, ``device_vgs`` and ``device_pulled`` at both crossings
    * - R14
      - The filter at g_m = 20 uS needs about 150,000 um2 of MIM, 86 % of the kit's recommended area per chip.
      - minor
@@ -106,7 +106,7 @@ A second reading of the plan and the specification, with nothing simulated, foun
      - The NRL ratio is chosen at the CI corners only, but the cancelled fraction is largest where the load current is least (ss at -40 C, V_C = 1.4 V), which is a crossing. The crossings run only the supply bench, whose operating point looks normal with a negative g_out, so a latching integrator would pass them.
      - serious
      - Every crossing also runs the gout bench at V_C = 1.4 V, 1.8 V and 2.2 V and fails on a negative value, and the ratio choice takes its worst case over the crossings too.
-     - the ratio rule of the sizing code, which takes its worst case over the five CI corners and the five crossings at V_C = 1.4 V, 1.8 V and 2.2 V (doc/sizing.rst). open: ``olive:crossings:gout``
+     - the ratio rule of the sizing code, which takes its worst case over the five CI corners and the five crossings at V_C = 1.4 V, 1.8 V and 2.2 V (doc/sizing.rst), and ``make crossings`` (``benches/crossings_report.py``), which runs the gout bench on the extracted layout at seven crossings and the CI corners at the three V_C and fails on a value that is not positive. The least at a crossing is 19.1 nS (ss_hot_3v0, V_C = 1.4 V) in the run of 2026-12-24 (doc/crossings.rst)
    * - S3
      - With both outputs held at 1.65 V, a source that copies the mean of outp and outn always gives 1.65 V, so thd_self_cm_pct equals thd_pct and gm_self_cm_us equals gm_us whatever the block's own output common mode is.
      - serious
@@ -141,7 +141,7 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - M3 leaves saturation once the opposite output falls below V_C - V_T3, and the held outputs of the thd and tune benches hide it. At an output common mode of 1.24 V the gain drops to 21 dB to 27 dB at V_C = 2.2 V.
      - serious
      - The output common mode is designed at 1.8 V and held over V_C by the replica injection of R4. The sizing report lists V_C - V_T3 beside the output common mode at every corner and crossing.
-     - the headroom table of doc/sizing.rst, and the ac and gout benches with free outputs at V_C = 2.2 V in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 44.8 dB to 44.9 dB and 59.5 nS to 110 nS after extraction at the CI corners. open: ``make crossings``
+     - the headroom table of doc/sizing.rst, and the ac and gout benches with free outputs at V_C = 2.2 V in ``signoff run signoff/olive_ladder.toml`` in ``make test``: 44.8 dB to 44.9 dB and 59.5 nS to 110 nS after extraction at the CI corners. ``make crossings`` runs the same benches at seven crossings (doc/crossings.rst, run of 2026-12-24): the least DC gain is 40.2 dB, at ff_hot_3v0 and V_C = 2.2 V, where the 3.0 V supply puts the output common mode at 1.59 V, 0.2 V below its lowest at the CI corners
    * - C3
      - The follower chain puts the V_T of M3, M4 and M5 and the sink mismatch in series with the signal, about 9 mV of offset sigma with small devices.
      - serious

@@ -235,15 +235,24 @@ The tables below are written by ``doc/integrator_figures.py`` from one ``make te
 
 .. include:: gmc_integrator_figures.rst
 
+Crossings and Monte Carlo
+-------------------------
+
+Two runs outside CI look where the sign-off does not. ``make crossings`` runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at seven corner crossings of process, passives, supply (3.0 V to 3.6 V) and temperature, and writes doc/crossings.rst with every figure beside the worst CI corner. Every row miss there must be listed in ``signoff/pending``, and a g_out that is not positive fails it. ``make mc`` runs 500 mismatch samples of the gout, offset, ac and tune benches at tt and writes doc/monte_carlo.rst. Both run on the extracted layout.
+
+The gout, tune, thd, supply-current, DC-gain and startup rows hold at every crossing. The least g_out is 19.1 nS (ss_hot_3v0, V_C = 1.4 V), and the least DC gain is 40.2 dB (ff_hot_3v0, V_C = 2.2 V). Over the 500 samples the mean of g_out less 3 sigma is 7.05 nS at V_C = 1.4 V, and the offset sigma is 1.58 mV (1.49 mV to 1.68 mV at 95 %), against the 1.54 mV that the sizing code predicts. These figures come from the runs of 2026-12-24.
+
 Known weaknesses
 ----------------
 
-- The stretch row input_noise is missed at ss_hot: 101.4 nV/rtHz against 100. The largest share is the injection mirror MI, which is already at the highest overdrive that keeps the replica saturated (doc/sizing.rst).
+- The stretch row input_noise is missed at ss_hot: 101.2 nV/rtHz against 100, and at the crossing ss_hot_3v0 (101.6 nV/rtHz). The largest share is the injection mirror MI, which is already at the highest overdrive that keeps the replica saturated (doc/sizing.rst).
 - The phase at f_u is -103 to -115 degrees, 13 to 25 degrees beyond an ideal integrator, from the poles of the composite and the followers. No row of the specification holds it, but the filter's Q will feel it.
 - The output common mode reaches 1.92 V at sf, inside the 1.95 V of its stretch row with 30 mV to spare.
 - The drawn NRL adds conductance rather than cancelling it (Kp2/Kp1 = 0.995), so the gain with the NRL is about 4 dB below the gain at Kp2 = Kp1.
 - The start-up time is counted from the start of the supply ramp. The output common mode follows the ramp and is within 50 mV of its final value from 9.9 us, before the ramp ends, at every CI corner.
-- Nothing here is checked at the corner crossings (``make crossings``) or over 500 Monte Carlo samples (``make mc``). Each is open in ``signoff/pending``.
+- The output common mode sits a fixed drop below vdd, so it follows the supply one to one: 1.59 V to 1.60 V at the 3.0 V crossings and 2.12 V to 2.16 V at the 3.6 V crossings (doc/crossings.rst). The stretch row's 1.35 V to 1.95 V is missed at both 3.6 V crossings.
+- With an output pulled to vss, the whole supply lies across the injection source MI and the CMFB device MC1 of that side, 3.6 V at the high supply against the 3.3 V rating of the hv devices. In normal operation no device sees more than 3.09 V at any crossing.
+- One of the 500 Monte Carlo samples at tt (sample 131) has a DC gain of 29.11 dB, below the 30 dB of dc_gain. Its input offset of -5.32 mV, multiplied by the DC gain, sets the free outputs of the ac bench 1.02 V apart, where the gain falls (doc/monte_carlo.rst).
 - The wiring adds about a quarter of a picofarad to each output (see Wiring on the outputs), most of it in the primitives' Metal2 buses and the Metal4 tracks under the Metal5 sheet, so f_u at tt falls by about a fifth from the schematic (2.72 MHz against 3.44 MHz at V_C = 1.8 V). The two outputs differ by a few percent.
 - The paired output tracks and drops couple outp to outn by about 61 fF, which acts in the differential path as part of C per output. Other neighbouring tracks and buses couple bias nodes to signal nodes (pb to ya about 49 fF). No row is affected, but the extracted netlist carries them.
 - The noise groups follow the schematic's instance names, so they are given on the schematic only.

@@ -42,6 +42,10 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/noise_groups.py` | run by the sign-off after each noise run; sums the device noise by group and refers it to the input |
 | `benches/ugf_vs_gm.py` | the own check ugf_vs_gm: f_u of the ac bench against g_m/(2 pi C) from the same run, within 10 % |
 | `benches/sim_output.py` | reads the figures that `signoff sim` prints for each run, for the two scripts above and below |
+| `benches/device_voltages.py` | the devvolt bench of `signoff/crossings.toml`: the largest drain-source, gate-source, gate-drain and bulk-source voltage on any MOS device, with the device's name |
+| `benches/mc_report.py` | writes `doc/monte_carlo.rst` from the runs of `make mc` and runs one sample again alone |
+| `benches/rc_compare.py` | compares the row figures of two sign-off runs, with and without wire resistance |
+| `benches/crossings_report.py` | writes `doc/crossings.rst` from the runs of `make crossings` and holds every row miss at a crossing against `signoff/pending` |
 | `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
 
 ## Building and checking
@@ -58,6 +62,9 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, the 
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
 | `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
+| `make mc` | runs 500 fixed-seed mismatch samples of the gout, offset, ac and tune benches at tt on the extracted layout and writes `doc/monte_carlo.rst` with its two histograms; outside CI, about 15 minutes on 4 cores |
+| `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
+| `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
 | `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
 
 A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
@@ -70,7 +77,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Python environment
 
-The sizing code imports numpy, scipy and sympy, and the tests use pytest. They are pinned in `requirements.txt` and installed once into `build/venv`. The Python tests in `tests/python` run through `tests/test_python.tcl`, so `make test` reports them with the rest. CACE will be added when the datasheet is written.
+The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its histograms with matplotlib, and the tests use pytest. They are pinned in `requirements.txt` and installed once into `build/venv`. The Python tests in `tests/python` run through `tests/test_python.tcl`, so `make test` reports them with the rest. CACE will be added when the datasheet is written.
 
 ## Repository
 
@@ -82,7 +89,7 @@ The sizing code imports numpy, scipy and sympy, and the tests use pytest. They a
 | sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
-| benches | the noise bench's post script, the ugf_vs_gm check and the reader of `signoff sim` output that both use |
-| signoff | configuration, the locked specification's copy and the pending list |
+| benches | the noise bench's post script, the device-voltage bench, the ugf_vs_gm check, the Monte Carlo and crossings reports, and the reader of `signoff sim` output |
+| signoff | configuration, the crossings' configuration, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
-| doc | primitives guide with its pictures and their renderer, the integrator's user guide with its figures and their generator, the own layout rules' guide with its figures, sizing and second-opinion reports, design review table |
+| doc | primitives guide with its pictures and their renderer, the integrator's user guide with its figures and their generator, the own layout rules' guide with its figures, sizing and second-opinion reports, Monte Carlo and corner-crossing reports, design review table |
