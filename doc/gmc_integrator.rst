@@ -242,6 +242,13 @@ Two runs outside CI look where the sign-off does not. ``make crossings`` runs th
 
 The gout, tune, thd, supply-current, DC-gain and startup rows hold at every crossing. The least g_out is 19.1 nS (ss_hot_3v0, V_C = 1.4 V), and the least DC gain is 40.2 dB (ff_hot_3v0, V_C = 2.2 V). Over the 500 samples the mean of g_out less 3 sigma is 7.05 nS at V_C = 1.4 V, and the offset sigma is 1.58 mV (1.49 mV to 1.68 mV at 95 %), against the 1.54 mV that the sizing code predicts. These figures come from the runs of 2026-12-24.
 
+Wire resistance
+---------------
+
+The sign-off extracts the layout with capacitance alone. ``make rc-compare`` runs every row once more with wire resistance as well (``parasitics = "rc"`` on the integrator) and compares the figures. In the run of 2026-12-24 every row held, and only the THD figures moved by more than 1 %, by at most 3.5 % of figures below 0.21 %. DC gain, g_out, g_m, tuning, supply current, offset, noise and start-up moved by less than 1 %. That run took 4234 s on 2 cores, most of it in the thd and startup transients, against 546 s for the same rows with capacitance alone in a ``.ci/run`` on 2 cores of the same day, so CI keeps capacitance alone to stay inside its hour.
+
+.. include:: rc_figures.rst
+
 Known weaknesses
 ----------------
 
