@@ -26,7 +26,7 @@ VENV := build/venv
 VENV_STAMP := $(VENV)/.installed
 
 .DELETE_ON_ERROR:
-.PHONY: all gds netlists venv benches signoff check-ugf integrator-figures doc-figures crossings mc rc-compare test check-resistors refresh pictures lock clean
+.PHONY: all gds netlists venv benches signoff check-ugf integrator-figures doc-figures check-model model-fit crossings mc rc-compare test check-resistors refresh pictures lock clean
 
 all: gds netlists venv benches
 
@@ -223,8 +223,39 @@ integrator-figures: check-ugf $(SIGNOFF_OUT) $(SCHEMATIC_SIMS)
 	@$(PYTHON) doc/integrator_figures.py build/signoff/olive_ladder/spec/values.csv build/checks/ac_sim.txt \
 		build/checks doc/sizing.rst build/signoff/olive_ladder/netlists/gmc_integrator.spice $(FIGURES)
 
-doc-figures: integrator-figures
+# Behavioural model, compiled with OpenVAF
+OSDI := build/osdi/gmc_integrator.osdi
+
+all: $(OSDI)
+
+$(OSDI): models/gmc_integrator.va
+	@command -v openvaf >/dev/null || { echo "osdi: openvaf is not on PATH, and $< needs it"; exit 1; }
+	@mkdir -p build/osdi
+	@echo "osdi: $<"
+	@openvaf $< -o $@ >build/osdi/openvaf.log 2>&1 || { cat build/osdi/openvaf.log; exit 1; }
+
+# Own check: the model against the extracted block at tt, ss_hot and ff_cold
+#
+# It reads the ac runs that check-ugf leaves, so make test runs it after
+# integrator-figures, and so must you.
+MODEL_FIGURES := build/doc/model_figures.rst
+
+check-model: $(OSDI) $(SIGNOFF_OUT)
+	@$(VENV)/bin/python benches/model_check.py --osdi $(OSDI) --lib models/gmc_integrator.lib \
+		--ac build/checks/ac_sim.txt --values build/signoff/olive_ladder/spec/values.csv \
+		--work build/model/check --doc $(MODEL_FIGURES)
+
+# Fit of the model's parameters, outside CI, after a design change and check-ugf
+model-fit: $(SIGNOFF_OUT)
+	@mkdir -p build/model
+	@$(SIGNOFF) sim signoff/model.toml ports --samples 0 --at vc=1.4,1.8,2.2 >build/model/ports.txt 2>&1 \
+		|| { cat build/model/ports.txt; echo "model-fit: signoff sim ports failed"; exit 1; }
+	@$(VENV)/bin/python models/fit.py --ports build/model/ports.txt --ac build/checks/ac_sim.txt \
+		--values build/signoff/olive_ladder/spec/values.csv models/gmc_integrator.lib
+
+doc-figures: integrator-figures check-model
 	cp $(FIGURES) doc/gmc_integrator_figures.rst
+	cp $(MODEL_FIGURES) doc/model_figures.rst
 
 # Monte Carlo at tt on the extracted layout, 500 fixed-seed mismatch samples, outside CI
 #
@@ -301,6 +332,7 @@ test: all $(SIGNOFF_OUT)
 	@$(MAKE) --no-print-directory rules
 	@$(MAKE) --no-print-directory check-resistors
 	@$(MAKE) --no-print-directory integrator-figures
+	@$(MAKE) --no-print-directory check-model
 	@$(TCLSH) tests/run.tcl
 
 # Copy the locked specification into the project (not used by CI)

@@ -44,17 +44,19 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/sim_output.py` | reads the figures that `signoff sim` prints for each run, for the two scripts above and below |
 | `benches/device_voltages.py` | the devvolt bench of `signoff/crossings.toml`: the largest drain-source, gate-source, gate-drain and bulk-source voltage on any MOS device, with the device's name |
 | `benches/mc_report.py` | writes `doc/monte_carlo.rst` from the runs of `make mc` and runs one sample again alone |
+| `benches/ports.sp` | the ports bench of `signoff/model.toml`: input capacitance, common-mode conductance and large-signal output current, for the model's fit |
+| `benches/model_check.py` | the own check check-model: the Verilog-A model against the extracted block |
 | `benches/rc_compare.py` | compares the row figures of two sign-off runs, with and without wire resistance |
 | `benches/crossings_report.py` | writes `doc/crossings.rst` from the runs of `make crossings` and holds every row miss at a crossing against `signoff/pending` |
 | `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
 
 ## Building and checking
 
-You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Makefile sets `PDK=ihp-sg13g2` and copies the kit's `.spiceinit` beside every deck that runs.
+You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, OpenVAF, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Makefile sets `PDK=ihp-sg13g2` and copies the kit's `.spiceinit` beside every deck that runs.
 
 | command | what it does |
 |---|---|
-| `make` | builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator netlist into `build/schematic`, the bench decks into `build/benches`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
+| `make` | compiles the Verilog-A model with OpenVAF into `build/osdi`, builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator netlist into `build/schematic`, the bench decks into `build/benches`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
 | `make device-params`, `make sizing`, `make second-opinion` | remake one of the sizing files and copy it over the committed one |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
 | `make pictures` | renders the pictures of `doc/primitives.rst` and `doc/gmc_integrator.rst` from the built GDS |
@@ -63,6 +65,8 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, the 
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
 | `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
 | `make mc` | runs 500 fixed-seed mismatch samples of the gout, offset, ac and tune benches at tt on the extracted layout and writes `doc/monte_carlo.rst` with its two histograms; outside CI, about 15 minutes on 4 cores |
+| `make check-model` | runs the ac, tune, thd and supply decks with the Verilog-A model in place of the block at tt, ss_hot and ff_cold, and holds each figure against the extracted block in the last sign-off run; part of `make test` |
+| `make model-fit` | fits the model's parameters to the extracted block again and writes `models/gmc_integrator.lib`; outside CI, after `make test` |
 | `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
 | `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
 | `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
@@ -86,6 +90,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | layout/primitives | one Tcl file per primitive, and the shared helpers |
 | layout | the integrator's generator, GDS driver, EXTBlock step, netlist writer, resistor check and sample loader |
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
+| models | the integrator's Verilog-A model, its fit script and the fitted parameters |
 | sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
