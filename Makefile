@@ -96,15 +96,42 @@ rules: $(GDS)
 rules-doc: rules
 	cp $(RULES_TABLE) doc/rules_figures.rst
 
+# Abstract of each block, written by Magic from the GDS that make builds
+#
+# The macro takes the GDS bounding box from KLayout, because Magic's own stops
+# short of the thick-oxide marker that it grows when it writes GDS. make lef
+# copies the abstracts over the committed ones, after a layout change.
+LEFS := $(BLOCKS:%=build/lef/%.lef)
+GDS_BBOX := $(PYTHON_EXE) -c 'import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); \
+	box = layout.top_cell().dbbox(); print(f"{box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")'
+.PHONY: lef
+
+all: $(LEFS)
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@echo "lef: $*"
+	@rm -rf build/lef/$* && mkdir -p build/lef/$*
+	@bbox=$$($(GDS_BBOX) $<) || { echo "lef: no bounding box from $<"; exit 1; }; \
+	cd build/lef/$* && OLIVE_CELL=$* OLIVE_GDS=$(CURDIR)/$< OLIVE_LEF=$(CURDIR)/$@ OLIVE_BBOX="$$bbox" \
+		$(MAGIC) $(CURDIR)/layout/lef.tcl </dev/null >magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+
+lef: $(LEFS)
+	@mkdir -p lef
+	cp $(LEFS) lef/
+
 # Copy the rebuilt reference netlists over the committed ones, after a change to the samples
 refresh: netlists
 	cp $(NETLISTS) layout/samples/
 
-# Pictures of the guides, committed with their renderer
+# Pictures of the guides, committed with their renderer, and the schematics as SVG from xschem
 PICTURES := mp_pmos_quad mirror_nmos_cascode mp_nmos_ring rs_typ cmim_pair gmc_integrator
+
+SCHEMATIC_PICTURES := gmc_integrator tb_ac
 
 pictures: $(PICTURES:%=build/gds/%.gds)
 	@for cell in $(PICTURES); do $(PYTHON_EXE) doc/render.py build/gds/$$cell.gds doc/pictures/$$cell.png || exit 1; done
+	@for sch in $(SCHEMATIC_PICTURES); do xschem/picture.sh xschem/$$sch.sch doc/pictures/$$sch.svg || exit 1; done
 
 # Python environment, made once
 $(VENV_STAMP): requirements.txt

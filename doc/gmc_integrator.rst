@@ -32,6 +32,60 @@ Ports
 
 The symbol is ``xschem/gmc_integrator.sym`` and the schematic ``xschem/gmc_integrator.sch``. ``make`` netlists the schematic into ``build/schematic/gmc_integrator.spice``.
 
+``make`` also writes the block's LEF abstract ``build/lef/gmc_integrator.lef`` from the GDS with Magic, and ``lef/gmc_integrator.lef`` is its committed copy, which ``make lef`` renews after a layout change. The macro is 108.26 um by 134.08 um, the bounding box of the GDS. Each pin is the Metal4 track that carries the port's label, given below in the layout's own coordinates, whose origin lies 2.24 um right of and 1.27 um above the macro's lower left corner. Obstructions cover the rest of the metal from Metal1 to TopMetal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+     - layer
+     - x (um)
+     - y (um)
+   * - inp
+     - input
+     - signal
+     - Metal4
+     - 46.65 to 51.75
+     - 94.05 to 94.35
+   * - inn
+     - input
+     - signal
+     - Metal4
+     - 44.85 to 52.35
+     - 93.45 to 93.75
+   * - outp
+     - output
+     - signal
+     - Metal4
+     - 1.70 to 102.08
+     - 99.45 to 99.75
+   * - outn
+     - output
+     - signal
+     - Metal4
+     - 1.70 to 102.08
+     - 100.05 to 100.35
+   * - vc
+     - input
+     - signal
+     - Metal4
+     - 58.65 to 73.95
+     - 43.65 to 43.95
+   * - vdd
+     - inout
+     - power
+     - Metal4
+     - 1.62 to 73.35
+     - 109.65 to 109.95
+   * - vss
+     - inout
+     - ground
+     - Metal4
+     - 3.34 to 73.35
+     - 62.25 to 62.55
+
 Sign and scale
 --------------
 
@@ -74,6 +128,14 @@ Layout
 .. figure:: pictures/gmc_integrator.png
 
    The integrator, with the PMOS region at the top and the capacitor array over the NMOS region.
+
+.. figure:: pictures/gmc_integrator.svg
+
+   The schematic that the layout is held to (``xschem/gmc_integrator.sch``), exported by xschem.
+
+.. figure:: pictures/tb_ac.svg
+
+   The ac testbench (``xschem/tb_ac.sch``), exported by xschem. The other seven testbenches follow the same pattern.
 
 Each row below is one primitive in a cell of its own. The NMOS rows, the M5 wells and the reference string sit in one ptap guard ring, and the PMOS rows in one ntap guard ring whose NWell is tied to vdd. Each M5 well has a closed ntap ring of its own, tied to the follower's source.
 
@@ -275,5 +337,6 @@ Known weaknesses
 - One of the 500 Monte Carlo samples at tt (sample 131) has a DC gain of 29.11 dB, below the 30 dB of dc_gain. Its input offset of -5.32 mV, multiplied by the DC gain, sets the free outputs of the ac bench 1.02 V apart, where the gain falls (doc/monte_carlo.rst).
 - The wiring adds about a quarter of a picofarad to each output (see Wiring on the outputs), most of it in the primitives' Metal2 buses and the Metal4 tracks under the Metal5 sheet, so f_u at tt falls by about a fifth from the schematic (2.72 MHz against 3.44 MHz at V_C = 1.8 V). The two outputs differ by a few percent.
 - The paired output tracks and drops couple outp to outn by about 61 fF, which acts in the differential path as part of C per output. Other neighbouring tracks and buses couple bias nodes to signal nodes (pb to ya about 49 fF). No row is affected, but the extracted netlist carries them.
+- In the LEF, inp and inn lie under the capacitor array's Metal5 sheet, walled in by Metal4 obstructions, so a router cannot reach them. outp, outn and vss can be reached only along Metal4 from the block's edge. Until their tracks are brought to the edge, you connect the inputs by hand at the top level. This is open in ``signoff/pending``.
 - The noise groups follow the schematic's instance names, so they are given on the schematic only.
 - The capacitor array lies over active devices, which the kit allows but which puts the Metal5 sheet within the reach of substrate noise from the rows below.

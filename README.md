@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -60,6 +60,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make device-params`, `make sizing`, `make second-opinion` | remake one of the sizing files and copy it over the committed one |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
 | `make pictures` | renders the pictures of `doc/primitives.rst` and `doc/gmc_integrator.rst` from the built GDS |
+| `make lef` | writes the integrator's LEF abstract with Magic from its GDS into `build/lef`, as `make` does, and copies it over `lef/gmc_integrator.lef`, after a layout change |
 | `make rules` | runs the library's own layout rules (guard ring, LU.b, space beside a wide line) on every GDS, described in `doc/rules.rst`; `make rules-doc` copies their figures into that guide |
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
@@ -88,8 +89,9 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | folder | contents |
 |---|---|
 | layout/primitives | one Tcl file per primitive, and the shared helpers |
-| layout | the integrator's generator, GDS driver, EXTBlock step, netlist writer, resistor check and sample loader |
+| layout | the integrator's generator, GDS driver, LEF driver, EXTBlock step, netlist writer, resistor check and sample loader |
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
+| lef | the integrator's LEF abstract, written by `make lef` and held equal to the build's by the sign-off |
 | models | the integrator's Verilog-A model, its fit script and the fitted parameters |
 | sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
