@@ -26,7 +26,7 @@ VENV := build/venv
 VENV_STAMP := $(VENV)/.installed
 
 .DELETE_ON_ERROR:
-.PHONY: all gds netlists venv benches signoff check-ugf integrator-figures doc-figures check-model model-fit crossings mc rc-compare test check-resistors refresh pictures lock clean
+.PHONY: all gds netlists venv benches signoff check-ugf integrator-figures doc-figures check-model model-fit filter-cell sfg crossings mc rc-compare test check-resistors refresh pictures lock clean
 
 all: gds netlists venv benches
 
@@ -157,7 +157,7 @@ device-params:
 #
 # The build writes both into build/sizing, where the sign-off holds them equal
 # to the committed copies. make sizing copies them over after a design change.
-SIZING_CODE := $(wildcard sizing/*.py)
+SIZING_CODE := $(filter-out sizing/ladder.py sizing/sfg.py sizing/filter_cell.py,$(wildcard sizing/*.py))
 SIZING := build/sizing/gmc_integrator.sizes build/sizing/sizing.rst
 
 $(SIZING) &: $(SIZING_CODE) sizing/design.toml sizing/device_params.txt | $(VENV_STAMP)
@@ -284,6 +284,41 @@ doc-figures: integrator-figures check-model
 	cp $(FIGURES) doc/gmc_integrator_figures.rst
 	cp $(MODEL_FIGURES) doc/model_figures.rst
 
+# Integrator figures at its own output common mode, for the filter's sizing
+#
+# make filter-cell copies the table over the committed one, and the Python
+# tests hold the two equal.
+FILTER_CELL := build/sizing/filter_cell.toml
+
+$(FILTER_CELL): benches/filter_cell.sp sizing/filter_cell.py signoff/model.toml \
+		build/gds/gmc_integrator.gds build/schematic/gmc_integrator.spice | $(VENV_STAMP)
+	@mkdir -p build/sizing
+	@$(SIGNOFF) sim signoff/model.toml filter_cell --samples 0 --at vc=1.4,1.8,2.2 >build/sizing/filter_cell.txt 2>&1 \
+		|| { cat build/sizing/filter_cell.txt; echo "filter-cell: signoff sim filter_cell failed"; exit 1; }
+	@$(VENV)/bin/python sizing/filter_cell.py build/sizing/filter_cell.txt $@
+
+filter-cell:
+	@rm -f $(FILTER_CELL)
+	@$(MAKE) --no-print-directory $(FILTER_CELL)
+	cp $(FILTER_CELL) sizing/filter_cell.toml
+
+# Elliptic lowpass: the signal-flow graph onto integrator instances and its tables
+SFG := build/sizing/elliptic_lpf.tables
+
+SFG_DOC := build/doc/elliptic_lpf_figures.rst
+
+$(SFG): sizing/sfg.py sizing/ladder.py sizing/filter_cell.toml | $(VENV_STAMP)
+	@mkdir -p build/sizing build/doc
+	@$(VENV)/bin/python sizing/sfg.py --cell sizing/filter_cell.toml --tables $@ --doc $(SFG_DOC) >build/sizing/sfg.txt \
+		|| { cat build/sizing/sfg.txt; rm -f $@; exit 1; }
+	@echo "sfg: wrote $@ and $(SFG_DOC)"
+
+sfg:
+	@rm -f $(SFG)
+	@$(MAKE) --no-print-directory $(SFG)
+	cp $(SFG) sizing/elliptic_lpf.tables
+	cp $(SFG_DOC) doc/elliptic_lpf_figures.rst
+
 # Monte Carlo at tt on the extracted layout, 500 fixed-seed mismatch samples, outside CI
 #
 # Each bench runs into a folder of its own, because check-ugf and the schematic
@@ -355,7 +390,7 @@ rc-compare: $(SIGNOFF_OUT) $(RC)/olive_ladder_rc.toml
 #
 # The resistor check runs after the sign-off run, so that the two never
 # extract at once.
-test: all $(SIGNOFF_OUT)
+test: all $(SIGNOFF_OUT) $(FILTER_CELL) $(SFG)
 	@$(MAKE) --no-print-directory rules
 	@$(MAKE) --no-print-directory check-resistors
 	@$(MAKE) --no-print-directory integrator-figures

@@ -1,0 +1,408 @@
+#!/usr/bin/env python3
+# Signal-flow graph of the elliptic lowpass onto gmc_integrator instances
+#
+# Maps the ladder of sizing/ladder.py onto eight instances, counts every
+# instance's output and input capacitance into its node, puts an rppd resistor
+# in series with each node's MIM for phase lead, predistorts the node
+# capacitances over the CI corners, and writes the filter's tables.
+#
+#     python3 sizing/sfg.py --cell sizing/filter_cell.toml --tables sizing/elliptic_lpf.tables --doc FILE
+
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy
+from scipy.optimize import minimize
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ladder  # noqa: E402
+
+EDGE_HZ = 138e3
+RIPPLE_TARGET_DB = 0.9
+EDGE_TOLERANCE = 0.01
+DELAY_BAND_HZ = (34.5e3, 138e3)
+CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
+CONTROLS = ('1.4', '1.8', '2.2')
+CELL_FIGURES = ('gm_us', 'gout_ns', 'cout_pf', 'cin_pf', 'delay_ns', 'vcm_v', 'idd_ua', 'cmim_pf', 'rppd_ohm')
+VDD = 3.3
+
+# Instances: name, input node, output node, sign of the current into the output node
+INSTANCES = (
+    ('xin1', 'in', 'n1', 1),
+    ('xin2', 'in', 'n1', 1),
+    ('xt1', 'n1', 'n1', -1),
+    ('xl1', 'nl', 'n1', -1),
+    ('x1l', 'n1', 'nl', 1),
+    ('x3l', 'n3', 'nl', -1),
+    ('xl3', 'nl', 'n3', 1),
+    ('xt3', 'n3', 'n3', -1),
+)
+NODES = ('n1', 'nl', 'n3')
+
+# cap_cmim per unit area at tt, from the integrator's own 4 x 9.08 um x 9.08 um = 0.50049 pF
+CMIM_FF_PER_UM2 = 500.49 / (4 * 9.08 * 9.08)
+CMIM_SIDE_UM = (5.0, 30.0)
+# rppd per square and per end at tt (doc/primitives.rst), and the string's segment width
+RPPD_SHEET = 260.0
+RPPD_END = 35.0
+RPPD_WIDTH_UM = 2.0
+RPPD_LENGTH_UM = (1.0, 40.0)
+
+
+class SfgError(Exception):
+    pass
+
+
+def read_cell(path):
+    """{(corner, vc): figures} of the integrator as the filter sees it, in SI units."""
+    try:
+        with open(path, 'rb') as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise SfgError(f'sfg: cannot read {path}: {error.strerror}') from None
+    except tomllib.TOMLDecodeError as error:
+        raise SfgError(f'sfg: {path} is not TOML: {error}') from None
+    scale = {'gm_us': 1e-6, 'gout_ns': 1e-9, 'cout_pf': 1e-12, 'cin_pf': 1e-12, 'delay_ns': 1e-9, 'vcm_v': 1,
+             'idd_ua': 1e-6, 'cmim_pf': 1e-12, 'rppd_ohm': 1}
+    cell = {}
+    for corner in CORNERS:
+        for control in CONTROLS:
+            try:
+                entry = data[corner][control]
+                figures = {name: float(entry[name]) * scale[name] for name in CELL_FIGURES}
+            except (KeyError, TypeError, ValueError) as error:
+                raise SfgError(f'sfg: {path} has no usable figure {error} at {corner}, V_C = {control} V') from None
+            for name in ('gm_us', 'cout_pf', 'cin_pf', 'idd_ua', 'cmim_pf', 'rppd_ohm'):
+                if not figures[name] > 0:
+                    raise SfgError(f'sfg: {path} gives {name} = {entry[name]} at {corner}, V_C = {control} V')
+            cell[(corner, control)] = figures
+
+    # Scale the passives of every corner to those at tt
+    for (corner, control), figures in cell.items():
+        figures['cmim_ratio'] = figures['cmim_pf'] / cell[('tt', control)]['cmim_pf']
+        figures['rppd_ratio'] = figures['rppd_ohm'] / cell[('tt', control)]['rppd_ohm']
+    return cell
+
+
+def prototype_capacitances(values, gm):
+    """Per-side node and floating capacitances that realise the ladder at EDGE_HZ with g_m."""
+    omega = 2 * math.pi * EDGE_HZ
+    elements = values.elements()
+    return {'n1': elements['C1'] * gm / omega, 'nl': elements['L2'] * gm / omega,
+            'n3': elements['C3'] * gm / omega, 'c2': elements['C2'] * gm / omega}
+
+
+def node_parasitics(figures):
+    """Capacitance that the instances put on each node: every joined output and every reader."""
+    found = {node: 0.0 for node in NODES}
+    for _, source, target, _ in INSTANCES:
+        found[target] += figures['cout']
+        if source in found:
+            found[source] += figures['cin']
+    return found
+
+
+def response(frequencies, design, figures):
+    """v(n3) / v(in) of the half circuit at each frequency, one figure set for every instance."""
+    index = {node: k for k, node in enumerate(NODES)}
+    s = 2j * math.pi * numpy.asarray(frequencies, dtype=float)
+    matrix = numpy.zeros((len(s), 3, 3), complex)
+    drive = numpy.zeros((len(s), 3), complex)
+    delay = numpy.exp(-s * figures['delay'])
+    for _, source, target, sign in INSTANCES:
+        current = sign * figures['gm'] * delay
+        if source == 'in':
+            drive[:, index[target]] += current
+        else:
+            matrix[:, index[target], index[source]] -= current
+            matrix[:, index[source], index[source]] += s * figures['cin']
+        matrix[:, index[target], index[target]] += 2 * figures['gout'] + s * figures['cout']
+    for node in NODES:
+        capacitance = design['mim'][node] * figures['cmim_ratio']
+        resistance = design['rppd'][node] * figures['rppd_ratio']
+        matrix[:, index[node], index[node]] += s * capacitance / (1 + s * resistance * capacitance)
+    floating = s * design['mim']['c2'] * figures['cmim_ratio']
+    for first, second in (('n1', 'n3'), ('n3', 'n1')):
+        matrix[:, index[first], index[first]] += floating
+        matrix[:, index[first], index[second]] -= floating
+    return numpy.linalg.solve(matrix, drive[..., None])[:, index['n3'], 0]
+
+
+def ideal_figures(gm):
+    return {'gm': gm, 'gout': 0.0, 'cout': 0.0, 'cin': 0.0, 'delay': 0.0, 'cmim_ratio': 1.0, 'rppd_ratio': 1.0}
+
+
+def figures_of(cell, corner, control):
+    entry = cell[(corner, control)]
+    return {'gm': entry['gm_us'], 'gout': entry['gout_ns'], 'cout': entry['cout_pf'], 'cin': entry['cin_pf'],
+            'delay': entry['delay_ns'], 'cmim_ratio': entry['cmim_ratio'], 'rppd_ratio': entry['rppd_ratio']}
+
+
+def passband(frequencies, gain_db):
+    """Passband edge, ripple and peak of a response in dB.
+
+    The band ends at the transmission zero, the deepest point of the sweep. The
+    edge is the highest frequency below it where the gain is 1 dB under the
+    passband peak. The ripple is the peak less the lowest gain up to the last
+    local maximum below the edge, so the roll-off at the edge is left out and
+    a peak that rises from the DC gain counts in full.
+    """
+    notch = int(numpy.argmin(gain_db))
+    band_f, band_g = frequencies[:notch], gain_db[:notch]
+    if len(band_g) < 3:
+        raise SfgError('sfg: the response has no passband below its transmission zero')
+    peak = band_g.max()
+    above = numpy.nonzero(band_g >= peak - 1.0)[0]
+    last = above[-1]
+    if last + 1 >= len(band_g):
+        raise SfgError('sfg: the response has no passband edge below its transmission zero')
+    g0, g1 = band_g[last], band_g[last + 1]
+    f0, f1 = band_f[last], band_f[last + 1]
+    edge = f0 * (f1 / f0) ** ((peak - 1.0 - g0) / (g1 - g0))
+    inside = band_g[:last + 1]
+    maxima = [0] + [k for k in range(1, len(inside) - 1) if inside[k] >= inside[k - 1] and inside[k] >= inside[k + 1]]
+    trough = inside[:maxima[-1] + 1].min()
+    return edge, peak - trough, peak
+
+
+def measures(design, figures, values):
+    """Passband edge, ripple, stopband attenuation and group-delay spread of one figure set."""
+    frequencies = numpy.geomspace(1e3, 2e6, 6001)
+    gains = response(frequencies, design, figures)
+    gain_db = 20 * numpy.log10(numpy.abs(gains))
+    edge, ripple, peak = passband(frequencies, gain_db)
+    stop = frequencies >= values.stopband_edge * edge
+    attenuation = peak - gain_db[stop].max()
+    band = numpy.geomspace(*DELAY_BAND_HZ, 401)
+    phase = numpy.unwrap(numpy.angle(response(band, design, figures)))
+    delay = -numpy.gradient(phase, 2 * math.pi * band)
+    return {'edge_hz': edge, 'ripple_db': ripple, 'stopband_db': attenuation,
+            'gdd_us': (delay.max() - delay.min()) * 1e6, 'peak_db': peak}
+
+
+def build_design(multipliers, values, cell):
+    """MIM and rppd of each node for multipliers on the prototype's capacitances."""
+    nominal = cell[('tt', '1.8')]
+    gm = nominal['gm_us']
+    proto = prototype_capacitances(values, gm)
+    parasitic = node_parasitics({'cout': nominal['cout_pf'], 'cin': nominal['cin_pf']})
+    mim, rppd = {}, {}
+    for node, factor in zip(('n1', 'nl', 'n3', 'c2'), multipliers):
+        mim[node] = factor * proto[node] - parasitic.get(node, 0.0)
+        if mim[node] <= 0:
+            raise SfgError(f'sfg: the parasitics at {node} exceed its capacitance')
+    for node in NODES:
+        rppd[node] = nominal['delay_ns'] / mim[node]
+    return {'gm': gm, 'mim': mim, 'rppd': rppd, 'multipliers': list(multipliers)}
+
+
+def predict(design, values, cell):
+    """Figures at every corner and V_C."""
+    return {(corner, control): measures(design, figures_of(cell, corner, control), values)
+            for corner in CORNERS for control in CONTROLS}
+
+
+def fit(values, cell, target=RIPPLE_TARGET_DB):
+    """Predistort the node capacitances; a corner that cannot reach the target fails by name."""
+    def cost(multipliers):
+        try:
+            design = build_design(multipliers, values, cell)
+        except SfgError:
+            return 1e6
+        total = 0.0
+        for corner in CORNERS:
+            found = measures(design, figures_of(cell, corner, '1.8'), values)
+            total += max(0.0, found['ripple_db'] - (target - 0.03)) ** 2 * 100
+            if corner == 'tt':
+                total += (found['edge_hz'] / EDGE_HZ - 1) ** 2 * 1e4
+        return total + 1e-3 * sum((factor - 1) ** 2 for factor in multipliers)
+
+    start = [1.0, 1.0, 1.0, 1.0]
+    result = minimize(cost, start, method='Nelder-Mead', options={'xatol': 1e-5, 'fatol': 1e-9, 'maxiter': 4000})
+    design = build_design(result.x, values, cell)
+    failing = []
+    for corner in CORNERS:
+        found = measures(design, figures_of(cell, corner, '1.8'), values)
+        if found['ripple_db'] > target:
+            failing.append(f'{corner} ({found["ripple_db"]:.3f} dB)')
+    tt = measures(design, figures_of(cell, 'tt', '1.8'), values)
+    if abs(tt['edge_hz'] / EDGE_HZ - 1) > EDGE_TOLERANCE:
+        failing.append(f'tt edge ({tt["edge_hz"] / 1e3:.2f} kHz)')
+    if failing:
+        raise SfgError(f'sfg: the fit reaches no {target} dB of ripple at ' + ', '.join(failing))
+    return design
+
+
+def cmim_array(capacitance):
+    """Square cap_cmim units: side in um and count, for the capacitance at tt."""
+    area = capacitance * 1e15 / CMIM_FF_PER_UM2
+    count = max(1, math.ceil(area / CMIM_SIDE_UM[1] ** 2))
+    side = round(math.sqrt(area / count) / 0.005) * 0.005
+    if side < CMIM_SIDE_UM[0]:
+        raise SfgError(f'sfg: {capacitance * 1e12:.3f} pF needs units below {CMIM_SIDE_UM[0]} um')
+    return side, count, count * side * side * CMIM_FF_PER_UM2 * 1e-15
+
+
+def rppd_string(resistance):
+    """rppd segments of RPPD_WIDTH_UM: count and length in um for the resistance at tt."""
+    ends = 2 * RPPD_END / RPPD_WIDTH_UM
+    for count in range(1, 50):
+        body = resistance / count - ends
+        length = body * (RPPD_WIDTH_UM + 0.012) / RPPD_SHEET
+        if RPPD_LENGTH_UM[0] <= length <= RPPD_LENGTH_UM[1]:
+            length = round(length / 0.005) * 0.005
+            return count, length, count * (RPPD_SHEET * length / (RPPD_WIDTH_UM + 0.012) + ends)
+    raise SfgError(f'sfg: no rppd string of {RPPD_WIDTH_UM} um segments makes {resistance:.1f} ohm')
+
+
+def tables(design, predicted, cell, command):
+    """The filter's instance, capacitor and resistor tables and its predicted figures, as text."""
+    lines = [f'# elliptic_lpf tables, generated by {command}', '']
+    lines.append('# instance  input  output  sign  V_C')
+    for name, source, target, sign in INSTANCES:
+        wiring = 'straight' if sign > 0 else 'crosswise'
+        lines.append(f'{name}  {source}  {target}  {wiring}  vc')
+    lines += ['', '# capacitor  node  per side (pF)  cap_cmim side (um)  units  drawn (pF)']
+    area = 0.0
+    for node in NODES + ('c2',):
+        side, count, drawn = cmim_array(design['mim'][node])
+        area += 2 * count * side * side
+        where = 'n1 to n3' if node == 'c2' else node
+        lines.append(f'c_{node}  {where}  {design["mim"][node] * 1e12:.4f}  {side:.3f}  {count}  {drawn * 1e12:.4f}')
+    lines += ['', '# resistor  node  per side (ohm)  rppd width (um)  segments  segment length (um)  drawn (ohm)']
+    for node in NODES:
+        count, length, drawn = rppd_string(design['rppd'][node])
+        lines.append(f'r_{node}  {node}  {design["rppd"][node]:.1f}  {RPPD_WIDTH_UM:.2f}  {count}  {length:.3f}  '
+                     f'{drawn:.1f}')
+    idd = cell[('tt', '1.8')]['idd_ua']
+    lines += ['', f'# MIM area of both sides: {area:.0f} um2',
+              f'# supply current of the eight instances at tt: {8 * idd * 1e6:.0f} uA, {8 * idd * VDD * 1e3:.2f} mW',
+              '', '# corner  V_C  edge (kHz)  ripple (dB)  stopband (dB)  group-delay spread (us)']
+    for (corner, control), found in predicted.items():
+        lines.append(f'{corner}  {control}  {found["edge_hz"] / 1e3:.2f}  {found["ripple_db"]:.3f}  '
+                     f'{found["stopband_db"]:.2f}  {found["gdd_us"]:.2f}')
+    return '\n'.join(lines) + '\n'
+
+
+def rst_table(header, rows):
+    lines = ['.. list-table::', '   :header-rows: 1', '']
+    for cells in [header] + rows:
+        lines.append(f'   * - {cells[0]}')
+        lines += [f'     - {cell}' for cell in cells[1:]]
+    return lines + ['']
+
+
+def rst(values, design, predicted, cell, command):
+    """The guide's generated tables."""
+    elements = values.elements()
+    lines = ['..', f'   Generated by {command}, so run it again instead of editing.', '']
+    lines += rst_table(['element', 'normalised value'],
+                       [[name, f'{value:.6f}'] for name, value in elements.items()]
+                       + [['transmission zero (rad/s)', f'{values.transmission_zero:.6f}'],
+                          ['stopband edge (rad/s)', f'{values.stopband_edge:.6f}']])
+    lines += rst_table(['instance', 'input node', 'output node', 'wiring', 'V_C'],
+                       [[name, source, target, 'straight' if sign > 0 else 'crosswise', 'vc']
+                        for name, source, target, sign in INSTANCES])
+    rows = []
+    for node in NODES + ('c2',):
+        side, count, drawn = cmim_array(design['mim'][node])
+        rows.append([f'c_{node}', 'n1 to n3' if node == 'c2' else node, f'{design["mim"][node] * 1e12:.3f}',
+                     f'{side:.3f}', str(count), f'{drawn * 1e12:.3f}'])
+    lines += rst_table(['capacitor', 'node', 'per side (pF)', 'cap_cmim unit side (um)', 'units per side',
+                        'drawn per side (pF)'], rows)
+    rows = []
+    for node in NODES:
+        count, length, drawn = rppd_string(design['rppd'][node])
+        rows.append([f'r_{node}', node, f'{design["rppd"][node]:.1f}', f'{RPPD_WIDTH_UM:.1f}', str(count),
+                     f'{length:.3f}', f'{drawn:.1f}'])
+    lines += rst_table(['resistor', 'node', 'per side (ohm)', 'rppd width (um)', 'segments',
+                        'segment length (um)', 'drawn per side (ohm)'], rows)
+    area = sum(2 * count * side * side for side, count, _ in (cmim_array(design['mim'][node])
+                                                               for node in NODES + ('c2',)))
+    idd = cell[('tt', '1.8')]['idd_ua']
+    lines += [f'The MIM takes {area:.0f} um2 for both sides. The eight instances draw {8 * idd * 1e6:.0f} uA at tt, '
+              f'{8 * idd * VDD * 1e3:.2f} mW at 3.3 V. The node capacitances are the prototype\'s times '
+              + ', '.join(f'{factor:.4f}' for factor in design['multipliers']) + ' (C1, L2, C3, C2).', '']
+    rows = []
+    for corner in CORNERS:
+        middle = predicted[(corner, '1.8')]
+        rows.append([corner, f'{middle["edge_hz"] / 1e3:.2f}', f'{middle["ripple_db"]:.3f}',
+                     f'{middle["stopband_db"]:.2f}', f'{middle["gdd_us"]:.2f}',
+                     f'{predicted[(corner, "1.4")]["edge_hz"] / 1e3:.2f}',
+                     f'{predicted[(corner, "2.2")]["edge_hz"] / 1e3:.2f}'])
+    lines += rst_table(['corner', 'edge at V_C = 1.8 V (kHz)', 'ripple (dB)', 'stopband (dB)',
+                        'group-delay spread (us)', 'cutoff at V_C = 1.4 V (kHz)', 'cutoff at V_C = 2.2 V (kHz)'], rows)
+    return '\n'.join(lines)
+
+
+def model_netlist(design, corner, control_v, library, osdi):
+    """An ngspice deck of the filter from the Verilog-A model, for a second simulation of the graph."""
+    lines = ['* elliptic_lpf from the behavioural model of gmc_integrator', '.control', f'pre_osdi {osdi}', '.endc',
+             f'.include "{library}"', 'vdd vdd 0 3.3', f'vcv vc 0 {control_v}',
+             'vsp inp_p 0 dc 1.8 ac 0.5', 'vsn inp_n 0 dc 1.8 ac -0.5']
+    node = {'in': 'inp', 'n1': 'n1', 'nl': 'nl', 'n3': 'n3'}
+    for name, source, target, sign in INSTANCES:
+        positive, negative = (f'{node[source]}_p', f'{node[source]}_n')
+        if sign < 0:
+            positive, negative = negative, positive
+        lines.append(f'N{name} {positive} {negative} {target}_p {target}_n vc vdd 0 gmc_integrator_{corner}')
+    for target in NODES:
+        for side in ('p', 'n'):
+            lines.append(f'r{target}{side} {target}_{side} m{target}{side} {design["rppd"][target]:.6g}')
+            lines.append(f'c{target}{side} m{target}{side} 0 {design["mim"][target]:.6g}')
+    for side in ('p', 'n'):
+        lines.append(f'cc2{side} n1_{side} n3_{side} {design["mim"]["c2"]:.6g}')
+    lines += ['.control', 'set num_threads=1', 'ac dec 400 1k 2meg', 'wrdata response.txt v(n3_p)-v(n3_n)',
+              '.endc', '.end']
+    return '\n'.join(lines) + '\n'
+
+
+def model_figures_of(library, corner):
+    """Figures of the Verilog-A model's card at V_C = 1.8 V, as response() takes them."""
+    card, found = None, {}
+    for line in Path(library).read_text().splitlines():
+        if line.startswith('.model '):
+            card = line.split()[1]
+        elif card == f'gmc_integrator_{corner}' and line.startswith('+ '):
+            name, value = line[2:].split('=')
+            found[name] = float(value)
+    try:
+        return {'gm': found['g1_mid'], 'gout': found['gout_mid'], 'cout': found['cout'], 'cin': found['cin'],
+                'delay': 0.0, 'cmim_ratio': 1.0, 'rppd_ratio': 1.0}
+    except KeyError as error:
+        raise SfgError(f'sfg: {library} has no {error} for {corner}') from None
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description='signal-flow graph of the elliptic lowpass')
+    parser.add_argument('--cell', required=True)
+    parser.add_argument('--tables', required=True)
+    parser.add_argument('--doc', help='reStructuredText tables to write')
+    args = parser.parse_args(argv[1:])
+    command = 'make sfg (python3 sizing/sfg.py ' + ' '.join(argv[1:]) + ')'
+    if not hasattr(ladder, 'synthesise'):
+        print('sfg: sizing/ladder.py has no synthesise()', file=sys.stderr)
+        return 1
+    try:
+        values = ladder.synthesise(order=3, ripple_db=1.0, attenuation_db=40.0)
+        cell = read_cell(args.cell)
+        print('sfg: fitting the node capacitances', flush=True)
+        design = fit(values, cell)
+        predicted = predict(design, values, cell)
+        text = tables(design, predicted, cell, command)
+        doc = rst(values, design, predicted, cell, command)
+    except SfgError as error:
+        print(error, file=sys.stderr)
+        return 1
+    Path(args.tables).write_text(text)
+    if args.doc:
+        Path(args.doc).write_text(doc)
+    print(text)
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main(sys.argv))

@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. The filter and the VGA are not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. The elliptic filter is synthesised and mapped onto integrator instances (`doc/elliptic_lpf.rst`), but its schematic is not drawn yet, and the VGA is not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -46,6 +46,7 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/mc_report.py` | writes `doc/monte_carlo.rst` from the runs of `make mc` and runs one sample again alone |
 | `benches/ports.sp` | the ports bench of `signoff/model.toml`: input capacitance, common-mode conductance and large-signal output current, for the model's fit |
 | `benches/model_check.py` | the own check check-model: the Verilog-A model against the extracted block |
+| `benches/filter_cell.sp` | the filter_cell bench of `signoff/model.toml`: the integrator's g_m, delay, output conductance and capacitances at its own output common mode, for the filter |
 | `benches/rc_compare.py` | compares the row figures of two sign-off runs, with and without wire resistance |
 | `benches/crossings_report.py` | writes `doc/crossings.rst` from the runs of `make crossings` and holds every row miss at a crossing against `signoff/pending` |
 | `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
@@ -68,6 +69,8 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make mc` | runs 500 fixed-seed mismatch samples of the gout, offset, ac and tune benches at tt on the extracted layout and writes `doc/monte_carlo.rst` with its two histograms; outside CI, about 15 minutes on 4 cores |
 | `make check-model` | runs the ac, tune, thd and supply decks with the Verilog-A model in place of the block at tt, ss_hot and ff_cold, and holds each figure against the extracted block in the last sign-off run; part of `make test` |
 | `make model-fit` | fits the model's parameters to the extracted block again and writes `models/gmc_integrator.lib`; outside CI, after `make test` |
+| `make filter-cell` | measures the extracted integrator at its own output common mode at every CI corner and V_C, as the filter's instances see it, and writes `sizing/filter_cell.toml` |
+| `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
 | `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
 | `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
 | `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
@@ -93,7 +96,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | lef | the integrator's LEF abstract, written by `make lef` and held equal to the build's by the sign-off |
 | models | the integrator's Verilog-A model, its fit script and the fitted parameters |
-| sizing | device extraction, design equations, sizing model and second opinion, with their inputs and outputs |
+| sizing | device extraction, design equations, sizing model and second opinion, the elliptic ladder, its signal-flow graph and the filter's tables, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
 | benches | the noise bench's post script, the device-voltage bench, the ugf_vs_gm check, the Monte Carlo and crossings reports, and the reader of `signoff sim` output |
