@@ -306,7 +306,7 @@ The model draws the signal current I = g1 v + g3 v^3 + g5 v^5 of the differentia
 
 ``make model-fit`` fits the parameters to the extracted block at tt, ss_hot and ff_cold and writes ``models/gmc_integrator.lib``. g1 is the slope at zero input and g3 and g5 fit the output current at 0.1 V to 0.4 V, both from the ports bench (``benches/ports.sp`` in ``signoff/model.toml``, outputs held at 1.65 V), which also gives the input capacitance at 100 kHz and the common-mode conductance. The output capacitance is C per output from the ac bench at f_u, and the output conductance, output common mode and supply current are the sign-off's row figures.
 
-``make check-model``, part of ``make test``, runs the ac, tune, thd and supply decks with the model in place of the block at the three corners and holds every figure against the same bench on the extracted block in that sign-off run: g_m within 3 %, the DC gain within 1 dB, f_u within 5 %, the output common mode within 30 mV, the supply current within 5 %, THD within a factor of 1.5, the tuning span as g_m at 1.4 V and 2.2 V over g_m at 1.8 V within 3 %, and the sign of g_m equal (design review case S1). ``tests/python/test_model.py`` applies ``tests/faults/model_sign.patch`` to a copy of the model, which swaps the outputs that the signal current is drawn from, and holds that this copy fails on the sign of g_m. The tables below come from the last ``make test`` run. THD is a prediction of the fitted curve, not a fitted figure, and the largest f_u difference (3.5 % at ff_cold and V_C = 1.4 V) lies where the block's phase at f_u is furthest from -90 degrees (-108 degrees).
+``make check-model``, part of ``make test``, runs the ac, tune, thd and supply decks with the model in place of the block at the three corners and holds every figure against the same bench on the extracted block in that sign-off run: g_m within 3 %, the DC gain within 1 dB, f_u within 5 %, the output common mode within 30 mV, the supply current within 5 %, THD within a factor of 1.5, the tuning span as g_m at 1.4 V and 2.2 V over g_m at 1.8 V within 3 %, and the sign of g_m equal (design review case S1). ``tests/python/test_model.py`` applies ``tests/faults/model_sign.patch`` to a copy of the model, which swaps the outputs that the signal current is drawn from, and holds that this copy fails on the sign of g_m. The tables below come from the last ``make test`` run. The output conductance, output common mode and supply current are fitted to the same sign-off figures that they are compared with, and g_m to the ports bench, so those rows agree by construction and check the model's equations and sign. THD is a prediction of the fitted curve, not a fitted figure, and the largest f_u difference (3.5 % at ff_cold and V_C = 1.4 V) lies where the block's phase at f_u is furthest from -90 degrees (-108 degrees).
 
 .. include:: model_figures.rst
 
