@@ -386,6 +386,38 @@ rc-compare: $(SIGNOFF_OUT) $(RC)/olive_ladder_rc.toml
 	@$(PYTHON) benches/rc_compare.py build/signoff/olive_ladder/spec/values.csv \
 		build/signoff/olive_ladder_rc/spec/values.csv doc/rc_figures.rst
 
+# Datasheet from CACE on the sign-off's extraction of the layout, outside CI
+#
+# CACE takes the copied netlist as up to date for its pex source, because the
+# copy is newer than the GDS, and does not extract again. It exits 2 when a
+# row is missed, which the datasheet records; any other failure stops the rule.
+CACE_RUNS := build/cace/runs
+CACE_NETLIST := build/cace/netlist/pex/gmc_integrator.spice
+CACE_JOBS ?= $(shell nproc)
+.PHONY: datasheet datasheet-compare
+
+build/extracted/gmc_integrator.spice: build/gds/gmc_integrator.gds build/schematic/gmc_integrator.spice $(CONFIG)
+	@$(SIGNOFF) extract $(CONFIG) gmc_integrator
+
+$(CACE_NETLIST): build/extracted/gmc_integrator.spice
+	@mkdir -p $(@D)
+	@cp $< $@
+
+datasheet: $(CACE_NETLIST) | $(VENV_STAMP)
+	@rm -rf $(CACE_RUNS) && mkdir -p $(CACE_RUNS)
+	@echo "datasheet: cace cace/gmc_integrator.yaml --source pex with $(CACE_JOBS) jobs, log in build/cace/cace.log"
+	@start=$$(date +%s); status=0; \
+	$(VENV)/bin/cace cace/gmc_integrator.yaml --source pex --jobs $(CACE_JOBS) --no-progress-bar \
+		>build/cace/cace.log 2>&1 || status=$$?; \
+	$(VENV)/bin/python cace/datasheet.py --runs $(CACE_RUNS) --status $$status --seconds $$(( $$(date +%s) - start )) \
+		--jobs $(CACE_JOBS) --doc doc/gmc_integrator_datasheet.md --pictures doc/pictures \
+		|| { tail -n 30 build/cace/cace.log; exit 1; }
+
+# The committed datasheet against the last sign-off run, as its Python test does
+datasheet-compare:
+	@$(PYTHON) benches/datasheet_compare.py doc/gmc_integrator_datasheet.md \
+		build/signoff/olive_ladder/spec/values.csv build/signoff/olive_ladder/spec/tune
+
 # Own tests; those that read the sign-off report wait for one run of it
 #
 # The resistor check runs after the sign-off run, so that the two never

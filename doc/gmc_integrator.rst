@@ -310,6 +310,11 @@ The model draws the signal current I = g1 v + g3 v^3 + g5 v^5 of the differentia
 
 .. include:: model_figures.rst
 
+Datasheet
+---------
+
+``make datasheet`` runs CACE (``cace/gmc_integrator.yaml``, with testbench templates in ``cace/templates`` derived from the xschem testbenches) on the netlist that the sign-off extracts from the layout, at the five CI corners, and writes doc/gmc_integrator_datasheet.md with its plots. CACE's own extraction is not used, because it finds none of the rppd segments of the bias reference. ``tests/python/test_datasheet_compare.py`` holds every figure of the committed datasheet against the same row, corner and V_C of the sign-off run in ``make test``. In the run of 2026-12-24 all 162 figures agreed, the largest difference being 15.2 um2 of area (0.1 %). CACE runs outside CI, 510 s with two ngspice jobs.
+
 Crossings and Monte Carlo
 -------------------------
 

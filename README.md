@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. The elliptic filter is synthesised and mapped onto integrator instances (`doc/elliptic_lpf.rst`), but its schematic is not drawn yet, and the VGA is not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. CACE measures every row again on the same extracted netlist and writes the integrator's datasheet, `doc/gmc_integrator_datasheet.md`, which a test holds against the sign-off's figures. The elliptic filter is synthesised and mapped onto integrator instances (`doc/elliptic_lpf.rst`), but its schematic is not drawn yet, and the VGA is not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -50,6 +50,7 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/rc_compare.py` | compares the row figures of two sign-off runs, with and without wire resistance |
 | `benches/crossings_report.py` | writes `doc/crossings.rst` from the runs of `make crossings` and holds every row miss at a crossing against `signoff/pending` |
 | `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
+| `benches/datasheet_compare.py` | holds every figure of the CACE datasheet against the same row, corner and V_C of the last sign-off run, each within its own tolerance |
 
 ## Building and checking
 
@@ -73,6 +74,8 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
 | `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
 | `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
+| `make datasheet` | runs CACE (`cace/gmc_integrator.yaml`) on the sign-off's extraction of the integrator at the five CI corners and writes `doc/gmc_integrator_datasheet.md` and its four plots in `doc/pictures`; outside CI, about 3 minutes on 6 cores (the datasheet gives the last run's time) |
+| `make datasheet-compare` | compares the committed datasheet with the last sign-off run, as `tests/python/test_datasheet_compare.py` does in `make test` |
 | `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
 
 A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
@@ -85,7 +88,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 ## Python environment
 
-The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its histograms with matplotlib, and the tests use pytest. They are pinned in `requirements.txt` and installed once into `build/venv`. The Python tests in `tests/python` run through `tests/test_python.tcl`, so `make test` reports them with the rest. CACE will be added when the datasheet is written.
+The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its histograms with matplotlib, and the tests use pytest. They are pinned in `requirements.txt` and installed once into `build/venv`. The Python tests in `tests/python` run through `tests/test_python.tcl`, so `make test` reports them with the rest. CACE 2.13.0 (PyPI package `cace`) writes the datasheet, and its dependencies are pinned beside it. Every one of them is served at the version that CACE resolves, except that Pygments stays at 2.21.0, where CACE would take 2.21.1, because rich, the only package that needs it, accepts both.
 
 ## Repository
 
@@ -99,6 +102,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | sizing | device extraction, design equations, sizing model and second opinion, the elliptic ladder, its signal-flow graph and the filter's tables, with their inputs and outputs |
 | xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
+| cace | the CACE source of the integrator's datasheet, its testbench templates (the xschem testbenches with the conditions taken from CACE), the corner sections, the offset sigma script and the datasheet writer |
 | benches | the noise bench's post script, the device-voltage bench, the ugf_vs_gm check, the Monte Carlo and crossings reports, and the reader of `signoff sim` output |
 | signoff | configuration, the crossings' configuration, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
