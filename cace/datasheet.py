@@ -239,7 +239,9 @@ def render(found, summary, failed, corners, plots, version, seconds, jobs):
         '## Figures by corner',
         '',
         'Row names and the where column follow the sign-off\'s `spec/values.csv`. The gm rows are g_m of the tune '
-        'bench at each V_C and belong to no row of the specification.',
+        'bench at each V_C and belong to no row of the specification. The area is the box of the top cell that '
+        'CACE reads in Magic, which leaves out the thick-oxide marker that Magic grows when it writes GDS, so it is '
+        '0.14 um shorter than the sign-off\'s bounding box from KLayout.',
         '',
         '| row | where | value | unit |',
         '|---|---|---|---|',
@@ -257,7 +259,7 @@ def render(found, summary, failed, corners, plots, version, seconds, jobs):
         '',
     ]
     for name, caption in plots:
-        lines += [f'![{caption}](pictures/{name})', '', caption, '']
+        lines += [f'![{name[:-4]}](pictures/{name})', '', caption, '']
     lines += [
         '## Comparison with the sign-off',
         '',

@@ -1,4 +1,4 @@
-# The sizing report's DC gain at tt against the ac bench of this sign-off run
+# The sizing report's DC gain at tt against the ac bench of this sign-off run, on the extracted layout
 #
 # It reads doc/sizing.rst and the sign-off's spec/values.csv, which make test
 # makes first. A values file older than the schematic netlist or the decks, or
@@ -34,9 +34,9 @@ def bench_gain(path, corner='tt'):
         raise AssertionError(f'{path} is older than {", ".join(stale)}')
     with open(path, newline='') as handle:
         rows = [row for row in csv.DictReader(handle)
-                if row['row'] == 'dc_gain' and row['where'] == corner and row['netlist'] == 'schematic']
+                if row['row'] == 'dc_gain' and row['where'] == corner and row['netlist'] == 'layout']
     if len(rows) != 1:
-        raise AssertionError(f'{path} has {len(rows)} dc_gain rows at {corner} on the schematic, expected one')
+        raise AssertionError(f'{path} has {len(rows)} dc_gain rows at {corner} on the extracted layout, expected one')
     return float(rows[0]['value'])
 
 

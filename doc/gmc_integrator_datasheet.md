@@ -54,7 +54,7 @@ CACE marks vn as failing, because the figure of at least one corner is past its 
 
 ## Figures by corner
 
-Row names and the where column follow the sign-off's `spec/values.csv`. The gm rows are g_m of the tune bench at each V_C and belong to no row of the specification.
+Row names and the where column follow the sign-off's `spec/values.csv`. The gm rows are g_m of the tune bench at each V_C and belong to no row of the specification. The area is the box of the top cell that CACE reads in Magic, which leaves out the thick-oxide marker that Magic grows when it writes GDS, so it is 0.14 um shorter than the sign-off's bounding box from KLayout.
 
 | row | where | value | unit |
 |---|---|---|---|
@@ -230,19 +230,19 @@ g_out of each mismatch sample at tt and V_C = 1.8 V, with the inputs at 1.65 V.
 
 ## Plots
 
-![g_m against V_C at tt, ss_hot and ff_cold, from a 4 mV DC sweep with the outputs held at 1.65 V.](pictures/gmc_integrator_datasheet_gm_vs_vc.png)
+![gmc_integrator_datasheet_gm_vs_vc](pictures/gmc_integrator_datasheet_gm_vs_vc.png)
 
 g_m against V_C at tt, ss_hot and ff_cold, from a 4 mV DC sweep with the outputs held at 1.65 V.
 
-![Open-loop differential gain at tt, ss_hot and ff_cold with free outputs, V_C = 1.8 V.](pictures/gmc_integrator_datasheet_gain_vs_frequency.png)
+![gmc_integrator_datasheet_gain_vs_frequency](pictures/gmc_integrator_datasheet_gain_vs_frequency.png)
 
 Open-loop differential gain at tt, ss_hot and ff_cold with free outputs, V_C = 1.8 V.
 
-![Open-loop phase at tt, ss_hot and ff_cold with free outputs, V_C = 1.8 V.](pictures/gmc_integrator_datasheet_phase_vs_frequency.png)
+![gmc_integrator_datasheet_phase_vs_frequency](pictures/gmc_integrator_datasheet_phase_vs_frequency.png)
 
 Open-loop phase at tt, ss_hot and ff_cold with free outputs, V_C = 1.8 V.
 
-![Input-referred noise density at tt, ss_hot and ff_cold with free outputs, V_C = 1.8 V.](pictures/gmc_integrator_datasheet_noise_vs_frequency.png)
+![gmc_integrator_datasheet_noise_vs_frequency](pictures/gmc_integrator_datasheet_noise_vs_frequency.png)
 
 Input-referred noise density at tt, ss_hot and ff_cold with free outputs, V_C = 1.8 V.
 
