@@ -315,6 +315,7 @@ RERUN_DECK = '''* rerun case
 v1 a 0 dc 1
 xdut a 0 load
 .control
+set num_threads=1
 op
 let gout_ns = -i(v1) * 1e9
 let gout_self_cm_ns = gout_ns * 2
