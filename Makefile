@@ -66,7 +66,7 @@ BENCHES := ac gout tune thd supply offset noise startup
 DECKS := $(BENCHES:%=build/benches/%.sp)
 SCHEMATIC_SOURCES := xschem/gmc_integrator.sch xschem/gmc_integrator.sym xschem/xschemrc xschem/netlist.sh
 
-netlists: build/schematic/gmc_integrator.spice
+netlists: build/schematic/gmc_integrator.spice build/schematic/elliptic_lpf.spice
 
 build/schematic/gmc_integrator.spice: $(SCHEMATIC_SOURCES)
 	@echo "netlist: gmc_integrator from xschem"
@@ -76,11 +76,23 @@ build/benches/%.sp: xschem/tb_%.sch $(SCHEMATIC_SOURCES)
 	@echo "deck: $* from xschem"
 	@xschem/netlist.sh $< $@ bench
 
+# Elliptic lowpass: its schematic, which xschem/elliptic_lpf.py types out from
+# the tables of make sfg (a test holds the two equal), and its benches
+LPF_BENCHES := lpf_ac lpf_tune lpf_decay lpf_supply
+LPF_DECKS := $(LPF_BENCHES:%=build/benches/%.sp)
+LPF_SOURCES := xschem/elliptic_lpf.sch xschem/elliptic_lpf.sym
+
+build/schematic/elliptic_lpf.spice: $(LPF_SOURCES) $(SCHEMATIC_SOURCES)
+	@echo "netlist: elliptic_lpf from xschem"
+	@xschem/netlist.sh xschem/elliptic_lpf.sch $@ subckt
+
+$(LPF_DECKS): $(LPF_SOURCES)
+
 build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p build/benches
 	@cp $< $@
 
-benches: $(DECKS) build/benches/.spiceinit
+benches: $(DECKS) $(LPF_DECKS) build/benches/.spiceinit
 
 # Own layout rules on every GDS that make builds
 #
@@ -157,7 +169,7 @@ device-params:
 #
 # The build writes both into build/sizing, where the sign-off holds them equal
 # to the committed copies. make sizing copies them over after a design change.
-SIZING_CODE := $(filter-out sizing/ladder.py sizing/sfg.py sizing/filter_cell.py,$(wildcard sizing/*.py))
+SIZING_CODE := $(filter-out sizing/ladder.py sizing/sfg.py sizing/filter_cell.py sizing/cmim.py sizing/passband.py,$(wildcard sizing/*.py))
 SIZING := build/sizing/gmc_integrator.sizes build/sizing/sizing.rst
 
 $(SIZING) &: $(SIZING_CODE) sizing/design.toml sizing/device_params.txt | $(VENV_STAMP)
@@ -188,8 +200,8 @@ all: $(DEVICE_PARAMS) $(SIZING) $(SECOND_OPINION)
 # failing verdict. The verdict is judged from the last line instead.
 SIGNOFF_OUT := build/signoff.out
 SIGNOFF_INPUTS := $(GDS) $(NETLISTS) $(CONFIG) signoff/olive_ladder.limits.toml signoff/pending \
-	$(DECKS) build/benches/.spiceinit benches/noise_groups.py \
-	$(DEVICE_PARAMS) $(SIZING) $(SECOND_OPINION) build/schematic/gmc_integrator.spice
+	$(DECKS) $(LPF_DECKS) build/benches/.spiceinit benches/noise_groups.py benches/lpf_figures.py sizing/passband.py \
+	$(DEVICE_PARAMS) $(SIZING) $(SECOND_OPINION) build/schematic/gmc_integrator.spice build/schematic/elliptic_lpf.spice
 
 $(SIGNOFF_OUT): $(SIGNOFF_INPUTS) | all
 	@mkdir -p build
@@ -307,7 +319,7 @@ SFG := build/sizing/elliptic_lpf.tables
 
 SFG_DOC := build/doc/elliptic_lpf_figures.rst
 
-$(SFG): sizing/sfg.py sizing/ladder.py sizing/filter_cell.toml | $(VENV_STAMP)
+$(SFG): sizing/sfg.py sizing/ladder.py sizing/passband.py sizing/cmim.py sizing/filter_cell.toml | $(VENV_STAMP)
 	@mkdir -p build/sizing build/doc
 	@$(VENV)/bin/python sizing/sfg.py --cell sizing/filter_cell.toml --tables $@ --doc $(SFG_DOC) >build/sizing/sfg.txt \
 		|| { cat build/sizing/sfg.txt; rm -f $@; exit 1; }
@@ -318,6 +330,37 @@ sfg:
 	@$(MAKE) --no-print-directory $(SFG)
 	cp $(SFG) sizing/elliptic_lpf.tables
 	cp $(SFG_DOC) doc/elliptic_lpf_figures.rst
+
+# The filter's benches with the extracted integrator in every instance, which
+# the sign-off cannot run (signoff/lpf.toml says why), at every CI corner. The
+# report judges the filter's rows there, fails on a miss that signoff/pending
+# does not list, and writes the guide's table; make lpf-doc copies it over
+# the committed one, and a test holds the two equal.
+LPF_RUNS := build/lpf
+LPF_FIGURES := build/doc/elliptic_lpf_bench_figures.rst
+.PHONY: lpf-extracted lpf-doc check-lpf-decay
+
+lpf-extracted: $(SIGNOFF_OUT) $(LPF_DECKS) build/benches/.spiceinit build/schematic/elliptic_lpf.spice | $(VENV_STAMP)
+	@rm -rf $(LPF_RUNS) && mkdir -p $(LPF_RUNS)
+	@for bench in $(LPF_BENCHES); do \
+		echo "lpf-extracted: $$bench at every CI corner"; \
+		$(SIGNOFF) sim signoff/lpf.toml $${bench}_x --samples 0 --out $(LPF_RUNS)/$$bench >$(LPF_RUNS)/$$bench.txt 2>&1 \
+			|| { cat $(LPF_RUNS)/$$bench.txt; echo "lpf-extracted: signoff sim $${bench}_x failed"; exit 1; }; \
+	done
+	@$(VENV)/bin/python benches/lpf_report.py --runs $(LPF_RUNS) --values build/signoff/olive_ladder/spec/values.csv \
+		--doc $(LPF_FIGURES)
+
+# Own check: the seeded decay of the filter's schematic at tt, in plain ngspice
+check-lpf-decay: build/benches/lpf_decay.sp build/benches/.spiceinit | $(VENV_STAMP)
+	@rm -rf build/checks/lpf_decay && mkdir -p build/checks/lpf_decay
+	@cp build/benches/lpf_decay.sp build/benches/.spiceinit build/checks/lpf_decay/
+	@echo "check-lpf-decay: the filter's schematic at tt from a 10 mV seed"
+	@cd build/checks/lpf_decay && ngspice -b lpf_decay.sp >ngspice.log 2>&1 \
+		|| { tail -n 20 ngspice.log; echo "check-lpf-decay: ngspice failed"; exit 1; }
+	@$(VENV)/bin/python benches/lpf_figures.py decay build/checks/lpf_decay --fail-on-growth
+
+lpf-doc: lpf-extracted
+	cp $(LPF_FIGURES) doc/elliptic_lpf_bench_figures.rst
 
 # Monte Carlo at tt on the extracted layout, 500 fixed-seed mismatch samples, outside CI
 #
@@ -427,6 +470,8 @@ test: all $(SIGNOFF_OUT) $(FILTER_CELL) $(SFG)
 	@$(MAKE) --no-print-directory check-resistors
 	@$(MAKE) --no-print-directory integrator-figures
 	@$(MAKE) --no-print-directory check-model
+	@$(MAKE) --no-print-directory check-lpf-decay
+	@$(MAKE) --no-print-directory lpf-extracted
 	@$(TCLSH) tests/run.tcl
 
 # Copy the locked specification into the project (not used by CI)

@@ -1,7 +1,7 @@
 elliptic_lpf
 ============
 
-The filter is a third-order elliptic lowpass with 1 dB of passband ripple, 40 dB of stopband attenuation and its passband edge at 138 kHz. It is a doubly terminated ladder (source and load of 1, shunt C1, series L2 bridged by C2, shunt C3) mapped through a leapfrog signal-flow graph onto eight gmc_integrator instances that share one V_C. The schematic and its benches are not drawn yet; this page gives the design that they will follow.
+The filter is a third-order elliptic lowpass with 1 dB of passband ripple, 40 dB of stopband attenuation and its passband edge at 138 kHz. It is a doubly terminated ladder (source and load of 1, shunt C1, series L2 bridged by C2, shunt C3) mapped through a leapfrog signal-flow graph onto eight gmc_integrator instances that share one V_C. You find its schematic in ``xschem/elliptic_lpf.sch`` and its symbol in ``xschem/elliptic_lpf.sym``. Its layout is a later release.
 
 Prototype
 ---------
@@ -17,20 +17,90 @@ The added MIM at a node is the prototype's capacitance there, scaled by g_m / (2
 
 The integrator's transconductance lags by 16.3 ns at 138 kHz at tt and V_C = 1.8 V (10 ns to 28 ns over V_C). Each node's MIM has an rppd resistor in series with R C equal to that delay, which gives phase lead (case F1). ``sizing/sfg.py`` then predistorts the four capacitances, one factor each, fitting the response built from the measured figures at every CI corner to at most 0.9 dB of ripple at V_C = 1.8 V and a passband edge within 1 % of 138 kHz at tt.
 
-The response of the graph is solved node by node as a half circuit, with each instance's transconductance, delay, output conductance and both capacitances, and with the MIM and rppd scaled to each corner's passives. The passband edge is the highest frequency below the transmission zero where the gain is 1 dB under the passband peak. The ripple is the peak less the lowest gain up to the last local maximum below the edge. These definitions are the ones the filter's ac bench must use. ``tests/python/test_sfg.py`` holds that the graph with ideal integrators is the ladder to 1e-6 at 200 frequencies, and that the graph agrees with an ngspice run of the same graph built from the integrator's Verilog-A model at tt and V_C = 1.8 V (edge within 1 %, ripple within 0.05 dB). That model has no excess delay, so that comparison checks the graph's equations, not the delay.
+The response of the graph is solved node by node as a half circuit, with each instance's transconductance, delay, output conductance and both capacitances, and with each MIM array's capacitance taken from the kit's model at the corner's cap library and temperature, and the rppd scaled to the corner. The passband edge is the highest frequency below the transmission zero where the gain is 1 dB under the passband peak. The ripple is the peak less the lowest gain up to the last local maximum below the edge. ``sizing/passband.py`` holds these definitions, and the filter's benches take them from there. ``tests/python/test_sfg.py`` holds that the graph with ideal integrators is the ladder to 1e-6 at 200 frequencies, and that the graph agrees with an ngspice run of the same graph built from the integrator's Verilog-A model at tt and V_C = 1.8 V (edge within 1 %, ripple within 0.05 dB). That model has no excess delay, so that comparison checks the graph's equations, not the delay.
 
 Tables
 ------
 
-``make sfg`` writes the tables below and ``sizing/elliptic_lpf.tables``, which the schematic will follow. The tables give the prototype's element values, the instances with their nodes, the capacitors as cap_cmim arrays of square units per side, the resistors as rppd strings per side, and the predicted figures at every CI corner. A test holds both files equal to a fresh run of ``make sfg``.
+``make sfg`` writes the tables below and ``sizing/elliptic_lpf.tables``, which the schematic will follow. The tables give the prototype's element values, the instances with their nodes, the capacitors as cap_cmim arrays of square units per side (their drawn capacitance from the kit's model, area and perimeter, so an array of 29.6 um units holds 0.8 % less than the 9.08 um units of the integrator would give for the same area), the resistors as rppd strings per side, and the predicted figures at every CI corner. A test holds both files equal to a fresh run of ``make sfg``.
 
 .. include:: elliptic_lpf_figures.rst
+
+Schematic
+---------
+
+``xschem/elliptic_lpf.py`` types the schematic out from ``sizing/elliptic_lpf.tables``, and a test holds the committed schematic equal to a fresh run, so you change the tables (``make sfg``) and run the script again rather than edit the schematic. Every cap_cmim unit and rppd segment is its own instance with m=1, as the layout will draw them. ``make`` netlists the schematic into ``build/schematic/elliptic_lpf.spice``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - inp, inn
+     - in
+     - differential input, read by xin1 and xin2
+   * - outp, outn
+     - out
+     - differential output, node n3
+   * - vc
+     - in
+     - tuning voltage of every instance, 1.4 V to 2.2 V
+   * - vdd, vss
+     - supply
+     - 3.3 V and ground
+
+The node wires are n1p/n1n, nlp/nln and outp/outn. The MIM of node X hangs from mXp and mXn, the far ends of its rppd, and C2 runs from n1 to the output, top plate on n1. A straight instance reads the source node's p wire on inp. A crosswise one reads its n wire there.
+
+Benches
+-------
+
+Four xschem testbenches (``xschem/tb_lpf_*.sch``) drive the filter differentially. Their inputs sit at the common mode of the filter's own output, which the bench feeds back to them at DC (ecm and ehalf), as a second filter in cascade would see it. Each deck holds a nodeset at 1.75 V on the main nodes, without which the operating point at ff_cold needs gmin stepping and about 50 s with the extracted integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it does
+     - figures
+   * - lpf_ac
+     - AC at V_C = 1.8 V, 200 points a decade from 1 kHz to 2 MHz, and a linear grid of 201 points from 34.5 kHz to 138 kHz for the group delay
+     - dc_gain_db, peak_db, ripple_db, fc_khz, stopband_db, gdd_us
+   * - lpf_tune
+     - AC at V_C = 1.2 V to 2.6 V in steps of 0.1 V, 100 points a decade from 10 kHz to 3 MHz
+     - the edge at each V_C, fc_low_khz (1.4 V), fc_high_khz (2.2 V), vc_138_v
+   * - lpf_decay
+     - 10 mV differential on n1, nl and the output from the operating point (.ic set by alterparam and reset), input held, 60 us of transient
+     - decay_us to 1 % of the seed, grows
+   * - lpf_supply
+     - operating point at V_C = 1.8 V
+     - idd_ua and the common mode and differential voltage of the input, n1, nl and the output
+
+``benches/lpf_figures.py`` computes the figures of lpf_ac, lpf_tune and lpf_decay from the files that the decks write, with the edge, ripple, stopband and group delay of ``sizing/passband.py``, which the prediction takes too. The V_C for 138 kHz is interpolated between the two grid points around it. Where the edge never reaches 138 kHz on the grid, the bench prints vc_138_found = 0 instead.
+
+The sign-off judges the filter's rows on its schematic, with the integrator's schematic in every instance, because the filter has no layout. ``make lpf-extracted`` runs the same four decks with the integrator as Magic extracted it in every instance (``signoff/lpf.toml``, ``benches/lpf_extracted.py``) at the five CI corners, and ``benches/lpf_report.py`` judges the rows there and fails on a miss that ``signoff/pending`` does not list. The schematic runs give an edge about 3 % higher than the extracted ones, because the integrator's schematic lacks the wiring capacitance.
+
+The project adds one row of its own, filter_seeded_decay, which must read 0 at every corner: a seeded offset must decay (review cases S1 and F5). The fault lpf_termination_straight wires the output termination xt3 straight instead of crosswise, and that row must catch it.
+
+Figures
+-------
+
+The table below comes from ``make lpf-extracted`` in the ``make test`` run of 2026-12-24, with the extracted integrator in every instance. The predicted figure of ``make sfg`` is in brackets, and the last column is the ripple of the sign-off's schematic run.
+
+.. include:: elliptic_lpf_bench_figures.rst
+
+At tt and V_C = 1.8 V the edge is 137.82 kHz, 0.12 % below the prediction, and the ripple is 0.863 dB against 0.861 dB. ``tests/python/test_lpf.py`` holds the two within 1 % and 0.05 dB. Over the CI corners the ripple stays between 0.852 dB and 0.871 dB, and the group-delay spread is at most 6.01 us (ss_hot), so inband_ripple and group_delay_distortion are met. The V_C that puts the edge at 138 kHz is 1.799 V at tt, 2.254 V at ss_hot and 1.461 V at ff_cold.
+
+A 10 mV seed on every node decays to 1 % in 12.6 us (ff_cold) to 32.8 us (ss_hot). The filter draws 1348 uA to 1730 uA, and its nodes sit at 1.727 V (fs) to 1.803 V (sf), each node at the common mode of a lone instance, because without mismatch the eight instances are equal.
+
+The last table gives the edge in kHz at each V_C of the lpf_tune grid.
 
 Known weaknesses
 ----------------
 
-- The predicted cutoff at V_C = 1.4 V is 126.6 kHz at ff_cold, past the 126 kHz of cutoff_low, and at V_C = 2.2 V it is 134.0 kHz at ss_hot, short of the 164 kHz of cutoff_high. The edge follows g_m and the MIM corner (case F7). Both are listed in ``signoff/pending``.
-- The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold.
-- The predicted stopband attenuation is 37.7 dB to 39.1 dB, below the prototype's 40 dB, measured from the passband peak to the highest gain beyond the stopband edge scaled to the realised passband edge.
-- The filter's noise is not predicted here (case F2); its bench comes with the schematic.
-- The instance figures come from one instance with its inputs and outputs at its own common mode. The joined CMFB loops of the filter put the node common modes lower (case F8), which this page does not model.
+- cutoff_low is missed at ff_cold (126.65 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.03 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``.
+- The edge follows V_C only from about 1.3 V to 2.4 V. Below that range the integrator's g_m flattens, and above it g_m stops rising and the edge falls again (the lpf_tune grid in the last table).
+- The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
+- The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.
+- The stopband attenuation is 38.8 dB to 39.0 dB, below the prototype's 40 dB, measured from the passband peak to the highest gain beyond the stopband edge scaled to the realised passband edge.
+- The filter's noise, THD and swing, its spread over mismatch and its corner crossings are not measured yet. Without mismatch every node sits at one instance's own common mode, so the lower node common modes of case F8 do not show here.

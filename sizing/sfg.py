@@ -18,7 +18,9 @@ import numpy
 from scipy.optimize import minimize
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cmim  # noqa: E402
 import ladder  # noqa: E402
+import passband as _passband  # noqa: E402
 
 EDGE_HZ = 138e3
 RIPPLE_TARGET_DB = 0.9
@@ -42,8 +44,7 @@ INSTANCES = (
 )
 NODES = ('n1', 'nl', 'n3')
 
-# cap_cmim per unit area at tt, from the integrator's own 4 x 9.08 um x 9.08 um = 0.50049 pF
-CMIM_FF_PER_UM2 = 500.49 / (4 * 9.08 * 9.08)
+# Largest and smallest side of a square cap_cmim unit of the node arrays, in um
 CMIM_SIDE_UM = (5.0, 30.0)
 # rppd per square and per end at tt (doc/primitives.rst), and the string's segment width
 RPPD_SHEET = 260.0
@@ -54,6 +55,14 @@ RPPD_LENGTH_UM = (1.0, 40.0)
 
 class SfgError(Exception):
     pass
+
+
+def read_kit():
+    """The kit's cap_cmim model and the CI corners' cap library and temperature."""
+    try:
+        return {'model': cmim.read_kit(), 'corners': cmim.read_corners()}
+    except cmim.CmimError as error:
+        raise SfgError(f'sfg: {error}') from None
 
 
 def read_cell(path):
@@ -121,14 +130,23 @@ def response(frequencies, design, figures):
             matrix[:, index[source], index[source]] += s * figures['cin']
         matrix[:, index[target], index[target]] += 2 * figures['gout'] + s * figures['cout']
     for node in NODES:
-        capacitance = design['mim'][node] * figures['cmim_ratio']
+        capacitance = node_capacitance(design, node, figures)
         resistance = design['rppd'][node] * figures['rppd_ratio']
         matrix[:, index[node], index[node]] += s * capacitance / (1 + s * resistance * capacitance)
-    floating = s * design['mim']['c2'] * figures['cmim_ratio']
+    floating = s * node_capacitance(design, 'c2', figures)
     for first, second in (('n1', 'n3'), ('n3', 'n1')):
         matrix[:, index[first], index[first]] += floating
         matrix[:, index[first], index[second]] -= floating
     return numpy.linalg.solve(matrix, drive[..., None])[:, index['n3'], 0]
+
+
+def node_capacitance(design, node, figures):
+    """MIM of a node at the figures' corner: the drawn array from the kit model, or the fit's value scaled."""
+    if 'arrays' in design and 'corner' in figures:
+        side, count = design['arrays'][node]
+        cap, temp = design['kit']['corners'][figures['corner']]
+        return cmim.array(side, count, design['kit']['model'], cap, temp)
+    return design['mim'][node] * figures['cmim_ratio']
 
 
 def ideal_figures(gm):
@@ -138,34 +156,16 @@ def ideal_figures(gm):
 def figures_of(cell, corner, control):
     entry = cell[(corner, control)]
     return {'gm': entry['gm_us'], 'gout': entry['gout_ns'], 'cout': entry['cout_pf'], 'cin': entry['cin_pf'],
-            'delay': entry['delay_ns'], 'cmim_ratio': entry['cmim_ratio'], 'rppd_ratio': entry['rppd_ratio']}
+            'delay': entry['delay_ns'], 'cmim_ratio': entry['cmim_ratio'], 'rppd_ratio': entry['rppd_ratio'],
+            'corner': corner}
 
 
 def passband(frequencies, gain_db):
-    """Passband edge, ripple and peak of a response in dB.
-
-    The band ends at the transmission zero, the deepest point of the sweep. The
-    edge is the highest frequency below it where the gain is 1 dB under the
-    passband peak. The ripple is the peak less the lowest gain up to the last
-    local maximum below the edge, so the roll-off at the edge is left out and
-    a peak that rises from the DC gain counts in full.
-    """
-    notch = int(numpy.argmin(gain_db))
-    band_f, band_g = frequencies[:notch], gain_db[:notch]
-    if len(band_g) < 3:
-        raise SfgError('sfg: the response has no passband below its transmission zero')
-    peak = band_g.max()
-    above = numpy.nonzero(band_g >= peak - 1.0)[0]
-    last = above[-1]
-    if last + 1 >= len(band_g):
-        raise SfgError('sfg: the response has no passband edge below its transmission zero')
-    g0, g1 = band_g[last], band_g[last + 1]
-    f0, f1 = band_f[last], band_f[last + 1]
-    edge = f0 * (f1 / f0) ** ((peak - 1.0 - g0) / (g1 - g0))
-    inside = band_g[:last + 1]
-    maxima = [0] + [k for k in range(1, len(inside) - 1) if inside[k] >= inside[k - 1] and inside[k] >= inside[k + 1]]
-    trough = inside[:maxima[-1] + 1].min()
-    return edge, peak - trough, peak
+    """Passband edge, ripple and peak of a response in dB, as sizing/passband.py defines them."""
+    try:
+        return _passband.passband(frequencies, gain_db)
+    except _passband.PassbandError as error:
+        raise SfgError(f'sfg: {error}') from None
 
 
 def measures(design, figures, values):
@@ -174,13 +174,14 @@ def measures(design, figures, values):
     gains = response(frequencies, design, figures)
     gain_db = 20 * numpy.log10(numpy.abs(gains))
     edge, ripple, peak = passband(frequencies, gain_db)
-    stop = frequencies >= values.stopband_edge * edge
-    attenuation = peak - gain_db[stop].max()
     band = numpy.geomspace(*DELAY_BAND_HZ, 401)
-    phase = numpy.unwrap(numpy.angle(response(band, design, figures)))
-    delay = -numpy.gradient(phase, 2 * math.pi * band)
-    return {'edge_hz': edge, 'ripple_db': ripple, 'stopband_db': attenuation,
-            'gdd_us': (delay.max() - delay.min()) * 1e6, 'peak_db': peak}
+    try:
+        attenuation = _passband.stopband_attenuation(frequencies, gain_db, values.stopband_edge * edge, peak)
+        spread = _passband.group_delay_spread(band, response(band, design, figures))
+    except _passband.PassbandError as error:
+        raise SfgError(f'sfg: {error}') from None
+    return {'edge_hz': edge, 'ripple_db': ripple, 'stopband_db': attenuation, 'gdd_us': spread * 1e6,
+            'peak_db': peak}
 
 
 def build_design(multipliers, values, cell):
@@ -236,14 +237,36 @@ def fit(values, cell, target=RIPPLE_TARGET_DB):
     return design
 
 
-def cmim_array(capacitance):
-    """Square cap_cmim units: side in um and count, for the capacitance at tt."""
-    area = capacitance * 1e15 / CMIM_FF_PER_UM2
-    count = max(1, math.ceil(area / CMIM_SIDE_UM[1] ** 2))
-    side = round(math.sqrt(area / count) / 0.005) * 0.005
+def cmim_array(capacitance, model):
+    """Square cap_cmim units: side in um, count and capacitance at tt from the kit model, for capacitance."""
+    if not capacitance > 0:
+        raise SfgError(f'sfg: no cap_cmim array makes {capacitance} F')
+    largest = cmim.unit(CMIM_SIDE_UM[1], CMIM_SIDE_UM[1], model)
+    count = max(1, math.ceil(capacitance / largest))
+    side = cmim.fit_side(capacitance, count, model)
     if side < CMIM_SIDE_UM[0]:
         raise SfgError(f'sfg: {capacitance * 1e12:.3f} pF needs units below {CMIM_SIDE_UM[0]} um')
-    return side, count, count * side * side * CMIM_FF_PER_UM2 * 1e-15
+    return side, count, cmim.array(side, count, model)
+
+
+def draw(design, kit):
+    """The design as drawn: each node's MIM as an array of units and each rppd as a string, at tt.
+
+    The drawn values replace the fitted ones, which stay under fit_mim and
+    fit_rppd, and the prediction takes each array's capacitance at each corner
+    from the kit model.
+    """
+    drawn = dict(design, fit_mim=dict(design['mim']), fit_rppd=dict(design['rppd']), kit=kit, arrays={}, strings={})
+    drawn['mim'], drawn['rppd'] = {}, {}
+    for node in NODES + ('c2',):
+        side, count, value = cmim_array(design['mim'][node], kit['model'])
+        drawn['arrays'][node] = (side, count)
+        drawn['mim'][node] = value
+    for node in NODES:
+        count, length, value = rppd_string(design['rppd'][node])
+        drawn['strings'][node] = (count, length)
+        drawn['rppd'][node] = value
+    return drawn
 
 
 def rppd_string(resistance):
@@ -268,15 +291,16 @@ def tables(design, predicted, cell, command):
     lines += ['', '# capacitor  node  per side (pF)  cap_cmim side (um)  units  drawn (pF)']
     area = 0.0
     for node in NODES + ('c2',):
-        side, count, drawn = cmim_array(design['mim'][node])
+        side, count = design['arrays'][node]
         area += 2 * count * side * side
         where = 'n1 to n3' if node == 'c2' else node
-        lines.append(f'c_{node}  {where}  {design["mim"][node] * 1e12:.4f}  {side:.3f}  {count}  {drawn * 1e12:.4f}')
+        lines.append(f'c_{node}  {where}  {design["fit_mim"][node] * 1e12:.4f}  {side:.3f}  {count}  '
+                     f'{design["mim"][node] * 1e12:.4f}')
     lines += ['', '# resistor  node  per side (ohm)  rppd width (um)  segments  segment length (um)  drawn (ohm)']
     for node in NODES:
-        count, length, drawn = rppd_string(design['rppd'][node])
-        lines.append(f'r_{node}  {node}  {design["rppd"][node]:.1f}  {RPPD_WIDTH_UM:.2f}  {count}  {length:.3f}  '
-                     f'{drawn:.1f}')
+        count, length = design['strings'][node]
+        lines.append(f'r_{node}  {node}  {design["fit_rppd"][node]:.1f}  {RPPD_WIDTH_UM:.2f}  {count}  {length:.3f}  '
+                     f'{design["rppd"][node]:.1f}')
     idd = cell[('tt', '1.8')]['idd_ua']
     lines += ['', f'# MIM area of both sides: {area:.0f} um2',
               f'# supply current of the eight instances at tt: {8 * idd * 1e6:.0f} uA, {8 * idd * VDD * 1e3:.2f} mW',
@@ -308,20 +332,19 @@ def rst(values, design, predicted, cell, command):
                         for name, source, target, sign in INSTANCES])
     rows = []
     for node in NODES + ('c2',):
-        side, count, drawn = cmim_array(design['mim'][node])
-        rows.append([f'c_{node}', 'n1 to n3' if node == 'c2' else node, f'{design["mim"][node] * 1e12:.3f}',
-                     f'{side:.3f}', str(count), f'{drawn * 1e12:.3f}'])
+        side, count = design['arrays'][node]
+        rows.append([f'c_{node}', 'n1 to n3' if node == 'c2' else node, f'{design["fit_mim"][node] * 1e12:.3f}',
+                     f'{side:.3f}', str(count), f'{design["mim"][node] * 1e12:.3f}'])
     lines += rst_table(['capacitor', 'node', 'per side (pF)', 'cap_cmim unit side (um)', 'units per side',
                         'drawn per side (pF)'], rows)
     rows = []
     for node in NODES:
-        count, length, drawn = rppd_string(design['rppd'][node])
-        rows.append([f'r_{node}', node, f'{design["rppd"][node]:.1f}', f'{RPPD_WIDTH_UM:.1f}', str(count),
-                     f'{length:.3f}', f'{drawn:.1f}'])
+        count, length = design['strings'][node]
+        rows.append([f'r_{node}', node, f'{design["fit_rppd"][node]:.1f}', f'{RPPD_WIDTH_UM:.1f}', str(count),
+                     f'{length:.3f}', f'{design["rppd"][node]:.1f}'])
     lines += rst_table(['resistor', 'node', 'per side (ohm)', 'rppd width (um)', 'segments',
                         'segment length (um)', 'drawn per side (ohm)'], rows)
-    area = sum(2 * count * side * side for side, count, _ in (cmim_array(design['mim'][node])
-                                                               for node in NODES + ('c2',)))
+    area = sum(2 * count * side * side for side, count in design['arrays'].values())
     idd = cell[('tt', '1.8')]['idd_ua']
     lines += [f'The MIM takes {area:.0f} um2 for both sides. The eight instances draw {8 * idd * 1e6:.0f} uA at tt, '
               f'{8 * idd * VDD * 1e3:.2f} mW at 3.3 V. The node capacitances are the prototype\'s times '
@@ -389,8 +412,9 @@ def main(argv):
     try:
         values = ladder.synthesise(order=3, ripple_db=1.0, attenuation_db=40.0)
         cell = read_cell(args.cell)
+        kit = read_kit()
         print('sfg: fitting the node capacitances', flush=True)
-        design = fit(values, cell)
+        design = draw(fit(values, cell), kit)
         predicted = predict(design, values, cell)
         text = tables(design, predicted, cell, command)
         doc = rst(values, design, predicted, cell, command)

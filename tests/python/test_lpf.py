@@ -1,0 +1,456 @@
+# Elliptic lowpass: schematic generator, cap_cmim arrays, bench figures and the extracted-integrator runner
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from deck import BENCHES, ROOT
+
+sys.path.insert(0, str(ROOT / 'sizing'))
+sys.path.insert(0, str(ROOT / 'benches'))
+sys.path.insert(0, str(ROOT / 'xschem'))
+import cmim  # noqa: E402
+import elliptic_lpf  # noqa: E402
+import ladder  # noqa: E402
+import lpf_extracted  # noqa: E402
+import lpf_figures  # noqa: E402
+import passband  # noqa: E402
+import sfg  # noqa: E402
+
+TABLES = ROOT / 'sizing' / 'elliptic_lpf.tables'
+CASES = ROOT / 'tests' / 'cases' / 'lpf'
+VALUES = ladder.synthesise(order=3, ripple_db=1.0, attenuation_db=40.0)
+
+
+def environment():
+    return dict(os.environ, PDK_ROOT=os.environ.get('PDK_ROOT', '/opt/pdk'), PDK='ihp-sg13g2')
+
+
+# Schematic -----------------------------------------------------------------
+
+def test_committed_schematic_equals_a_fresh_run_of_its_generator(tmp_path):
+    built = tmp_path / 'elliptic_lpf.sch'
+    assert elliptic_lpf.main(['elliptic_lpf.py', str(TABLES), str(built)]) == 0
+    committed = (ROOT / 'xschem' / 'elliptic_lpf.sch').read_text()
+    assert committed == built.read_text(), 'xschem/elliptic_lpf.sch is stale: run xschem/elliptic_lpf.py'
+
+
+def netlist_lines():
+    path = ROOT / 'build' / 'schematic' / 'elliptic_lpf.spice'
+    if not path.is_file():
+        raise AssertionError(f'no {path}: run make first')
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.startswith('.subckt elliptic_lpf '):
+            inside = True
+        elif inside and line.startswith('.ends'):
+            break
+        elif inside and line.strip() and not line.startswith('*'):
+            lines.append(line.split())
+    return lines
+
+
+# The netlist that xschem writes holds the tables' instances, wiring and units, one instance each
+def test_netlist_follows_the_tables():
+    instances, capacitors, resistors = elliptic_lpf.read_tables(TABLES)
+    lines = netlist_lines()
+    found = {words[0]: words[1:] for words in lines if words[-1] == 'gmc_integrator'}
+    nets = elliptic_lpf.NODE_NETS
+    for name, source, target, wiring in instances:
+        positive, negative = nets[source] if wiring == 'straight' else nets[source][::-1]
+        assert found[name] == [positive, negative, *nets[target], 'vc', 'vdd', 'vss', 'gmc_integrator'], name
+    assert len(found) == 8
+    units = [words for words in lines if words[3:4] == ['cap_cmim'] or words[2:3] == ['cap_cmim']]
+    for node, side, count in capacitors:
+        if node == 'c2':
+            tops = {'n1p', 'n1n'}
+        else:
+            tops = {f'm{node}p', f'm{node}n'}
+        here = [words for words in units if words[1] in tops]
+        assert len(here) == 2 * count, node
+        for words in here:
+            assert f'w={side:.3f}e-6' in words and f'l={side:.3f}e-6' in words and 'm=1' in words
+    strings = [words for words in lines if 'rppd' in words]
+    assert len(strings) == 2 * sum(segments for _, _, segments, _ in resistors)
+    assert all('m=1' in words and 'b=0' in words for words in strings)
+
+
+@pytest.mark.parametrize('damage', ['missing', 'unknown_node', 'seven_instances', 'garbled_side', 'no_resistor'])
+def test_tables_that_cannot_be_read_fail(tmp_path, damage):
+    text = TABLES.read_text()
+    path = tmp_path / 'tables'
+    if damage == 'unknown_node':
+        text = text.replace('xt3  n3  n3', 'xt3  n3  n4', 1)
+    elif damage == 'seven_instances':
+        text = text.replace('xin2  in  n1  straight  vc\n', '', 1)
+    elif damage == 'garbled_side':
+        text = text.replace('c_nl  nl  ', 'c_nl  nl  x', 1).replace('  29.600  ', '  2x.600  ', 1)
+    elif damage == 'no_resistor':
+        text = '\n'.join(line for line in text.splitlines() if not line.startswith('r_nl'))
+    if damage != 'missing':
+        path.write_text(text)
+    with pytest.raises(elliptic_lpf.TablesError) as error:
+        elliptic_lpf.read_tables(path)
+    print(f'elliptic_lpf: {error.value}')
+    assert str(path) in str(error.value)
+
+
+# cap_cmim from the kit model -------------------------------------------------
+
+# A second simulation: the kit model's formula against the filter_cell bench's ngspice
+# figure for four 9.08 um units, at every CI corner
+def test_cmim_formula_agrees_with_the_filter_cell_bench():
+    cell = sfg.read_cell(ROOT / 'sizing' / 'filter_cell.toml')
+    kit, corners = cmim.read_kit(), cmim.read_corners()
+    for corner, (cap, temp) in corners.items():
+        formula = cmim.array(9.08, 4, kit, cap, temp)
+        measured = cell[(corner, '1.8')]['cmim_pf']
+        print(f'cmim: {corner} formula {formula * 1e12:.5f} pF, bench {measured * 1e12:.5f} pF')
+        assert formula == pytest.approx(measured, rel=2e-5)
+
+
+# By hand: 26 units of 29.59 um at tt are 26 (1.5 fF 29.59^2 + 2 x 0.04 fF x 2 x 29.59) = 34.2703 pF
+def test_cmim_array_by_hand():
+    kit = cmim.read_kit()
+    hand = 26 * (1.5e-15 * 29.59 ** 2 + 2 * 40e-18 * 2 * 29.59)
+    assert cmim.array(29.59, 26, kit) == pytest.approx(hand, rel=1e-12)
+    assert hand * 1e12 == pytest.approx(34.2703, abs=1e-4)
+    # The area alone, at the integrator's 9.08 um units' capacitance per area, would say 0.8 % more
+    per_area = cmim.array(9.08, 4, kit) / (4 * 9.08 ** 2)
+    assert per_area * 26 * 29.59 ** 2 / hand - 1 == pytest.approx(0.0080, abs=0.0005)
+
+
+# A second simulation of one drawn array: c_n1 as the schematic draws it, at tt, in ngspice
+def test_drawn_array_agrees_with_ngspice(tmp_path):
+    _, capacitors, _ = elliptic_lpf.read_tables(TABLES)
+    side, count = next((side, count) for node, side, count in capacitors if node == 'n1')
+    units = '\n'.join(f'xc{k} top 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1' for k in range(count))
+    (tmp_path / 'deck.sp').write_text(
+        '* c_n1 array of the filter\n.lib cornerCAP.lib cap_typ\n'
+        f'vx top 0 dc 0 ac 1\n{units}\n.control\nset num_threads=1\nac lin 1 138k 138k\n'
+        'let c_pf = imag(-i(vx)) / (2 * pi * 138e3) * 1e12\nprint c_pf\n.endc\n.end\n')
+    shutil.copy(BENCHES / '.spiceinit', tmp_path / '.spiceinit')
+    result = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=environment())
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    value = float(next(line for line in result.stdout.splitlines() if line.startswith('c_pf')).split('=')[1])
+    predicted = cmim.array(side, count, cmim.read_kit()) * 1e12
+    print(f'cmim: c_n1 ngspice {value:.5f} pF, kit formula {predicted:.5f} pF')
+    assert value == pytest.approx(predicted, rel=1e-3)
+
+
+def test_a_missing_kit_fails(tmp_path):
+    with pytest.raises(cmim.CmimError):
+        cmim.read_kit(tmp_path / 'nokit')
+
+
+def test_a_kit_without_cap_carea_fails(tmp_path):
+    folder = cmim.models_folder()
+    (tmp_path / 'capacitors_mod.lib').write_text((folder / 'capacitors_mod.lib').read_text())
+    (tmp_path / 'cornerCAP.lib').write_text((folder / 'cornerCAP.lib').read_text().replace('cap_carea = 1.1', 'x = 1.1'))
+    with pytest.raises(cmim.CmimError) as error:
+        cmim.read_kit(tmp_path)
+    assert 'cap_wcs' in str(error.value)
+
+
+# Figure definitions ------------------------------------------------------------
+
+# By hand: a first-order lowpass at f0 has a group delay of 1 / (2 pi f0 (1 + (f / f0)^2))
+def test_group_delay_spread_by_hand():
+    f0 = 100e3
+    band = numpy.linspace(34.5e3, 138e3, 401)
+    values = 1 / (1 + 1j * band / f0)
+    hand = (1 / (1 + (34.5 / 100) ** 2) - 1 / (1 + (138 / 100) ** 2)) / (2 * math.pi * f0)
+    assert passband.group_delay_spread(band, values) == pytest.approx(hand, rel=1e-4)
+
+
+def test_stopband_past_the_sweep_fails():
+    with pytest.raises(passband.PassbandError):
+        passband.stopband_attenuation(numpy.array([1.0, 2.0, 3.0]), numpy.zeros(3), 5.0, 0.0)
+
+
+def write_response(path, frequencies, values):
+    numpy.savetxt(path, numpy.column_stack([frequencies, values.real, values.imag]))
+
+
+def ideal_response(frequencies, gm=20e-6):
+    design = {'gm': gm, 'mim': sfg.prototype_capacitances(VALUES, gm), 'rppd': {node: 0.0 for node in sfg.NODES}}
+    return sfg.response(frequencies, design, sfg.ideal_figures(gm))
+
+
+def write_ac(folder, band=(34.5e3, 138e3)):
+    sweep = numpy.geomspace(1e3, 2e6, 1321)
+    write_response(folder / 'lpf_ac_sweep.txt', sweep, ideal_response(sweep) / 2)
+    delay = numpy.linspace(*band, 401)
+    write_response(folder / 'lpf_ac_delay.txt', delay, ideal_response(delay) / 2)
+
+
+# The prototype ladder through the bench's script gives its own edge, ripple and stopband
+def test_ac_figures_of_the_prototype(tmp_path):
+    write_ac(tmp_path)
+    figures = dict(lpf_figures.ac_figures(tmp_path))
+    print(f'lpf_figures: {figures}')
+    assert figures['fc_khz'] == pytest.approx(138.0, rel=2e-3)
+    assert figures['ripple_db'] == pytest.approx(1.0, abs=5e-3)
+    assert figures['peak_db'] == pytest.approx(-6.0206, abs=1e-3)
+    assert figures['stopband_db'] == pytest.approx(40.0, abs=0.1)
+
+
+def test_ac_figures_with_a_short_delay_band_fail(tmp_path):
+    write_ac(tmp_path, band=(34.5e3, 130e3))
+    with pytest.raises(lpf_figures.FiguresError):
+        lpf_figures.ac_figures(tmp_path)
+
+
+@pytest.mark.parametrize('damage', ['missing', 'garbled', 'two_columns', 'nan'])
+def test_ac_files_that_cannot_be_read_fail(tmp_path, damage):
+    write_ac(tmp_path)
+    path = tmp_path / 'lpf_ac_sweep.txt'
+    lines = path.read_text().splitlines()
+    if damage == 'missing':
+        path.unlink()
+    elif damage == 'garbled':
+        lines[10] = lines[10].replace('e', 'x', 1)
+    elif damage == 'two_columns':
+        lines[10] = ' '.join(lines[10].split()[:2])
+    elif damage == 'nan':
+        lines[10] = lines[10].split()[0] + ' nan 0'
+    if damage != 'missing':
+        path.write_text('\n'.join(lines) + '\n')
+    with pytest.raises(lpf_figures.FiguresError) as error:
+        lpf_figures.ac_figures(tmp_path)
+    print(f'lpf_figures: {error.value}')
+
+
+def write_tune(folder, edges):
+    sweep = numpy.geomspace(1e3, 3e6, 1400)
+    for control, edge in zip(lpf_figures.TUNE_GRID, edges):
+        # The prototype's response moved along the frequency axis so that its edge falls at edge
+        write_response(folder / f'lpf_tune_{control}', sweep, ideal_response(sweep * 138e3 / edge) / 2)
+
+
+# The V_C of 138 kHz, by hand between 1.8 V (120 kHz) and 1.9 V (140 kHz): 1.8 + 0.1 x 18 / 20 = 1.89 V
+def test_tune_interpolates_the_crossing_by_hand(tmp_path):
+    edges = [40e3, 50e3, 60e3, 75e3, 90e3, 105e3, 120e3, 140e3, 160e3, 180e3, 200e3, 210e3, 220e3, 230e3, 240e3]
+    write_tune(tmp_path, edges)
+    figures = dict(lpf_figures.tune_figures(tmp_path))
+    print(f'lpf_figures: {figures}')
+    assert figures['fc_low_khz'] == pytest.approx(60.0, rel=2e-3)
+    assert figures['fc_high_khz'] == pytest.approx(200.0, rel=2e-3)
+    assert figures['vc_138_found'] == 1
+    assert figures['vc_138_v'] == pytest.approx(1.89, abs=2e-3)
+
+
+# Just short of 138 kHz everywhere: no V_C figure, and vc_138_found says so
+def test_tune_without_a_crossing_prints_no_control(tmp_path):
+    write_tune(tmp_path, [40e3 + 6.9e3 * k for k in range(14)] + [137.5e3])
+    figures = dict(lpf_figures.tune_figures(tmp_path))
+    assert figures['vc_138_found'] == 0 and 'vc_138_v' not in figures
+    assert figures['fc_high_khz'] == pytest.approx((40 + 6.9 * 10), rel=2e-3)
+
+
+def test_crossing_without_a_crossing_fails():
+    with pytest.raises(lpf_figures.FiguresError) as error:
+        lpf_figures.crossing([1.7, 1.8, 1.9], [100e3, 120e3, 137.9e3])
+    assert 'never crosses' in str(error.value)
+
+
+# Rising or falling between the two grid points, by hand: 1.7 + 0.1 x 18 / 20 and 1.7 + 0.1 x 2 / 20
+@pytest.mark.parametrize('edges, expected', [((120e3, 140e3), 1.79), ((140e3, 120e3), 1.71)])
+def test_crossing_in_both_directions(edges, expected):
+    assert lpf_figures.crossing([1.7, 1.8], list(edges)) == pytest.approx(expected, abs=1e-9)
+
+
+def write_decay(folder, taus, growth=None, seed=0.01, end=100e-6):
+    time = numpy.linspace(0, end, 2001)
+    columns = [seed * numpy.exp(-time / tau) for tau in taus]
+    if growth is not None:
+        columns[growth] = seed * numpy.exp(time / 40e-6)
+    numpy.savetxt(folder / 'lpf_decay.txt', numpy.column_stack([time] + columns + [numpy.full_like(time, seed)]))
+
+
+# By hand: the slowest node at 5 us reaches 1 % of its seed at 5 us x ln 100 = 23.03 us, whichever node it is
+@pytest.mark.parametrize('taus', [(5e-6, 2e-6, 1e-6), (1e-6, 2e-6, 5e-6)])
+def test_decay_takes_the_slowest_node(tmp_path, taus):
+    write_decay(tmp_path, taus)
+    figures = dict(lpf_figures.decay_figures(tmp_path))
+    print(f'lpf_figures: {figures}')
+    assert figures['decay_us'] == pytest.approx(5 * math.log(100), abs=0.06)
+    assert figures['grows'] == 0
+
+
+@pytest.mark.parametrize('growth', [0, 2])
+def test_a_growing_node_fails(tmp_path, growth):
+    write_decay(tmp_path, (2e-6, 2e-6, 2e-6), growth=growth)
+    assert dict(lpf_figures.decay_figures(tmp_path))['grows'] == 1
+
+
+# Just past the limit: a node that has not come within 1 % by the end of the run
+def test_a_node_still_outside_one_percent_at_the_end_fails(tmp_path):
+    write_decay(tmp_path, (2e-6, 100e-6 / math.log(100) * 1.01, 2e-6))
+    figures = dict(lpf_figures.decay_figures(tmp_path))
+    assert figures['grows'] == 1
+
+
+def test_a_node_just_inside_one_percent_at_the_end_passes(tmp_path):
+    write_decay(tmp_path, (2e-6, 100e-6 / math.log(100) * 0.97, 2e-6))
+    figures = dict(lpf_figures.decay_figures(tmp_path))
+    assert figures['grows'] == 0 and figures['decay_us'] < 100
+
+
+def test_decay_with_a_changing_seed_column_fails(tmp_path):
+    write_decay(tmp_path, (2e-6, 2e-6, 2e-6))
+    path = tmp_path / 'lpf_decay.txt'
+    lines = path.read_text().splitlines()
+    lines[5] = ' '.join(lines[5].split()[:4] + ['2.0e-02'])
+    path.write_text('\n'.join(lines) + '\n')
+    with pytest.raises(lpf_figures.FiguresError):
+        lpf_figures.decay_figures(tmp_path)
+
+
+def test_figures_script_without_a_folder_fails():
+    result = subprocess.run([sys.executable, str(ROOT / 'benches' / 'lpf_figures.py'), 'ac', '/nonexistent/run'],
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and not result.stdout
+
+
+# Runner of the benches on the extracted integrator -------------------------------
+
+def test_runner_writes_the_deck_from_its_parts():
+    text = lpf_extracted.deck('lpf_ac', CASES / 'header.spice', CASES / 'cells.spice')
+    lines = text.splitlines()
+    assert lines[1] == f'.include {CASES / "header.spice"}' and lines[2] == f'.include {CASES / "cells.spice"}'
+    assert sum(line.startswith('.subckt') for line in lines) == 1
+    assert '.subckt elliptic_lpf inp inn outp outn vc vdd vss' in lines
+    assert not any(line.startswith('.lib') for line in lines)
+    assert '.param vc=1.8' in lines and not any('vdd=3.3' in line for line in lines if line.startswith('.param'))
+    assert lines[-1] == '.end'
+
+
+def test_runner_keeps_parameters_the_header_does_not_set():
+    body = lpf_extracted.bench_body('.param vdd=3.3 vc=1.8 ic1p=0\n.control\nop\n.endc\nxdut a b c d e f g elliptic_lpf\n',
+                                    {'vdd'}, 'text')
+    assert body[0] == '.param vc=1.8 ic1p=0'
+
+
+@pytest.mark.parametrize('damage', ['no_control', 'no_dut'])
+def test_runner_refuses_a_deck_without_its_parts(damage):
+    text = '.control\nop\n.endc\nxdut a b c d e f g elliptic_lpf\n'
+    text = text.replace('.control\n', '') if damage == 'no_control' else text.replace('xdut', 'xother')
+    with pytest.raises(lpf_extracted.RunError):
+        lpf_extracted.bench_body(text, set(), 'text')
+
+
+def test_runner_refuses_a_netlist_without_the_integrator(tmp_path):
+    (tmp_path / 'cells.spice').write_text('* nothing\n')
+    with pytest.raises(lpf_extracted.RunError) as error:
+        lpf_extracted.deck('lpf_ac', CASES / 'header.spice', tmp_path / 'cells.spice')
+    assert 'gmc_integrator' in str(error.value)
+
+
+def test_runner_outside_the_sign_off_fails():
+    env = {key: value for key, value in os.environ.items() if not key.startswith('SIGNOFF_')}
+    result = subprocess.run([sys.executable, str(ROOT / 'benches' / 'lpf_extracted.py'), 'lpf_ac'],
+                            capture_output=True, text=True, env=env)
+    assert result.returncode == 1 and 'SIGNOFF_DIR' in result.stderr
+
+
+# Rows judged on the extracted integrator ---------------------------------------
+
+import lpf_report  # noqa: E402
+
+
+def measured_figures(fc_low=80.0, fc_high=200.0):
+    corner = {'lpf_ac': {'ripple_db': 0.86, 'gdd_us': 3.1}, 'lpf_tune': {'fc_low_khz': fc_low, 'fc_high_khz': fc_high},
+              'lpf_decay': {'grows': 0}}
+    return {bench: {place: dict(corner[bench]) for place in lpf_report.CORNERS} for bench in corner}
+
+
+ROWS = [{'name': 'cutoff_low', 'figure': 'lpf_tune.fc_low_khz', 'max': 126, 'unit': 'kHz'},
+        {'name': 'cutoff_high', 'figure': 'lpf_tune.fc_high_khz', 'min': 164, 'unit': 'kHz'}]
+
+
+def test_rows_met_inside_their_limits():
+    lines, unlisted = lpf_report.judge(ROWS, measured_figures(), {})
+    assert unlisted == [] and len(lines) == 10 and all(line.endswith(' met') for line in lines)
+
+
+# Just past each limit, at one corner, with and without a pending row
+@pytest.mark.parametrize('row, low, high', [('cutoff_low', 126.01, 200.0), ('cutoff_high', 80.0, 163.99)])
+def test_a_row_just_past_its_limit_is_missed(row, low, high):
+    figures = measured_figures()
+    figures['lpf_tune']['ff_cold'] = {'fc_low_khz': low, 'fc_high_khz': high}
+    _, unlisted = lpf_report.judge(ROWS, figures, {})
+    assert unlisted == [f'{row} at ff_cold']
+    lines, unlisted = lpf_report.judge(ROWS, figures, {(row, 'ff_cold'): 'listed'})
+    assert unlisted == [] and any(line.startswith(f'{row} ff_cold') and 'MISSED, listed' in line for line in lines)
+
+
+def test_a_row_without_its_figure_fails():
+    figures = measured_figures()
+    del figures['lpf_tune']['sf']['fc_high_khz']
+    with pytest.raises(lpf_report.ReportError):
+        lpf_report.judge(ROWS, figures, {})
+
+
+def test_a_row_of_a_bench_not_built_is_printed_as_not_measured():
+    lines, unlisted = lpf_report.judge([{'name': 'filter_input_noise', 'figure': 'lpf_noise.vn_nv', 'max': 100}],
+                                       measured_figures(), {})
+    assert lines == ['filter_input_noise: not measured here, no bench lpf_noise yet'] and unlisted == []
+
+
+@pytest.mark.parametrize('damage', ['missing', 'missing_corner', 'garbled'])
+def test_runs_that_cannot_be_read_fail(tmp_path, damage):
+    for bench in lpf_report.BENCHES:
+        text = '\n'.join(f'{bench}_x {corner}: x=1' for corner in lpf_report.CORNERS) + '\n'
+        if bench == 'lpf_tune' and damage == 'missing_corner':
+            text = text.replace('lpf_tune_x fs: x=1\n', '')
+        if bench == 'lpf_ac' and damage == 'garbled':
+            text = text.replace('lpf_ac_x tt: x=1', 'lpf_ac_x tt: x=one')
+        if not (bench == 'lpf_decay' and damage == 'missing'):
+            (tmp_path / f'{bench}.txt').write_text(text)
+    with pytest.raises(lpf_report.ReportError) as error:
+        lpf_report.read_runs(tmp_path)
+    print(f'lpf_report: {error.value}')
+
+
+# The prediction of sizing/sfg.py against the transistor-level filter ---------------
+
+def extracted_runs():
+    folder = ROOT / 'build' / 'lpf'
+    if not (folder / 'lpf_ac.txt').is_file():
+        raise AssertionError(f'no {folder}/lpf_ac.txt: run make lpf-extracted')
+    return lpf_report.read_runs(folder)
+
+
+# The edge within 1 % and the ripple within 0.05 dB, at tt and V_C = 1.8 V, on the extracted integrator
+def test_prediction_meets_the_extracted_filter():
+    measured = extracted_runs()['lpf_ac']['tt']
+    edge, ripple, _, _ = lpf_report.read_predicted()[('tt', '1.8')]
+    print(f'lpf: edge {measured["fc_khz"]:.2f} kHz against {edge:.2f} kHz predicted, '
+          f'ripple {measured["ripple_db"]:.4f} dB against {ripple:.3f} dB')
+    assert abs(measured['fc_khz'] / edge - 1) <= 0.01
+    assert abs(measured['ripple_db'] - ripple) <= 0.05
+
+
+def test_committed_bench_figures_equal_the_build():
+    built = ROOT / 'build' / 'doc' / 'elliptic_lpf_bench_figures.rst'
+    if not built.is_file():
+        raise AssertionError(f'no {built}: run make lpf-extracted')
+    committed = ROOT / 'doc' / 'elliptic_lpf_bench_figures.rst'
+    assert committed.read_text() == built.read_text(), 'doc/elliptic_lpf_bench_figures.rst is stale: run make lpf-doc'
+
+
+# The own check's exit status: 1 with its message on growth, 0 on a decay
+@pytest.mark.parametrize('growth, status', [(None, 0), (1, 1)])
+def test_fail_on_growth_sets_the_exit_status(tmp_path, growth, status):
+    write_decay(tmp_path, (2e-6, 2e-6, 2e-6), growth=growth)
+    result = subprocess.run([sys.executable, str(ROOT / 'benches' / 'lpf_figures.py'), 'decay', str(tmp_path),
+                             '--fail-on-growth'], capture_output=True, text=True)
+    assert result.returncode == status
+    assert ('a node of the filter grows' in result.stderr) == bool(status)

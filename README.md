@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. CACE measures every row again on the same extracted netlist and writes the integrator's datasheet, `doc/gmc_integrator_datasheet.md`, which a test holds against the sign-off's figures. The elliptic filter is synthesised and mapped onto integrator instances (`doc/elliptic_lpf.rst`), but its schematic is not drawn yet, and the VGA is not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. CACE measures every row again on the same extracted netlist and writes the integrator's datasheet, `doc/gmc_integrator_datasheet.md`, which a test holds against the sign-off's figures. The elliptic filter is synthesised, mapped onto eight integrator instances and drawn as a schematic, and four benches measure it at the five CI corners, on its schematic in the sign-off and with the extracted integrator in every instance in `make lpf-extracted` (`doc/elliptic_lpf.rst`). Its layout is a later release, and the VGA is not built yet. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -51,6 +51,9 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/crossings_report.py` | writes `doc/crossings.rst` from the runs of `make crossings` and holds every row miss at a crossing against `signoff/pending` |
 | `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
 | `benches/datasheet_compare.py` | holds every figure of the CACE datasheet against the same row, corner and V_C of the last sign-off run, each within its own tolerance |
+| `benches/lpf_figures.py` | run by the sign-off after each filter bench; the passband edge, ripple, stopband, group-delay spread, tuning and decay figures from the files the deck writes, with the definitions of `sizing/passband.py` |
+| `benches/lpf_extracted.py` | the command of the benches of `signoff/lpf.toml`; runs a filter bench with the extracted integrator in every instance |
+| `benches/lpf_report.py` | judges the filter's rows on the runs of `make lpf-extracted` and writes their table beside the prediction |
 
 ## Building and checking
 
@@ -58,7 +61,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 
 | command | what it does |
 |---|---|
-| `make` | compiles the Verilog-A model with OpenVAF into `build/osdi`, builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator netlist into `build/schematic`, the bench decks into `build/benches`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
+| `make` | compiles the Verilog-A model with OpenVAF into `build/osdi`, builds every GDS into `build/gds`, every reference netlist into `build/netlist`, the integrator and filter netlists into `build/schematic`, the bench decks into `build/benches`, the Python environment in `build/venv`, and the device parameters, sizing and second opinion into `build/sizing` |
 | `make device-params`, `make sizing`, `make second-opinion` | remake one of the sizing files and copy it over the committed one |
 | `make signoff` | builds, then runs `signoff run signoff/olive_ladder.toml` once and keeps its output in `build/signoff.out` |
 | `make pictures` | renders the pictures of `doc/primitives.rst` and `doc/gmc_integrator.rst` from the built GDS |
@@ -72,11 +75,12 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make model-fit` | fits the model's parameters to the extracted block again and writes `models/gmc_integrator.lib`; outside CI, after `make test` |
 | `make filter-cell` | measures the extracted integrator at its own output common mode at every CI corner and V_C, as the filter's instances see it, and writes `sizing/filter_cell.toml` |
 | `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
+| `make lpf-extracted` | runs the filter's four benches at every CI corner with the extracted integrator in each instance (`signoff/lpf.toml`), judges the filter's rows there and writes the figures of `doc/elliptic_lpf.rst`; part of `make test`, and `make lpf-doc` copies the figures over the committed ones |
 | `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
 | `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
 | `make datasheet` | runs CACE (`cace/gmc_integrator.yaml`) on the sign-off's extraction of the integrator at the five CI corners and writes `doc/gmc_integrator_datasheet.md` and its four plots in `doc/pictures`; outside CI, about 9 minutes on 2 cores (the datasheet gives the last run's time) |
 | `make datasheet-compare` | compares the committed datasheet with the last sign-off run, as `tests/python/test_datasheet_compare.py` does in `make test` |
-| `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf` and the guide's figures, then the project's own tests, and ends with one line `N passed, N failed` |
+| `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf`, the guide's figures, `make check-model` and `make lpf-extracted`, then the project's own tests, and ends with one line `N passed, N failed` |
 
 A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -100,10 +104,10 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | lef | the integrator's LEF abstract, written by `make lef` and held equal to the build's by the sign-off |
 | models | the integrator's Verilog-A model, its fit script and the fitted parameters |
 | sizing | device extraction, design equations, sizing model and second opinion, the elliptic ladder, its signal-flow graph and the filter's tables, with their inputs and outputs |
-| xschem | the integrator's schematic, symbol, testbenches, the netlisting script and xschem set-up |
+| xschem | the integrator's and the filter's schematics, symbols and testbenches, the filter schematic's writer, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
 | cace | the CACE source of the integrator's datasheet, its testbench templates (the xschem testbenches with the conditions taken from CACE), the corner sections, the offset sigma script and the datasheet writer |
 | benches | the noise bench's post script, the device-voltage bench, the ugf_vs_gm check, the Monte Carlo and crossings reports, and the reader of `signoff sim` output |
-| signoff | configuration, the crossings' configuration, the locked specification's copy and the pending list |
+| signoff | configuration, the configurations of the crossings, the model's runs and the filter's runs on the extracted integrator, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
 | doc | primitives guide with its pictures and their renderer, the integrator's user guide with its figures and their generator, the own layout rules' guide with its figures, sizing and second-opinion reports, Monte Carlo and corner-crossing reports, design review table |
