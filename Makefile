@@ -88,11 +88,24 @@ build/schematic/elliptic_lpf.spice: $(LPF_SOURCES) $(SCHEMATIC_SOURCES)
 
 $(LPF_DECKS): $(LPF_SOURCES)
 
+# Gm-ratio VGA: its schematic and benches
+VGA_BENCHES := vga_gain vga_thd vga_decay vga_supply
+VGA_DECKS := $(VGA_BENCHES:%=build/benches/%.sp)
+VGA_SOURCES := xschem/gm_vga.sch xschem/gm_vga.sym
+
+netlists: build/schematic/gm_vga.spice
+
+build/schematic/gm_vga.spice: $(VGA_SOURCES) $(SCHEMATIC_SOURCES)
+	@echo "netlist: gm_vga from xschem"
+	@xschem/netlist.sh xschem/gm_vga.sch $@ subckt
+
+$(VGA_DECKS): $(VGA_SOURCES)
+
 build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p build/benches
 	@cp $< $@
 
-benches: $(DECKS) $(LPF_DECKS) build/benches/.spiceinit
+benches: $(DECKS) $(LPF_DECKS) $(VGA_DECKS) build/benches/.spiceinit
 
 # Own layout rules on every GDS that make builds
 #
@@ -200,7 +213,8 @@ all: $(DEVICE_PARAMS) $(SIZING) $(SECOND_OPINION)
 # failing verdict. The verdict is judged from the last line instead.
 SIGNOFF_OUT := build/signoff.out
 SIGNOFF_INPUTS := $(GDS) $(NETLISTS) $(CONFIG) signoff/olive_ladder.limits.toml signoff/pending \
-	$(DECKS) $(LPF_DECKS) build/benches/.spiceinit benches/noise_groups.py benches/lpf_figures.py sizing/passband.py \
+	$(DECKS) $(LPF_DECKS) $(VGA_DECKS) build/benches/.spiceinit benches/noise_groups.py benches/lpf_figures.py \
+	benches/vga_figures.py sizing/passband.py build/schematic/gm_vga.spice \
 	$(DEVICE_PARAMS) $(SIZING) $(SECOND_OPINION) build/schematic/gmc_integrator.spice build/schematic/elliptic_lpf.spice
 
 $(SIGNOFF_OUT): $(SIGNOFF_INPUTS) | all
@@ -359,6 +373,35 @@ check-lpf-decay: build/benches/lpf_decay.sp build/benches/.spiceinit | $(VENV_ST
 		|| { tail -n 20 ngspice.log; echo "check-lpf-decay: ngspice failed"; exit 1; }
 	@$(VENV)/bin/python benches/lpf_figures.py decay build/checks/lpf_decay --fail-on-growth
 
+# Own check: the seeded decay of the VGA's schematic at tt, in plain ngspice
+check-vga-decay: build/benches/vga_decay.sp build/benches/.spiceinit | $(VENV_STAMP)
+	@rm -rf build/checks/vga_decay && mkdir -p build/checks/vga_decay
+	@cp build/benches/vga_decay.sp build/benches/.spiceinit build/checks/vga_decay/
+	@echo "check-vga-decay: the VGA's schematic at tt from a 10 mV seed"
+	@cd build/checks/vga_decay && ngspice -b vga_decay.sp >ngspice.log 2>&1 \
+		|| { tail -n 20 ngspice.log; echo "check-vga-decay: ngspice failed"; exit 1; }
+	@$(VENV)/bin/python benches/vga_figures.py decay build/checks/vga_decay --fail-on-growth
+
+# Every VGA bench at every CI corner on the VGA's schematic, for its guide; make
+# vga-doc copies the figures and the picture over the committed ones, and a test
+# holds the figures equal
+VGA_RUNS := build/vga
+VGA_FIGURES := build/doc/gm_vga_figures.rst
+.PHONY: vga-figures vga-doc check-vga-decay
+
+vga-figures: $(SIGNOFF_OUT) $(VGA_DECKS) build/benches/.spiceinit build/schematic/gm_vga.spice | $(VENV_STAMP)
+	@rm -rf $(VGA_RUNS) && mkdir -p $(VGA_RUNS)
+	@for bench in $(VGA_BENCHES); do \
+		echo "vga-figures: $$bench at every CI corner"; \
+		$(SIGNOFF) sim $(CONFIG) $$bench --samples 0 --out $(VGA_RUNS)/$$bench >$(VGA_RUNS)/$$bench.txt 2>&1 \
+			|| { cat $(VGA_RUNS)/$$bench.txt; echo "vga-figures: signoff sim $$bench failed"; exit 1; }; \
+	done
+	@$(VENV)/bin/python benches/vga_report.py --runs $(VGA_RUNS) --doc $(VGA_FIGURES) --picture build/doc/gm_vga_gain.png
+
+vga-doc: vga-figures
+	cp $(VGA_FIGURES) doc/gm_vga_figures.rst
+	cp build/doc/gm_vga_gain.png doc/pictures/gm_vga_gain.png
+
 lpf-doc: lpf-extracted
 	cp $(LPF_FIGURES) doc/elliptic_lpf_bench_figures.rst
 
@@ -471,6 +514,8 @@ test: all $(SIGNOFF_OUT) $(FILTER_CELL) $(SFG)
 	@$(MAKE) --no-print-directory integrator-figures
 	@$(MAKE) --no-print-directory check-model
 	@$(MAKE) --no-print-directory check-lpf-decay
+	@$(MAKE) --no-print-directory check-vga-decay
+	@$(MAKE) --no-print-directory vga-figures
 	@$(MAKE) --no-print-directory lpf-extracted
 	@$(TCLSH) tests/run.tcl
 

@@ -106,19 +106,24 @@ def tune_figures(folder):
 
 
 # Growth is a node ending past its seed, or still outside 1 % of it at the end
-def decay_figures(folder):
-    data = read_columns(folder / 'lpf_decay.txt', 5)
-    seed = data[0, 4]
-    if not seed > 0 or numpy.any(data[:, 4] != seed):
-        raise FiguresError(f'lpf_figures: the seed column of {folder / "lpf_decay.txt"} is not one positive value')
-    time, deviation = data[:, 0], numpy.abs(data[:, 1:4]).max(axis=1)
+def decay_of(path, nodes):
+    """decay_us, grows and end_mv of a wrdata file of time, one deviation per node and the seed."""
+    data = read_columns(path, nodes + 2)
+    seed = data[0, -1]
+    if not seed > 0 or numpy.any(data[:, -1] != seed):
+        raise FiguresError(f'lpf_figures: the seed column of {path} is not one positive value')
+    time, deviation = data[:, 0], numpy.abs(data[:, 1:-1]).max(axis=1)
     if numpy.any(numpy.diff(time) <= 0):
-        raise FiguresError('lpf_figures: the decay run\'s time does not rise')
+        raise FiguresError(f'lpf_figures: the time of {path} does not rise')
     outside = numpy.nonzero(deviation > SETTLED * seed)[0]
     settled = len(outside) == 0 or outside[-1] + 1 < len(time)
     grows = deviation[-1] > seed or not settled
     decay = 0.0 if len(outside) == 0 else time[min(outside[-1] + 1, len(time) - 1)]
     return [('decay_us', decay * 1e6), ('grows', 1 if grows else 0), ('end_mv', deviation[-1] * 1e3)]
+
+
+def decay_figures(folder):
+    return decay_of(folder / 'lpf_decay.txt', 3)
 
 
 KIND_FUNCTIONS = {'ac': ac_figures, 'tune': tune_figures, 'decay': decay_figures}

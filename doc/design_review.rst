@@ -187,12 +187,12 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - The filter's DC gain is 0 dB, so a seeded input offset stays at the output and the planned seeded-decay case could not pass.
      - minor
      - The decay bench starts from a differential initial condition on the internal nodes with the input at zero, and passes when every node falls below 1 % of its seed within 20 time constants.
-     - the lpf_decay bench and the project's row filter_seeded_decay in ``signoff run``, with the fault lpf_termination_straight, and ``make lpf-extracted``: every node falls to 1 % of a 10 mV seed in 12.6 us to 32.8 us over the CI corners (run of 2026-12-24), and the fault makes the output oscillate at about 12 mV. open for the VGA: ``olive:vga:benches:seeded_decay``
+     - the lpf_decay bench and the project's row filter_seeded_decay in ``signoff run``, with the fault lpf_termination_straight, and ``make lpf-extracted``: every node falls to 1 % of a 10 mV seed in 12.6 us to 32.8 us over the CI corners (run of 2026-12-24), and the fault makes the output oscillate at about 12 mV. For the VGA the vga_decay bench and ``make check-vga-decay``, with the fault vga_load_straight: the output decays to 1 % in 0.55 us to 1.19 us
    * - F6
      - The VGA's gain follows the ratio of the two g_m values, not of the two V_C values, and at its largest gain a 0.8 Vpp input drove the output to 1.91 Vpp with 1.18 % THD.
      - minor
      - The gain is stated as g_m1/g_m2, and the VGA's THD at a stated output swing, with gain and bandwidth over a grid of V_C pairs.
-     - open: the VGA benches (``olive:vga:benches``)
+     - the vga_gain, vga_thd and vga_decay benches (doc/gm_vga.rst), on the VGA's schematic in ``signoff run`` and ``make vga-figures`` (run of 2026-12-24): the gain over a 5 by 5 grid of V_C pairs, +7.61 dB to +8.29 dB at the highest pair, and the THD at 0.8 Vpp differential output, 0.157 % to 0.284 % with 0.31 Vpp to 0.34 Vpp at the input
    * - F7
      - The MIM corner (+10 % and -9.8 %) widens the cutoff's spread beyond the g_m spread, and the stopband fell short of the prototype's 40 dB.
      - minor

@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. CACE measures every row again on the same extracted netlist and writes the integrator's datasheet, `doc/gmc_integrator_datasheet.md`, which a test holds against the sign-off's figures. The elliptic filter is synthesised, mapped onto eight integrator instances and drawn as a schematic, and four benches measure it at the five CI corners, on its schematic in the sign-off and with the extracted integrator in every instance in `make lpf-extracted` (`doc/elliptic_lpf.rst`). Its layout is a later release, and the VGA is not built yet. `signoff/pending` lists every part that is still open, with its reason.
+Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. CACE measures every row again on the same extracted netlist and writes the integrator's datasheet, `doc/gmc_integrator_datasheet.md`, which a test holds against the sign-off's figures. The elliptic filter is synthesised, mapped onto eight integrator instances and drawn as a schematic, and four benches measure it at the five CI corners, on its schematic in the sign-off and with the extracted integrator in every instance in `make lpf-extracted` (`doc/elliptic_lpf.rst`). Its layout is a later release. The Gm-ratio VGA is drawn as a schematic of two integrator instances and measured by four benches on its schematic at the five CI corners (`doc/gm_vga.rst`); its layout is a later release too. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -54,6 +54,8 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/lpf_figures.py` | run by the sign-off after each filter bench; the passband edge, ripple, stopband, group-delay spread, tuning and decay figures from the files the deck writes, with the definitions of `sizing/passband.py` |
 | `benches/lpf_extracted.py` | the command of the benches of `signoff/lpf.toml`; runs a filter bench with the extracted integrator in every instance |
 | `benches/lpf_report.py` | judges the filter's rows on the runs of `make lpf-extracted` and writes their table beside the prediction |
+| `benches/vga_figures.py` | run by the sign-off after the VGA's gain and decay benches; the gain over the V_C grid, the bandwidth and the decay figures |
+| `benches/vga_report.py` | writes the VGA's figures and gain picture from the runs of `make vga-figures` |
 
 ## Building and checking
 
@@ -75,12 +77,14 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make model-fit` | fits the model's parameters to the extracted block again and writes `models/gmc_integrator.lib`; outside CI, after `make test` |
 | `make filter-cell` | measures the extracted integrator at its own output common mode at every CI corner and V_C, as the filter's instances see it, and writes `sizing/filter_cell.toml` |
 | `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
+| `make vga-figures` | runs the VGA's four benches at every CI corner on its schematic and writes the figures and the gain picture of `doc/gm_vga.rst`; part of `make test`, and `make vga-doc` copies them over the committed ones |
+| `make check-lpf-decay`, `make check-vga-decay` | run the seeded decay bench of the filter or the VGA on its schematic at tt in plain ngspice, and fail when a node grows; part of `make test` |
 | `make lpf-extracted` | runs the filter's four benches at every CI corner with the extracted integrator in each instance (`signoff/lpf.toml`), judges the filter's rows there and writes the figures of `doc/elliptic_lpf.rst`; part of `make test`, and `make lpf-doc` copies the figures over the committed ones |
 | `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
 | `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
 | `make datasheet` | runs CACE (`cace/gmc_integrator.yaml`) on the sign-off's extraction of the integrator at the five CI corners and writes `doc/gmc_integrator_datasheet.md` and its four plots in `doc/pictures`; outside CI, about 9 minutes on 2 cores (the datasheet gives the last run's time) |
 | `make datasheet-compare` | compares the committed datasheet with the last sign-off run, as `tests/python/test_datasheet_compare.py` does in `make test` |
-| `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf`, the guide's figures, `make check-model` and `make lpf-extracted`, then the project's own tests, and ends with one line `N passed, N failed` |
+| `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf`, the guide's figures, `make check-model`, the two decay checks, `make vga-figures` and `make lpf-extracted`, then the project's own tests, and ends with one line `N passed, N failed` |
 
 A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -104,7 +108,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | lef | the integrator's LEF abstract, written by `make lef` and held equal to the build's by the sign-off |
 | models | the integrator's Verilog-A model, its fit script and the fitted parameters |
 | sizing | device extraction, design equations, sizing model and second opinion, the elliptic ladder, its signal-flow graph and the filter's tables, with their inputs and outputs |
-| xschem | the integrator's and the filter's schematics, symbols and testbenches, the filter schematic's writer, the netlisting script and xschem set-up |
+| xschem | the schematics, symbols and testbenches of the integrator, the filter and the VGA, the filter schematic's writer, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
 | cace | the CACE source of the integrator's datasheet, its testbench templates (the xschem testbenches with the conditions taken from CACE), the corner sections, the offset sigma script and the datasheet writer |
 | benches | the noise bench's post script, the device-voltage bench, the ugf_vs_gm check, the Monte Carlo and crossings reports, and the reader of `signoff sim` output |
