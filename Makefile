@@ -461,6 +461,21 @@ datasheet-compare:
 	@$(PYTHON) benches/datasheet_compare.py doc/gmc_integrator_datasheet.md \
 		build/signoff/olive_ladder/spec/values.csv build/signoff/olive_ladder/spec/tune
 
+# CACE templates, generated from the xschem testbenches by cace/templates.py
+#
+# make cace-templates writes them into build/cace/templates and names each one
+# that differs from its committed copy, and make cace-templates-update copies
+# them over the committed ones after a bench changes. A test holds the two equal.
+CACE_TEMPLATES := build/cace/templates
+.PHONY: cace-templates cace-templates-update
+
+cace-templates:
+	@rm -rf $(CACE_TEMPLATES)
+	@$(PYTHON) cace/templates.py $(CACE_TEMPLATES)
+
+cace-templates-update: cace-templates
+	cp $(CACE_TEMPLATES)/*.sch cace/templates/
+
 # Own tests; those that read the sign-off report wait for one run of it
 #
 # The resistor check runs after the sign-off run, so that the two never

@@ -313,7 +313,7 @@ The model draws the signal current I = g1 v + g3 v^3 + g5 v^5 of the differentia
 Datasheet
 ---------
 
-``make datasheet`` runs CACE (``cace/gmc_integrator.yaml``, with testbench templates in ``cace/templates`` derived from the xschem testbenches) on the netlist that the sign-off extracts from the layout, at the five CI corners, and writes doc/gmc_integrator_datasheet.md with its plots. CACE's own extraction is not used, because it finds none of the rppd segments of the bias reference. ``tests/python/test_datasheet_compare.py`` holds every figure of the committed datasheet against the same row, corner and V_C of the sign-off run in ``make test``. In the run of 2026-12-24 all 162 figures agreed, the largest difference being 15.2 um2 of area (0.1 %). CACE runs outside CI, 510 s with two ngspice jobs.
+``make datasheet`` runs CACE (``cace/gmc_integrator.yaml``, with testbench templates in ``cace/templates`` that ``cace/templates.py`` generates from the xschem testbenches) on the netlist that the sign-off extracts from the layout, at the five CI corners, and writes doc/gmc_integrator_datasheet.md with its plots. CACE's own extraction is not used, because it finds none of the rppd segments of the bias reference. ``tests/python/test_datasheet_compare.py`` holds every figure of the committed datasheet against the same row, corner and V_C of the sign-off run in ``make test``. In the run of 2026-12-24 all 162 figures agreed, the largest difference being 15.2 um2 of area (0.1 %). CACE runs outside CI, 510 s with two ngspice jobs. After you change a testbench, run ``make cace-templates-update`` and commit the templates with it, because a test holds them equal to a fresh run of the generator.
 
 Crossings and Monte Carlo
 -------------------------

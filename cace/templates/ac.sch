@@ -114,7 +114,8 @@ m=1
 spiceprefix=X}
 C {devices/code_shown.sym} -700 -700 0 0 {name=BENCH only_toplevel=false
 value="
-* CACE template of the ac bench, xschem/tb_ac.sch
+* CACE template of the ac bench, generated from xschem/tb_ac.sch by cace/templates.py
+* Edit the testbench and run make cace-templates-update instead of editing this file
 .lib CACE\{root\}/cace/corners.lib CACE\{corner\}
 .option seed=CACE\{seed=1\}
 .param vdd=CACE\{vdd\} vc=CACE\{vc\}

@@ -130,7 +130,8 @@ C {devices/gnd.sym} 740 320 0 0 {name=l52 lab=GND}
 C {devices/vcvs.sym} 800 300 0 0 {name=ecm2 value=0.5}
 C {devices/code_shown.sym} -700 -700 0 0 {name=BENCH only_toplevel=false
 value="
-* CACE template of g_m at one V_C, on the circuit of xschem/tb_tune.sch
+* CACE template of g_m at one V_C, generated from xschem/tb_tune.sch by cace/templates.py
+* Edit the testbench and run make cace-templates-update instead of editing this file
 .lib CACE\{root\}/cace/corners.lib CACE\{corner\}
 .option seed=CACE\{seed=1\}
 .param vdd=CACE\{vdd\} vc=CACE\{vc\}

@@ -89,7 +89,8 @@ C {devices/gnd.sym} 100 320 0 0 {name=l34 lab=GND}
 C {devices/vcvs.sym} 160 300 0 0 {name=ecm2 value=0.5}
 C {devices/code_shown.sym} -700 -700 0 0 {name=BENCH only_toplevel=false
 value="
-* CACE template of the gout bench, xschem/tb_gout.sch
+* CACE template of the gout bench, generated from xschem/tb_gout.sch by cace/templates.py
+* Edit the testbench and run make cace-templates-update instead of editing this file
 .lib CACE\{root\}/cace/corners.lib CACE\{corner\}
 .option seed=CACE\{seed=1\}
 .param vdd=CACE\{vdd\} vc=CACE\{vc\}

@@ -64,7 +64,8 @@ C {devices/gnd.sym} 0 100 0 0 {name=l23 lab=GND}
 C {gmc_integrator.sym} 0 0 0 0 {name=xdut}
 C {devices/code_shown.sym} -700 -700 0 0 {name=BENCH only_toplevel=false
 value="
-* CACE template of the startup bench, xschem/tb_startup.sch
+* CACE template of the startup bench, generated from xschem/tb_startup.sch by cace/templates.py
+* Edit the testbench and run make cace-templates-update instead of editing this file
 .lib CACE\{root\}/cace/corners.lib CACE\{corner\}
 .option seed=CACE\{seed=1\}
 .param vdd=CACE\{vdd\} vc=CACE\{vc\}

@@ -44,7 +44,8 @@ C {devices/gnd.sym} 0 100 0 0 {name=l15 lab=GND}
 C {gmc_integrator.sym} 0 0 0 0 {name=xdut}
 C {devices/code_shown.sym} -700 -700 0 0 {name=BENCH only_toplevel=false
 value="
-* CACE template of the supply bench, xschem/tb_supply.sch
+* CACE template of the supply bench, generated from xschem/tb_supply.sch by cace/templates.py
+* Edit the testbench and run make cace-templates-update instead of editing this file
 .lib CACE\{root\}/cace/corners.lib CACE\{corner\}
 .option seed=CACE\{seed=1\}
 .param vdd=CACE\{vdd\} vc=CACE\{vc\}

@@ -80,6 +80,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
 | `make datasheet` | runs CACE (`cace/gmc_integrator.yaml`) on the sign-off's extraction of the integrator at the five CI corners and writes `doc/gmc_integrator_datasheet.md` and its four plots in `doc/pictures`; outside CI, about 9 minutes on 2 cores (the datasheet gives the last run's time) |
 | `make datasheet-compare` | compares the committed datasheet with the last sign-off run, as `tests/python/test_datasheet_compare.py` does in `make test` |
+| `make cace-templates` | writes the CACE templates from the xschem testbenches into `build/cace/templates` (`cace/templates.py`); `make cace-templates-update` copies them over `cace/templates` after you change a testbench, and a test holds the committed ones equal to a fresh run |
 | `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf`, the guide's figures, `make check-model` and `make lpf-extracted`, then the project's own tests, and ends with one line `N passed, N failed` |
 
 A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
@@ -106,7 +107,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | sizing | device extraction, design equations, sizing model and second opinion, the elliptic ladder, its signal-flow graph and the filter's tables, with their inputs and outputs |
 | xschem | the integrator's and the filter's schematics, symbols and testbenches, the filter schematic's writer, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
-| cace | the CACE source of the integrator's datasheet, its testbench templates (the xschem testbenches with the conditions taken from CACE), the corner sections, the offset sigma script and the datasheet writer |
+| cace | the CACE source of the integrator's datasheet, its testbench templates (generated from the xschem testbenches by `cace/templates.py`, with the conditions taken from CACE) and their generator, the corner sections, the offset sigma script and the datasheet writer |
 | benches | the noise bench's post script, the device-voltage bench, the ugf_vs_gm check, the Monte Carlo and crossings reports, and the reader of `signoff sim` output |
 | signoff | configuration, the configurations of the crossings, the model's runs and the filter's runs on the extracted integrator, the locked specification's copy and the pending list |
 | tests | own tests, with `tests/cases` for inputs written here, `tests/fixtures` for files from elsewhere and `tests/faults` for planted test bugs |
