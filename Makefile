@@ -182,7 +182,8 @@ device-params:
 #
 # The build writes both into build/sizing, where the sign-off holds them equal
 # to the committed copies. make sizing copies them over after a design change.
-SIZING_CODE := $(filter-out sizing/ladder.py sizing/sfg.py sizing/filter_cell.py sizing/cmim.py sizing/passband.py,$(wildcard sizing/*.py))
+SIZING_CODE := $(filter-out sizing/ladder.py sizing/sfg.py sizing/filter_cell.py sizing/cmim.py sizing/passband.py \
+	sizing/moscap.py sizing/tuning_study.py sizing/tuning_extracted.py,$(wildcard sizing/*.py))
 SIZING := build/sizing/gmc_integrator.sizes build/sizing/sizing.rst
 
 $(SIZING) &: $(SIZING_CODE) sizing/design.toml sizing/device_params.txt | $(VENV_STAMP)
@@ -404,6 +405,74 @@ vga-doc: vga-figures
 
 lpf-doc: lpf-extracted
 	cp $(LPF_FIGURES) doc/elliptic_lpf_bench_figures.rst
+
+# Tuning study of the filter's rows cutoff_low and cutoff_high (doc/filter_tuning.rst), outside CI
+#
+# make moscap measures one sg13_hv_nmos unit's gate capacitance over its
+# channel bias at every CI corner and copies the table over sizing/moscap.toml.
+# make tuning-study predicts the attempts with the signal-flow graph and writes
+# the drawn MOS variant's schematic. make tuning-check runs lpf_tune, lpf_ac and
+# lpf_decay on that variant's schematic, lpf_tune and lpf_ac on the committed
+# schematic, and lpf_tune on the variant with the extracted integrator at ss_hot
+# and ff_cold. make tuning-doc copies the tables and the printed runs over the
+# committed ones, and tests hold them equal to fresh runs of the scripts.
+.PHONY: moscap tuning-study tuning-check tuning-doc
+MOSCAP := build/tuning/moscap.toml
+TUNING := build/tuning
+TUNING_VARIANT := $(TUNING)/inversion
+TUNING_RUNS := $(TUNING)/runs
+TUNING_FIGURES := build/doc/filter_tuning_figures.rst
+TUNING_CHECK := build/doc/filter_tuning_check.rst
+TUNING_ARGS := --cell sizing/filter_cell.toml --tables sizing/elliptic_lpf.tables --moscap sizing/moscap.toml
+TUNING_SCHEMATIC_CONFIG := $(TUNING)/olive_ladder_inversion.toml
+TUNING_EXTRACTED_CONFIG := $(TUNING)/lpf_inversion.toml
+
+$(MOSCAP): sizing/moscap.py sizing/filter_cell.toml build/benches/.spiceinit | $(VENV_STAMP)
+	@mkdir -p $(TUNING)
+	@$(VENV)/bin/python sizing/moscap.py --cell sizing/filter_cell.toml --work $(TUNING)/moscap --out $@
+
+moscap:
+	@rm -f $(MOSCAP)
+	@$(MAKE) --no-print-directory $(MOSCAP)
+	cp $(MOSCAP) sizing/moscap.toml
+
+tuning-study: | $(VENV_STAMP)
+	@mkdir -p build/doc
+	@$(VENV)/bin/python sizing/tuning_study.py $(TUNING_ARGS) --doc $(TUNING_FIGURES) --variant $(TUNING_VARIANT)
+	@echo "tuning-study: wrote $(TUNING_FIGURES) and $(TUNING_VARIANT)/elliptic_lpf.sch"
+
+# Each run's printed output is kept with a header line naming its command
+define tuning_sim
+	@echo "tuning-check: signoff sim $(2)"
+	@{ echo "# Printed by signoff sim $(2) in make tuning-check"; \
+		$(SIGNOFF) sim $(2) 2>&1; } >$(TUNING_RUNS)/$(1).tmp \
+		|| { cat $(TUNING_RUNS)/$(1).tmp; echo "tuning-check: signoff sim $(2) failed"; exit 1; }
+	@mv $(TUNING_RUNS)/$(1).tmp $(TUNING_RUNS)/$(1)
+endef
+
+tuning-check: tuning-study $(LPF_DECKS) build/benches/.spiceinit build/schematic/elliptic_lpf.spice | $(VENV_STAMP)
+	@xschem/netlist.sh $(TUNING_VARIANT)/elliptic_lpf.sch $(TUNING_VARIANT)/elliptic_lpf.spice subckt
+	@sed 's#^schematic = "build/schematic/elliptic_lpf.spice"$$#schematic = "$(TUNING_VARIANT)/elliptic_lpf.spice"#' \
+		$(CONFIG) >$(TUNING_SCHEMATIC_CONFIG)
+	@grep -q '^schematic = "$(TUNING_VARIANT)/elliptic_lpf.spice"$$' $(TUNING_SCHEMATIC_CONFIG) \
+		|| { echo "tuning-check: no elliptic_lpf schematic line in $(CONFIG)"; exit 1; }
+	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "lpf_inversion"' '' '[[bench]]' 'name = "lpf_tune_x"' \
+		'command = "$(VENV)/bin/python sizing/tuning_extracted.py lpf_tune $(TUNING_VARIANT)/elliptic_lpf.spice"' \
+		'cell = "gmc_integrator"' >$(TUNING_EXTRACTED_CONFIG)
+	@rm -rf $(TUNING_RUNS) && mkdir -p $(TUNING_RUNS)
+	$(call tuning_sim,committed_lpf_tune.txt,$(CONFIG) lpf_tune)
+	$(call tuning_sim,committed_lpf_ac.txt,$(CONFIG) lpf_ac)
+	$(call tuning_sim,inversion_lpf_tune.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_tune)
+	$(call tuning_sim,inversion_lpf_ac.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_ac)
+	$(call tuning_sim,inversion_lpf_decay.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_decay)
+	$(call tuning_sim,inversion_lpf_tune_x_ss_hot.txt,$(TUNING_EXTRACTED_CONFIG) lpf_tune_x --corner ss_hot --samples 0)
+	$(call tuning_sim,inversion_lpf_tune_x_ff_cold.txt,$(TUNING_EXTRACTED_CONFIG) lpf_tune_x --corner ff_cold --samples 0)
+	@$(VENV)/bin/python sizing/tuning_study.py $(TUNING_ARGS) --check $(TUNING_RUNS) --check-doc $(TUNING_CHECK)
+
+tuning-doc:
+	cp $(TUNING_FIGURES) doc/filter_tuning_figures.rst
+	cp $(TUNING_CHECK) doc/filter_tuning_check.rst
+	rm -rf sizing/tuning_runs && cp -r $(TUNING_RUNS) sizing/tuning_runs
 
 # Monte Carlo at tt on the extracted layout, 500 fixed-seed mismatch samples, outside CI
 #

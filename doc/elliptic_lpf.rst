@@ -98,7 +98,7 @@ The last table gives the edge in kHz at each V_C of the lpf_tune grid.
 Known weaknesses
 ----------------
 
-- cutoff_low is missed at ff_cold (126.65 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.03 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``.
+- cutoff_low is missed at ff_cold (126.65 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.03 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``. ``doc/filter_tuning.rst`` studies what would close both.
 - The edge follows V_C only from about 1.3 V to 2.4 V. Below that range the integrator's g_m flattens, and above it g_m stops rising and the edge falls again (the lpf_tune grid in the last table).
 - The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
 - The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.
