@@ -78,7 +78,8 @@ build/benches/%.sp: xschem/tb_%.sch $(SCHEMATIC_SOURCES)
 
 # Elliptic lowpass: its schematic, which xschem/elliptic_lpf.py types out from
 # the tables of make sfg (a test holds the two equal), and its benches
-LPF_BENCHES := lpf_ac lpf_tune lpf_decay lpf_supply
+LPF_BENCHES := lpf_ac lpf_tune lpf_decay lpf_supply lpf_noise
+LPF_THD := build/benches/lpf_thd.sp
 LPF_DECKS := $(LPF_BENCHES:%=build/benches/%.sp)
 LPF_SOURCES := xschem/elliptic_lpf.sch xschem/elliptic_lpf.sym
 
@@ -86,7 +87,7 @@ build/schematic/elliptic_lpf.spice: $(LPF_SOURCES) $(SCHEMATIC_SOURCES)
 	@echo "netlist: elliptic_lpf from xschem"
 	@xschem/netlist.sh xschem/elliptic_lpf.sch $@ subckt
 
-$(LPF_DECKS): $(LPF_SOURCES)
+$(LPF_DECKS) $(LPF_THD): $(LPF_SOURCES)
 
 # Gm-ratio VGA: its schematic and benches
 VGA_BENCHES := vga_gain vga_thd vga_decay vga_supply
@@ -105,7 +106,7 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p build/benches
 	@cp $< $@
 
-benches: $(DECKS) $(LPF_DECKS) $(VGA_DECKS) build/benches/.spiceinit
+benches: $(DECKS) $(LPF_DECKS) $(LPF_THD) $(VGA_DECKS) build/benches/.spiceinit
 
 # Own layout rules on every GDS that make builds
 #
@@ -402,6 +403,33 @@ vga-doc: vga-figures
 	cp $(VGA_FIGURES) doc/gm_vga_figures.rst
 	cp build/doc/gm_vga_gain.png doc/pictures/gm_vga_gain.png
 
+# The filter's THD and node swing on its schematic (the extracted integrator makes
+# the transient too long for CI): at tt in make test, and at every CI corner and
+# V_C = 1.4, 1.8 and 2.2 V outside CI, which writes doc/elliptic_lpf_thd.rst
+.PHONY: lpf-thd-tt lpf-thd lpf-mc
+
+lpf-thd-tt: $(SIGNOFF_OUT) $(LPF_THD) build/benches/.spiceinit build/schematic/elliptic_lpf.spice | $(VENV_STAMP)
+	@rm -rf build/lpf_thd_tt && mkdir -p build/lpf_thd_tt
+	@echo "lpf-thd-tt: lpf_thd at tt on the filter's schematic"
+	@$(SIGNOFF) sim $(CONFIG) lpf_thd --corner tt --samples 0 --out build/lpf_thd_tt/runs >build/lpf_thd_tt/lpf_thd.txt 2>&1 \
+		|| { cat build/lpf_thd_tt/lpf_thd.txt; echo "lpf-thd-tt: signoff sim lpf_thd failed"; exit 1; }
+	@$(VENV)/bin/python benches/lpf_extra.py thd build/lpf_thd_tt/runs build/doc/elliptic_lpf_thd_tt.rst
+
+lpf-thd: $(LPF_THD) build/benches/.spiceinit build/schematic/elliptic_lpf.spice | $(VENV_STAMP)
+	@rm -rf build/lpf_thd && mkdir -p build/lpf_thd
+	@echo "lpf-thd: lpf_thd at every CI corner and three V_C on the filter's schematic"
+	@$(SIGNOFF) sim $(CONFIG) lpf_thd --samples 0 --at vc=1.4,1.8,2.2 --out build/lpf_thd/runs >build/lpf_thd/lpf_thd.txt 2>&1 \
+		|| { cat build/lpf_thd/lpf_thd.txt; echo "lpf-thd: signoff sim lpf_thd failed"; exit 1; }
+	@$(VENV)/bin/python benches/lpf_extra.py thd build/lpf_thd/runs doc/elliptic_lpf_thd.rst
+
+# 40 fixed-seed mismatch samples of lpf_ac with the extracted integrator, outside CI
+lpf-mc: $(LPF_DECKS) build/benches/.spiceinit build/schematic/elliptic_lpf.spice | $(VENV_STAMP)
+	@rm -rf build/lpf_mc && mkdir -p build/lpf_mc
+	@echo "lpf-mc: lpf_ac with the extracted integrator, 40 samples at tt"
+	@$(SIGNOFF) sim signoff/lpf.toml lpf_ac_x --corner tt --samples 40 --out build/lpf_mc/runs >build/lpf_mc/lpf_ac.txt 2>&1 \
+		|| { cat build/lpf_mc/lpf_ac.txt; echo "lpf-mc: signoff sim lpf_ac_x failed"; exit 1; }
+	@$(VENV)/bin/python benches/lpf_extra.py mc build/lpf_mc/runs doc/elliptic_lpf_mc.rst
+
 lpf-doc: lpf-extracted
 	cp $(LPF_FIGURES) doc/elliptic_lpf_bench_figures.rst
 
@@ -517,6 +545,7 @@ test: all $(SIGNOFF_OUT) $(FILTER_CELL) $(SFG)
 	@$(MAKE) --no-print-directory check-vga-decay
 	@$(MAKE) --no-print-directory vga-figures
 	@$(MAKE) --no-print-directory lpf-extracted
+	@$(MAKE) --no-print-directory lpf-thd-tt
 	@$(TCLSH) tests/run.tcl
 
 # Copy the locked specification into the project (not used by CI)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Filter benches on the extracted integrator.
 
-    build/venv/bin/python benches/lpf_extracted.py lpf_ac|lpf_tune|lpf_decay|lpf_supply
+    build/venv/bin/python benches/lpf_extracted.py lpf_ac|lpf_tune|lpf_decay|lpf_supply|lpf_noise
 """
 import os
 import re
@@ -13,10 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / 'benches'))
 import lpf_figures  # noqa: E402
+import noise_groups  # noqa: E402
 
 FILTER = ROOT / 'build' / 'schematic' / 'elliptic_lpf.spice'
 BENCHES = ROOT / 'build' / 'benches'
-KINDS = {'lpf_ac': 'ac', 'lpf_tune': 'tune', 'lpf_decay': 'decay', 'lpf_supply': None}
+KINDS = {'lpf_ac': 'ac', 'lpf_tune': 'tune', 'lpf_decay': 'decay', 'lpf_supply': None, 'lpf_noise': 'noise'}
 FIGURE = re.compile(r'^(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$')
 TIMEOUT_S = 1800
 
@@ -123,7 +124,14 @@ def run(bench, folder, header_path, netlist_path):
         found = FIGURE.match(line.strip())
         if found:
             figures.append((found.group(1), float(found.group(2))))
-    if KINDS[bench]:
+    if KINDS[bench] == 'noise':
+        try:
+            referred, total = noise_groups.groups(noise_groups.read_raw(folder / 'noise.raw'), by_instance=True)
+        except noise_groups.NoiseError as error:
+            raise RunError(str(error)) from None
+        figures += [(f'vn_{name}_nv', referred[name] * 1e9) for name in noise_groups.FILTER_ORDER if name in referred]
+        figures.append(('vn_groups_total_nv', total * 1e9))
+    elif KINDS[bench]:
         try:
             figures += lpf_figures.KIND_FUNCTIONS[KINDS[bench]](folder)
         except lpf_figures.FiguresError as error:
@@ -135,7 +143,7 @@ def run(bench, folder, header_path, netlist_path):
 
 def main(argv):
     if len(argv) != 2:
-        print('usage: lpf_extracted.py lpf_ac|lpf_tune|lpf_decay|lpf_supply', file=sys.stderr)
+        print('usage: lpf_extracted.py lpf_ac|lpf_tune|lpf_decay|lpf_supply|lpf_noise', file=sys.stderr)
         return 2
     missing = [name for name in ('SIGNOFF_DIR', 'SIGNOFF_HEADER', 'SIGNOFF_NETLIST') if not os.environ.get(name)]
     if missing:

@@ -15,14 +15,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / 'benches'))
 sys.path.insert(0, str(ROOT / 'sizing'))
 from sfg import rst_table  # noqa: E402
-from sim_output import SimOutputError, runs  # noqa: E402
+from sim_output import NUMBER  # noqa: E402
 
 CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
-BENCHES = ('lpf_ac', 'lpf_tune', 'lpf_decay', 'lpf_supply')
+BENCHES = ('lpf_ac', 'lpf_tune', 'lpf_decay', 'lpf_supply', 'lpf_noise')
+INSTANCES = ('xin1', 'xin2', 'xt1', 'xl1', 'x1l', 'x3l', 'xl3', 'xt3', 'rppd')
 LIMITS = ROOT / 'signoff' / 'olive_ladder.limits.toml'
 CONFIG = ROOT / 'signoff' / 'olive_ladder.toml'
 TABLES = ROOT / 'sizing' / 'elliptic_lpf.tables'
 PENDING = ROOT / 'signoff' / 'pending'
+FIGURE = re.compile(r'(\w+) = (' + NUMBER + ')')
 
 
 class ReportError(Exception):
@@ -37,18 +39,26 @@ def read_text(path):
 
 
 def read_runs(folder):
-    """{bench: {corner: {figure: value}}} of the extracted runs, every corner present."""
+    """{bench: {corner: {figure: value}}} of the extracted runs, every corner present.
+
+    signoff sim shortens a run's line of figures, so they are read from each
+    run's command.log, where benches/lpf_extracted.py printed them.
+    """
     found = {}
     for bench in BENCHES:
-        path = Path(folder) / f'{bench}.txt'
-        try:
-            figures = runs(read_text(path), f'{bench}_x', str(path))
-        except SimOutputError as error:
-            raise ReportError(f'lpf_report: {error}') from None
-        missing = [corner for corner in CORNERS if corner not in figures]
-        if missing:
-            raise ReportError(f'lpf_report: {path} has no run at {", ".join(missing)}')
-        found[bench] = figures
+        found[bench] = {}
+        for corner in CORNERS:
+            path = Path(folder) / bench / 'spec' / f'{bench}_x' / corner / 'command.log'
+            figures = {}
+            for line in read_text(path).splitlines():
+                match = FIGURE.fullmatch(line.strip())
+                if match:
+                    figures[match.group(1)] = float(match.group(2))
+                elif line.strip():
+                    raise ReportError(f'lpf_report: {path} holds a line that is no figure: {line.strip()[:60]!r}')
+            if not figures:
+                raise ReportError(f'lpf_report: the {bench} run at {corner} printed no figure ({path})')
+            found[bench][corner] = figures
     return found
 
 
@@ -154,6 +164,18 @@ def doc(measured, predicted, schematic, command):
                      f'{supply["vcm_out_v"]:.4f}'])
     lines += rst_table(['corner', 'decay to 1 % (us)', 'grows', 'supply current (uA)', 'input common mode (V)',
                         'n1 common mode (V)', 'nl common mode (V)', 'output common mode (V)'], rows)
+    rows = []
+    for corner in CORNERS:
+        noise, ac = measured['lpf_noise'][corner], measured['lpf_ac'][corner]
+        largest = max(INSTANCES, key=lambda name: noise.get(f'vn_{name}_nv', 0.0))
+        rows.append([corner, f'{noise["vn_10k_nv"]:.1f}', f'{noise["vn_nv"]:.1f}', f'{noise["vout_uv"]:.1f}',
+                     f'{largest} ({noise[f"vn_{largest}_nv"]:.1f})', f'{ac["vout_off_mv"]:.3f}'])
+    lines += rst_table(['corner', 'input noise at 10 kHz (nV/rtHz)', 'input noise at 100 kHz (nV/rtHz)',
+                        'output noise 1 kHz to 1 MHz (uVrms)', 'largest instance at 100 kHz (nV/rtHz)',
+                        'output offset (mV)'], rows)
+    noise = measured['lpf_noise']['tt']
+    lines += rst_table(['instance at tt'] + list(INSTANCES),
+                       [['input-referred at 100 kHz (nV/rtHz)'] + [f'{noise[f"vn_{name}_nv"]:.1f}' for name in INSTANCES]])
     rows = []
     for corner in CORNERS:
         tune = measured['lpf_tune'][corner]

@@ -13,10 +13,11 @@ onoise_spectrum by more than 1 %, which would mean that a source was lost or
 read twice. Devices outside every group (an extracted netlist names its devices
 differently) are printed as vn_other_nv.
 
-    python3 benches/noise_groups.py [noise.raw]
+    python3 benches/noise_groups.py [--instances] [noise.raw]
 
 Without an argument it reads noise.raw in $SIGNOFF_DIR, as a post script of
-the sign-off's noise bench.
+the sign-off's noise bench. With --instances it sums the filter's noise by
+instance of elliptic_lpf instead, for the filter's noise bench.
 """
 import os
 import re
@@ -41,6 +42,10 @@ GROUPS = [
     ('caps', r'xc[ab][1-4]'),
 ]
 TOLERANCE = 0.01
+
+# Instances of elliptic_lpf (xschem/elliptic_lpf.sch)
+FILTER_INSTANCES = r'xin1|xin2|xt1|xl1|x1l|x3l|xl3|xt3'
+FILTER_ORDER = ('xin1', 'xin2', 'xt1', 'xl1', 'x1l', 'x3l', 'xl3', 'xt3', 'rppd', 'other')
 
 
 class NoiseError(Exception):
@@ -86,8 +91,20 @@ def group_of(instance):
     return 'other'
 
 
-def groups(vectors):
-    """Input-referred density of each group in V/rtHz, with the total, from the raw file's vectors."""
+def instance_of(path):
+    """The filter's instance that holds a device, rppd for its resistors, other for anything else."""
+    if len(path) >= 3 and path[0] == 'xdut' and re.fullmatch(FILTER_INSTANCES, path[1]):
+        return path[1]
+    if len(path) == 2 and path[0] == 'xdut' and re.fullmatch(r'xr\w+', path[1]):
+        return 'rppd'
+    return 'other'
+
+
+def groups(vectors, by_instance=False):
+    """Input-referred density of each group in V/rtHz, with the total, from the raw file's vectors.
+
+    With by_instance, the groups are the filter's instances instead.
+    """
     table = dict(vectors)
     for name in ('inoise_spectrum', 'onoise_spectrum'):
         if name not in table:
@@ -108,8 +125,11 @@ def groups(vectors):
         if not match:
             raise NoiseError(f'noise groups: unreadable device vector {name}')
         path = match.group(1).split('.')
-        instance = path[1] if len(path) == 2 and path[0] == 'xdut' else None
-        group = group_of(instance) if instance else 'other'
+        if by_instance:
+            group = instance_of(path)
+        else:
+            instance = path[1] if len(path) == 2 and path[0] == 'xdut' else None
+            group = group_of(instance) if instance else 'other'
         power[group] = power.get(group, 0.0) + density ** 2
     total = sum(power.values()) ** 0.5
     if abs(total / onoise - 1) > TOLERANCE:
@@ -121,8 +141,10 @@ def groups(vectors):
 
 
 def main(argv):
+    by_instance = '--instances' in argv
+    argv = [word for word in argv if word != '--instances']
     if len(argv) > 2:
-        print('usage: noise_groups.py [noise.raw]', file=sys.stderr)
+        print('usage: noise_groups.py [--instances] [noise.raw]', file=sys.stderr)
         return 2
     if len(argv) == 2:
         path = Path(argv[1])
@@ -132,11 +154,11 @@ def main(argv):
         print('noise groups: no file named and no SIGNOFF_DIR', file=sys.stderr)
         return 1
     try:
-        referred, total = groups(read_raw(path))
+        referred, total = groups(read_raw(path), by_instance)
     except NoiseError as error:
         print(error, file=sys.stderr)
         return 1
-    order = [group for group, _ in GROUPS] + ['other']
+    order = FILTER_ORDER if by_instance else [group for group, _ in GROUPS] + ['other']
     for group in order:
         if group in referred:
             print(f'vn_{group}_nv = {referred[group] * 1e9:.4g}')

@@ -172,7 +172,7 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - The filter's input-referred noise is about 1.4 times one integrator's, 133 nV/rtHz at tt, and scaling g_m and every capacitor to reach 100 nV/rtHz needs 1.45 times the kit's recommended MIM area per chip.
      - serious
      - A filter noise bench at 10 kHz and 100 kHz and the stretch row filter_input_noise. Lower noise per unit g_m is sought in the filter's own integrator rather than in more g_m.
-     - open: the filter's noise bench is not written yet (``olive:filter:noise``)
+     - the lpf_noise bench (doc/elliptic_lpf.rst) in ``signoff run`` and with the extracted integrator in ``make lpf-extracted`` (run of 2026-12-24): 127.9 nV/rtHz at 100 kHz at tt, about 1.6 times one integrator's, with a hand calculation from the instances in ``tests/python/test_lpf.py``. The row filter_input_noise is missed at four corners, listed as ``olive:filter:filter_input_noise``
    * - F3
      - The node-capacitance rule left out the input capacitance of the instances that read each node. The band edge fell 2.9 % below 138 kHz at tt, and fc_low at ff_cold moved past its row.
      - serious
@@ -182,7 +182,7 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - Node L peaks 7.1 dB above the input near the band edge. At 0.8 Vpp, V_C = 2.2 V and 180 kHz it dips below V_C - V_T3, and the filter's THD rose to 0.19 % to 0.62 %.
      - minor
      - The filter's THD bench prints every internal node's lowest and highest voltage, and the headroom table covers the internal nodes.
-     - open: the filter's THD bench and headroom table are not written yet (``olive:filter:thd``)
+     - the lpf_thd bench on the filter's schematic, at tt in ``make test`` and at every CI corner and three V_C in ``make lpf-thd`` (run of 2026-12-24): 0.169 % at 0.8 Vpp at tt, at most 0.498 % (ff_cold, 1.4 V), node nl from 1.42 V to 2.26 V, and the least headroom 183 mV above the floor of the M3 and M1 devices (output, fs, 2.2 V)
    * - F5
      - The filter's DC gain is 0 dB, so a seeded input offset stays at the output and the planned seeded-decay case could not pass.
      - minor

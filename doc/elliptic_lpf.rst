@@ -55,7 +55,7 @@ The node wires are n1p/n1n, nlp/nln and outp/outn. The MIM of node X hangs from 
 Benches
 -------
 
-Four xschem testbenches (``xschem/tb_lpf_*.sch``) drive the filter differentially. Their inputs sit at the common mode of the filter's own output, which the bench feeds back to them at DC (ecm and ehalf), as a second filter in cascade would see it. Each deck holds a nodeset at 1.75 V on the main nodes, without which the operating point at ff_cold needs gmin stepping and about 50 s with the extracted integrator.
+Six xschem testbenches (``xschem/tb_lpf_*.sch``) drive the filter differentially. Their inputs sit at the common mode of the filter's own output, which the bench feeds back to them at DC (ecm and ehalf), as a second filter in cascade would see it. Each deck holds a nodeset at 1.75 V on the main nodes, without which the operating point at ff_cold needs gmin stepping and about 50 s with the extracted integrator.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +75,18 @@ Four xschem testbenches (``xschem/tb_lpf_*.sch``) drive the filter differentiall
    * - lpf_supply
      - operating point at V_C = 1.8 V
      - idd_ua and the common mode and differential voltage of the input, n1, nl and the output
+   * - lpf_noise
+     - noise at V_C = 1.8 V, 20 points a decade from 1 kHz to 1 MHz, and once more at 100 kHz alone with every device's share; ``benches/noise_groups.py --instances`` sums the shares by instance
+     - vn_10k_nv, vn_nv (100 kHz), vout_uv (output noise from 1 kHz to 1 MHz), the input-referred share of each instance
+   * - lpf_thd
+     - transient at 100 kHz, 0.4 Vpp and then 0.8 Vpp differential at the input, 20 periods each, harmonics 2 to 10 over the last 10
+     - thd_half_pct, thd_pct, out_pp_v, the lowest and highest voltage of each node, each node's floor and headroom_mv
 
 ``benches/lpf_figures.py`` computes the figures of lpf_ac, lpf_tune and lpf_decay from the files that the decks write, with the edge, ripple, stopband and group delay of ``sizing/passband.py``, which the prediction takes too. The V_C for 138 kHz is interpolated between the two grid points around it. Where the edge never reaches 138 kHz on the grid, the bench prints vc_138_found = 0 instead.
 
 The sign-off judges the filter's rows on its schematic, with the integrator's schematic in every instance, because the filter has no layout. ``make lpf-extracted`` runs the same four decks with the integrator as Magic extracted it in every instance (``signoff/lpf.toml``, ``benches/lpf_extracted.py``) at the five CI corners, and ``benches/lpf_report.py`` judges the rows there and fails on a miss that ``signoff/pending`` does not list. The schematic runs give an edge about 3 % higher than the extracted ones, because the integrator's schematic lacks the wiring capacitance.
+
+lpf_noise runs in the sign-off (row filter_input_noise) and in ``make lpf-extracted``. A transient of lpf_thd with the extracted integrator takes too long for CI on 2 cores, so lpf_thd runs on the filter's schematic: at tt in ``make test`` (``make lpf-thd-tt``), and at every CI corner and V_C = 1.4 V, 1.8 V and 2.2 V in ``make lpf-thd`` outside CI. A node's floor is the lowest voltage at which the M3 and M1 devices whose drains it carries stay saturated, their source voltage plus V_DSsat at the operating point, taken in one instance per node. The headroom is the node's lowest voltage at 0.8 Vpp less its floor. ``make lpf-mc`` runs lpf_ac with the extracted integrator over 40 fixed-seed mismatch samples at tt, outside CI.
 
 The project adds one row of its own, filter_seeded_decay, which must read 0 at every corner: a seeded offset must decay (review cases S1 and F5). The fault lpf_termination_straight wires the output termination xt3 straight instead of crosswise, and that row must catch it.
 
@@ -95,6 +103,29 @@ A 10 mV seed on every node decays to 1 % in 12.6 us (ff_cold) to 32.8 us (ss_hot
 
 The last table gives the edge in kHz at each V_C of the lpf_tune grid.
 
+Noise
+~~~~~
+
+With the extracted integrator the input-referred noise at 100 kHz is 127.9 nV/rtHz at tt (132.9 nV/rtHz at 10 kHz), and the output carries 55.0 uVrms from 1 kHz to 1 MHz. The row filter_input_noise (at most 100 nV/rtHz) is met only at ff_cold (82.3 nV/rtHz) and missed at the other four corners, worst at ss_hot (231.9 nV/rtHz), where the edge lies at 93.6 kHz and 100 kHz is already past it. Each instance puts its noise current into its output node. At 100 kHz the four instances at n1 give 37.9 nV/rtHz each, x1l and x3l at node nl give 67.1 nV/rtHz each and the two at the output 28.3 nV/rtHz each, so the two instances that drive nl dominate. A hand calculation from one integrator's input noise at tt (78.8 nV/rtHz, sign-off run) and the node transfer functions of ``sizing/sfg.py`` gives 133.0 nV/rtHz, which ``tests/python/test_lpf.py`` holds within 15 % of the bench. The filter's noise is the integrator's times about 1.6, as design review case F2 predicted, and no change inside the filter lowers it without more g_m and MIM.
+
+Distortion and headroom
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below comes from ``make lpf-thd`` of 2026-12-24 on the filter's schematic. Each node's range is given with its floor in brackets.
+
+.. include:: elliptic_lpf_thd.rst
+
+At tt and V_C = 1.8 V the THD is 0.169 % at 0.8 Vpp and 0.040 % at 0.4 Vpp, 4.2 times less, as third-order distortion should be (``tests/python/test_lpf.py`` holds the ratio between 3 and 5 from the run of ``make test``). The worst is 0.498 % at ff_cold and V_C = 1.4 V, where 100 kHz lies inside the passband and the output is 0.77 Vpp. Node nl swings most, 1.42 V to 2.26 V at ss_hot and 1.8 V, as case F4 predicted. The floors rise with V_C, because the source of M3 follows its gate, so the least headroom is 183 mV, on the output at fs and V_C = 2.2 V. No node comes within 180 mV of its floor at any CI corner. At V_C = 1.4 V at tt, ss_hot, sf and fs the output is small, because 100 kHz lies above the edge there.
+
+Mismatch
+~~~~~~~~
+
+The table below comes from ``make lpf-mc`` of 2026-12-24, with the extracted integrator.
+
+.. include:: elliptic_lpf_mc.rst
+
+Over 40 samples the ripple spreads by 0.005 dB (sigma) and the edge by 0.18 kHz, far less than over the corners, because both follow ratios of matched instances and capacitors. The output offset has a sigma of 2.2 mV and reaches 5.6 mV. The sign-off's own summary of the same runs gives the same sigma for each figure.
+
 Known weaknesses
 ----------------
 
@@ -103,4 +134,4 @@ Known weaknesses
 - The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
 - The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.
 - The stopband attenuation is 38.8 dB to 39.0 dB, below the prototype's 40 dB, measured from the passband peak to the highest gain beyond the stopband edge scaled to the realised passband edge.
-- The filter's noise, THD and swing, its spread over mismatch and its corner crossings are not measured yet. Without mismatch every node sits at one instance's own common mode, so the lower node common modes of case F8 do not show here.
+- The filter's corner crossings are not run yet. Without mismatch every node sits at one instance's own common mode, so the lower node common modes of case F8 do not show here.

@@ -116,6 +116,20 @@ def node_parasitics(figures):
 
 def response(frequencies, design, figures):
     """v(n3) / v(in) of the half circuit at each frequency, one figure set for every instance."""
+    matrix, drive = system(frequencies, design, figures)
+    return numpy.linalg.solve(matrix, drive[..., None])[:, NODES.index('n3'), 0]
+
+
+def transimpedance(frequencies, design, figures, node):
+    """v(n3) per unit current into node, in ohm, with the input at zero."""
+    matrix, drive = system(frequencies, design, figures)
+    current = numpy.zeros_like(drive)
+    current[:, NODES.index(node)] = 1.0
+    return numpy.linalg.solve(matrix, current[..., None])[:, NODES.index('n3'), 0]
+
+
+def system(frequencies, design, figures):
+    """Nodal matrix of the half circuit and the input's drive at each frequency."""
     index = {node: k for k, node in enumerate(NODES)}
     s = 2j * math.pi * numpy.asarray(frequencies, dtype=float)
     matrix = numpy.zeros((len(s), 3, 3), complex)
@@ -137,7 +151,7 @@ def response(frequencies, design, figures):
     for first, second in (('n1', 'n3'), ('n3', 'n1')):
         matrix[:, index[first], index[first]] += floating
         matrix[:, index[first], index[second]] -= floating
-    return numpy.linalg.solve(matrix, drive[..., None])[:, index['n3'], 0]
+    return matrix, drive
 
 
 def node_capacitance(design, node, figures):

@@ -6,7 +6,7 @@ S {}
 E {}
 T {elliptic_lpf: ac bench} -700 -900 0 0 0.5 0.5 {}
 T {Differential AC drive of 1 V at V_C = 1.8 V. The inputs sit at the common mode of the filter's own output} -700 -870 0 0 0.3 0.3 {}
-T {(ecm and ehalf), as in a cascade of two filters. dc_gain_db is printed here; benches/lpf_figures.py ac} -700 -840 0 0 0.3 0.3 {}
+T {(ecm and ehalf), as in a cascade of two filters. vout_off_mv (the output offset) and dc_gain_db are printed here; benches/lpf_figures.py ac} -700 -840 0 0 0.3 0.3 {}
 T {reads the two sweeps this deck writes and prints peak_db, ripple_db, fc_khz, stopband_db and gdd_us,} -700 -810 0 0 0.3 0.3 {}
 T {with the edge, ripple and stopband of sizing/passband.py. The group delay is taken on a linear grid of} -700 -780 0 0 0.3 0.3 {}
 T {201 points from 34.5 kHz to 138 kHz, both ends included. The sweep has 200 points a decade from 1 kHz to 2 MHz.} -700 -750 0 0 0.3 0.3 {}
@@ -88,6 +88,9 @@ value="
 .control
 set num_threads=1
 set wr_singlescale
+op
+let vout_off_mv = (v(outp) - v(outn)) * 1e3
+print vout_off_mv
 ac lin 1 1 1
 let dc_gain_db = vdb(outp, outn)
 print dc_gain_db

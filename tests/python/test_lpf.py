@@ -399,21 +399,27 @@ def test_a_row_without_its_figure_fails():
 
 
 def test_a_row_of_a_bench_not_built_is_printed_as_not_measured():
-    lines, unlisted = lpf_report.judge([{'name': 'filter_input_noise', 'figure': 'lpf_noise.vn_nv', 'max': 100}],
+    lines, unlisted = lpf_report.judge([{'name': 'filter_later', 'figure': 'lpf_later.vn_nv', 'max': 100}],
                                        measured_figures(), {})
-    assert lines == ['filter_input_noise: not measured here, no bench lpf_noise yet'] and unlisted == []
+    assert lines == ['filter_later: not measured here, no bench lpf_later yet'] and unlisted == []
 
 
-@pytest.mark.parametrize('damage', ['missing', 'missing_corner', 'garbled'])
+@pytest.mark.parametrize('damage', ['missing', 'missing_corner', 'garbled', 'empty'])
 def test_runs_that_cannot_be_read_fail(tmp_path, damage):
     for bench in lpf_report.BENCHES:
-        text = '\n'.join(f'{bench}_x {corner}: x=1' for corner in lpf_report.CORNERS) + '\n'
-        if bench == 'lpf_tune' and damage == 'missing_corner':
-            text = text.replace('lpf_tune_x fs: x=1\n', '')
-        if bench == 'lpf_ac' and damage == 'garbled':
-            text = text.replace('lpf_ac_x tt: x=1', 'lpf_ac_x tt: x=one')
-        if not (bench == 'lpf_decay' and damage == 'missing'):
-            (tmp_path / f'{bench}.txt').write_text(text)
+        for corner in lpf_report.CORNERS:
+            if damage == 'missing_corner' and bench == 'lpf_tune' and corner == 'fs':
+                continue
+            if damage == 'missing' and bench == 'lpf_decay':
+                continue
+            where = tmp_path / bench / 'spec' / f'{bench}_x' / corner
+            where.mkdir(parents=True)
+            text = 'x = 1\n'
+            if damage == 'garbled' and bench == 'lpf_ac' and corner == 'tt':
+                text = 'x = one\n'
+            if damage == 'empty' and bench == 'lpf_noise' and corner == 'sf':
+                text = ''
+            (where / 'command.log').write_text(text)
     with pytest.raises(lpf_report.ReportError) as error:
         lpf_report.read_runs(tmp_path)
     print(f'lpf_report: {error.value}')
@@ -454,3 +460,134 @@ def test_fail_on_growth_sets_the_exit_status(tmp_path, growth, status):
                              '--fail-on-growth'], capture_output=True, text=True)
     assert result.returncode == status
     assert ('a node of the filter grows' in result.stderr) == bool(status)
+
+
+# Noise by hand -------------------------------------------------------------------
+
+def figures_of_log(path):
+    if not path.is_file():
+        raise AssertionError(f'no {path}: run make lpf-extracted')
+    found = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(' = ')
+        found[name] = float(value)
+    return found
+
+
+def integrator_noise_at_tt():
+    path = ROOT / 'build' / 'signoff' / 'olive_ladder' / 'spec' / 'values.csv'
+    if not path.is_file():
+        raise AssertionError(f'no {path}: run make signoff')
+    for line in path.read_text().splitlines():
+        fields = line.split(',')
+        if fields[:2] == ['input_noise', 'tt']:
+            return float(fields[2]) * 1e-9
+    raise AssertionError(f'{path} has no input_noise at tt')
+
+
+# Each instance puts its noise current g_m v_n into its output node; a current at node k reaches the output
+# through Z_k, and the input through 2 g_m Z_n1, so each instance adds v_n |Z_k| / (2 |Z_n1|) at the input.
+# The eight instances' v_n is the integrator's own input noise at tt from the sign-off run.
+def test_filter_noise_by_hand_from_the_instances():
+    measured = figures_of_log(ROOT / 'build' / 'lpf' / 'lpf_noise' / 'spec' / 'lpf_noise_x' / 'tt' / 'command.log')
+    cell = sfg.read_cell(ROOT / 'sizing' / 'filter_cell.toml')
+    design = sfg.draw(sfg.fit(VALUES, cell), sfg.read_kit())
+    figures = sfg.figures_of(cell, 'tt', '1.8')
+    frequency = numpy.array([100e3])
+    z1 = abs(sfg.transimpedance(frequency, design, figures, 'n1')[0])
+    shares = {node: abs(sfg.transimpedance(frequency, design, figures, node)[0]) / (2 * z1)
+              for node in sfg.NODES}
+    vn = integrator_noise_at_tt()
+    count = {'n1': 4, 'nl': 2, 'n3': 2}
+    hand = vn * sum(count[node] * shares[node] ** 2 for node in sfg.NODES) ** 0.5
+    print(f'lpf noise: {measured["vn_nv"]:.1f} nV/rtHz from the bench, {hand * 1e9:.1f} by hand '
+          f'(instance {vn * 1e9:.1f}, shares n1 {shares["n1"]:.3f}, nl {shares["nl"]:.3f}, n3 {shares["n3"]:.3f})')
+    assert measured['vn_nv'] == pytest.approx(hand * 1e9, rel=0.15)
+    assert measured['vn_xin1_nv'] == pytest.approx(vn * 1e9 * shares['n1'], rel=0.15)
+    assert measured['vn_x1l_nv'] == pytest.approx(vn * 1e9 * shares['nl'], rel=0.15)
+
+
+# THD, headroom and mismatch tables --------------------------------------------------
+
+import lpf_extra  # noqa: E402
+
+THD_LOG = {'thd_pct': 0.17, 'thd_half_pct': 0.04, 'out_pp_v': 0.74, 'headroom_mv': 400, 'n1_min_v': 1.6,
+           'n1_max_v': 1.9, 'nl_min_v': 1.48, 'nl_max_v': 2.15, 'out_min_v': 1.52, 'out_max_v': 1.89,
+           'n1_floor_v': 1.0, 'nl_floor_v': 1.0, 'out_floor_v': 1.0}
+
+
+def write_thd_run(folder, name, figures):
+    where = folder / 'spec' / 'lpf_thd' / name
+    where.mkdir(parents=True)
+    (where / 'run.log').write_text(''.join(f'{key} = {value:e}\n' for key, value in figures.items()))
+
+
+# Third-order distortion: halving the level must cut the THD by about four times, at tt on the schematic
+def test_thd_falls_about_four_times_at_half_the_level():
+    runs = lpf_extra.thd_runs(ROOT / 'build' / 'lpf_thd_tt' / 'runs')
+    figures = runs[('tt', '1.8')]
+    ratio = figures['thd_pct'] / figures['thd_half_pct']
+    print(f'lpf thd: {figures["thd_pct"]:.4f} % at 0.8 Vpp, {figures["thd_half_pct"]:.4f} % at 0.4 Vpp, ratio {ratio:.2f}')
+    assert 3 <= ratio <= 5
+
+
+# The least headroom, whichever node and run holds it
+@pytest.mark.parametrize('low', ['n1', 'out'])
+def test_least_headroom_in_both_orders(tmp_path, low):
+    write_thd_run(tmp_path, 'tt_vc_1.8', THD_LOG)
+    write_thd_run(tmp_path, 'ss_hot_vc_2.2', dict(THD_LOG, **{f'{low}_min_v': 1.05}))
+    margin, node, corner, control = lpf_extra.least_headroom(lpf_extra.thd_runs(tmp_path))
+    assert (round(margin), corner, control) == (50, 'ss_hot', '2.2')
+    assert node == {'n1': 'n1', 'out': 'output'}[low]
+
+
+@pytest.mark.parametrize('damage', ['missing_figure', 'unknown_folder', 'none'])
+def test_thd_runs_that_cannot_be_read_fail(tmp_path, damage):
+    if damage == 'missing_figure':
+        write_thd_run(tmp_path, 'tt_vc_1.8', {key: value for key, value in THD_LOG.items() if key != 'nl_floor_v'})
+    elif damage == 'unknown_folder':
+        write_thd_run(tmp_path, 'nokit_vc_1.8', THD_LOG)
+    with pytest.raises(lpf_extra.ExtraError):
+        lpf_extra.thd_runs(tmp_path)
+
+
+def test_mc_spread_against_numpy():
+    values = [0.86, 0.87, 0.85, 0.9, 0.84]
+    mean, sigma = lpf_extra.spread(values)
+    assert mean == pytest.approx(numpy.mean(values)) and sigma == pytest.approx(numpy.std(values, ddof=1))
+
+
+def test_mc_with_one_sample_fails(tmp_path):
+    where = tmp_path / 'spec' / 'lpf_ac_x' / 'tt_sample_1'
+    where.mkdir(parents=True)
+    (where / 'command.log').write_text('ripple_db = 0.86\nfc_khz = 138\nvout_off_mv = 1\n')
+    with pytest.raises(lpf_extra.ExtraError):
+        lpf_extra.mc_runs(tmp_path)
+
+
+# Noise by instance -----------------------------------------------------------------
+
+import noise_groups  # noqa: E402
+
+
+@pytest.mark.parametrize('path, instance', [(['xdut', 'xin1', 'xm1a1'], 'xin1'), (['xdut', 'xt3', 'x0'], 'xt3'),
+                                            (['xdut', 'xrn1p1'], 'rppd'), (['xdut', 'xq9', 'xm1a1'], 'other'),
+                                            (['xother', 'xin1', 'xm1a1'], 'other')])
+def test_instance_of_a_device(path, instance):
+    assert noise_groups.instance_of(path) == instance
+
+
+# By hand: 3 and 4 nV at the output from two devices of xin1 make 5 nV, referred through inoise/onoise = 2
+def test_noise_summed_by_instance_by_hand():
+    vectors = [('inoise_spectrum', 2 * 13e-9), ('onoise_spectrum', 13e-9),
+               ('onoise_n.xdut.xin1.xm1a1.nsg13_hv_nmos', 3e-9), ('onoise_n.xdut.xin1.xm2a1.nsg13_hv_nmos', 4e-9),
+               ('onoise_n.xdut.xt3.xm1a1.nsg13_hv_nmos', 12e-9)]
+    referred, total = noise_groups.groups(vectors, by_instance=True)
+    assert referred['xin1'] == pytest.approx(10e-9) and referred['xt3'] == pytest.approx(24e-9)
+    assert total == pytest.approx(26e-9)
+
+
+def test_noise_by_instance_that_does_not_add_up_fails():
+    vectors = [('inoise_spectrum', 1e-9), ('onoise_spectrum', 13e-9), ('onoise_n.xdut.xin1.xm1a1.nsg13_hv_nmos', 3e-9)]
+    with pytest.raises(noise_groups.NoiseError):
+        noise_groups.groups(vectors, by_instance=True)

@@ -79,6 +79,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
 | `make vga-figures` | runs the VGA's four benches at every CI corner on its schematic and writes the figures and the gain picture of `doc/gm_vga.rst`; part of `make test`, and `make vga-doc` copies them over the committed ones |
 | `make check-lpf-decay`, `make check-vga-decay` | run the seeded decay bench of the filter or the VGA on its schematic at tt in plain ngspice, and fail when a node grows; part of `make test` |
+| `make lpf-thd`, `make lpf-mc` | run the filter's THD bench at every CI corner and three V_C on its schematic, and 40 mismatch samples of lpf_ac with the extracted integrator, and write `doc/elliptic_lpf_thd.rst` and `doc/elliptic_lpf_mc.rst`; outside CI (`make lpf-thd-tt` runs the THD at tt in `make test`) |
 | `make lpf-extracted` | runs the filter's four benches at every CI corner with the extracted integrator in each instance (`signoff/lpf.toml`), judges the filter's rows there and writes the figures of `doc/elliptic_lpf.rst`; part of `make test`, and `make lpf-doc` copies the figures over the committed ones |
 | `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
 | `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
