@@ -273,16 +273,29 @@ $(OSDI): models/gmc_integrator.va
 	@echo "osdi: $<"
 	@openvaf $< -o $@ >build/osdi/openvaf.log 2>&1 || { cat build/osdi/openvaf.log; exit 1; }
 
-# Own check: the model against the extracted block at tt, ss_hot and ff_cold
+# Own check: the model against the extracted block at the fitted V_C at tt,
+# ss_hot and ff_cold, at 1.6 V and 2.0 V at tt, and at sf and fs
 #
 # It reads the ac runs that check-ugf leaves, so make test runs it after
-# integrator-figures, and so must you.
+# integrator-figures, and so must you. The sign-off runs no bench at V_C =
+# 1.6 V or 2.0 V, so model-points runs those on the extracted layout.
 MODEL_FIGURES := build/doc/model_figures.rst
+MODEL_POINTS := build/checks/model_points.txt
+.PHONY: model-points
 
-check-model: $(OSDI) $(SIGNOFF_OUT)
+$(MODEL_POINTS): $(SIGNOFF_OUT)
+	@mkdir -p build/checks
+	@echo "model-points: ac, thd and supply at tt and V_C = 1.6 V and 2.0 V"
+	@$(SIGNOFF) sim $(CONFIG) ac thd supply --corner tt --samples 0 --at vc=1.6,2.0 --out build/checks/model_points \
+		>$@.tmp 2>&1 || { cat $@.tmp; echo "model-points: signoff sim failed"; exit 1; }
+	@mv $@.tmp $@
+
+model-points: $(MODEL_POINTS)
+
+check-model: $(OSDI) $(SIGNOFF_OUT) $(MODEL_POINTS)
 	@$(VENV)/bin/python benches/model_check.py --osdi $(OSDI) --lib models/gmc_integrator.lib \
 		--ac build/checks/ac_sim.txt --values build/signoff/olive_ladder/spec/values.csv \
-		--work build/model/check --doc $(MODEL_FIGURES)
+		--points $(MODEL_POINTS) --work build/model/check --doc $(MODEL_FIGURES)
 
 # Fit of the model's parameters, outside CI, after a design change and check-ugf
 model-fit: $(SIGNOFF_OUT)

@@ -2,11 +2,14 @@
 # Behavioural model of gmc_integrator against the extracted block
 #
 # Runs the built ac, tune, thd and supply decks in plain ngspice with the
-# Verilog-A model in place of the block, at tt, ss_hot and ff_cold, and holds
-# each figure against the same bench on the extracted block in the sign-off
-# run (spec/values.csv and the ac runs of make check-ugf).
+# Verilog-A model in place of the block, at the points of POINTS, and holds
+# each figure against the same bench on the extracted block: the sign-off run
+# (spec/values.csv and the ac runs of make check-ugf) at the fitted V_C, and
+# the runs of make model-points between them. A miss passes only where
+# signoff/pending lists it as olive:model:FIGURE:CORNER:VC.
 #
-#     python3 benches/model_check.py --osdi OSDI --lib LIB --ac AC_SIM --values VALUES_CSV --work FOLDER
+#     python3 benches/model_check.py --osdi OSDI --lib LIB --ac AC_SIM --values VALUES_CSV \
+#         --points POINTS_SIM --work FOLDER
 
 import argparse
 import csv
@@ -23,11 +26,24 @@ from sim_output import NUMBER, SimOutputError, runs
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / 'build' / 'benches'
-CORNERS = ('tt', 'ss_hot', 'ff_cold')
+PENDING = ROOT / 'signoff' / 'pending'
+CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
 CONTROLS = ('1.4', '1.8', '2.2')
 
-# Runs of the model: bench and whether it runs at every V_C
-MODEL_RUNS = (('ac', True), ('tune', False), ('thd', True), ('supply', True))
+# Points of the comparison: the fitted V_C at tt, ss_hot and ff_cold, tt
+# between them, and sf and fs at 1.8 V
+POINTS = (('tt', '1.4'), ('tt', '1.6'), ('tt', '1.8'), ('tt', '2.0'), ('tt', '2.2'),
+          ('ss_hot', '1.4'), ('ss_hot', '1.8'), ('ss_hot', '2.2'),
+          ('ff_cold', '1.4'), ('ff_cold', '1.8'), ('ff_cold', '2.2'),
+          ('sf', '1.8'), ('fs', '1.8'))
+
+# Benches of the model at each point; tune sweeps V_C itself and runs once a corner
+POINT_BENCHES = ('ac', 'thd', 'supply')
+
+# Names of the figures in signoff/pending
+NAMES = {'g_m (uS)': 'gm', 'sign of g_m': 'gm_sign', 'DC gain (dB)': 'dc_gain', 'f_u (Hz)': 'ugf',
+         'output common mode (V)': 'vocm', 'THD (%)': 'thd', 'g_m(2.2 V) / g_m(1.8 V)': 'tune_up',
+         'g_m(1.4 V) / g_m(1.8 V)': 'tune_down', 'supply current (uA)': 'idd'}
 
 # Tolerances: relative, absolute or a factor either way
 GM_RELATIVE = 0.03
@@ -95,34 +111,63 @@ def run_deck(text, folder):
     return figures
 
 
-def model_figures(osdi, library, work, workers=2):
+def tuned_corners(points):
+    """Corners whose 1.8 V point is compared, in order, which also get the tune and supply current rows."""
+    return [corner for corner, control in points if control == '1.8']
+
+
+def model_figures(osdi, library, work, workers=2, points=POINTS):
     """{(bench, corner, vc): figures} of the model, vc None for a bench run once."""
     jobs = []
-    for corner in CORNERS:
-        for bench, every in MODEL_RUNS:
-            for control in (CONTROLS if every else ('1.8',)):
-                key = (bench, corner, control if every else None)
-                folder = Path(work) / (f'{bench}_{corner}' + (f'_vc_{control}' if every else ''))
-                jobs.append((key, model_deck(bench, corner, control, osdi, library), folder))
+    for corner, control in points:
+        for bench in POINT_BENCHES:
+            folder = Path(work) / f'{bench}_{corner}_vc_{control}'
+            jobs.append(((bench, corner, control), model_deck(bench, corner, control, osdi, library), folder))
+    for corner in tuned_corners(points):
+        folder = Path(work) / f'tune_{corner}'
+        jobs.append((('tune', corner, None), model_deck('tune', corner, '1.8', osdi, library), folder))
     print(f'model_check: {len(jobs)} model runs in {work}', flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: run_deck(job[1], job[2]), jobs))
     return {key: figures for (key, _, _), figures in zip(jobs, results)}
 
 
-def block_figures(ac_path, values_path):
-    """{(bench, corner, vc): figures} of the extracted block from the sign-off run."""
+def sim_runs(path, benches):
+    """{(bench, corner, vc): figures} of the benches in one signoff sim output, vc 1.8 where none is named."""
     try:
-        text = Path(ac_path).read_text()
-        found = runs(text, 'ac', ac_path)
+        text = Path(path).read_text()
+        found = {bench: runs(text, bench, path) for bench in benches}
     except OSError as error:
-        raise CheckError(f'model_check: cannot read {ac_path}: {error.strerror}') from None
+        raise CheckError(f'model_check: cannot read {path}: {error.strerror}') from None
     except SimOutputError as error:
         raise CheckError(f'model_check: {error}') from None
-    block = {}
-    for where, figures in found.items():
-        corner, _, control = where.partition(' vc=')
-        block[('ac', corner, control or '1.8')] = figures
+    table = {}
+    for bench, bench_runs in found.items():
+        for where, figures in bench_runs.items():
+            corner, _, control = where.partition(' vc=')
+            table[(bench, corner, control or '1.8')] = figures
+    return table
+
+
+def block_figures(ac_path, values_path, points_path, points=POINTS):
+    """{(bench, corner, vc): figures} of the extracted block.
+
+    The fitted V_C come from the sign-off run and the ac runs of check-ugf,
+    the others from the runs of make model-points.
+    """
+    block = sim_runs(ac_path, ('ac',))
+    between = [(corner, control) for corner, control in points if control not in CONTROLS]
+    for corner, control in points:
+        if control in CONTROLS and ('ac', corner, control) not in block:
+            raise CheckError(f'model_check: {ac_path} has no ac run at {corner} vc={control}')
+    if between:
+        measured = sim_runs(points_path, POINT_BENCHES)
+        for corner, control in between:
+            for bench in POINT_BENCHES:
+                if (bench, corner, control) not in measured:
+                    raise CheckError(f'model_check: {points_path} has no {bench} run at {corner} vc={control}, '
+                                     f'run make model-points')
+                block[(bench, corner, control)] = measured[(bench, corner, control)]
 
     rows = {}
     try:
@@ -144,15 +189,17 @@ def block_figures(ac_path, values_path):
             raise CheckError(f'model_check: {values_path} has no {name} at {where}')
         return rows[(name, where)]
 
-    for corner in CORNERS:
+    for corner in tuned_corners(points):
         block[('tune', corner, None)] = {'tune_up_pct': row('gm_tune_up', corner),
                                          'tune_down_pct': row('gm_tune_down', corner)}
         block[('supply', corner, '1.8')] = {'idd_ua': row('supply_current', corner)}
-        for control in CONTROLS:
-            block.setdefault(('supply', corner, control), {})['vocm_v'] = row('output_common_mode',
-                                                                             f'{corner} vc={control}')
-            thd = row('thd', corner) if control == '1.8' else row('thd_vc_range', f'{corner} vc={control}')
-            block[('thd', corner, control)] = {'thd_pct': thd}
+    for corner, control in points:
+        if control not in CONTROLS:
+            continue
+        block.setdefault(('supply', corner, control), {})['vocm_v'] = row('output_common_mode',
+                                                                         f'{corner} vc={control}')
+        thd = row('thd', corner) if control == '1.8' else row('thd_vc_range', f'{corner} vc={control}')
+        block[('thd', corner, control)] = {'thd_pct': thd}
     return block
 
 
@@ -165,15 +212,16 @@ def value(table, key, name, side):
         raise CheckError(f'model_check: the {side} has no {bench}.{name} at {where}') from None
 
 
-def compare(model, block):
+def compare(model, block, points=POINTS):
     """Rows (figure, corner, vc, block, model, difference, allowed, passed) and whether all passed."""
     rows = []
 
     def add(label, corner, control, expected, found, difference, allowed, passed):
         rows.append((label, corner, control, expected, found, difference, allowed, passed))
 
-    for corner in CORNERS:
-        for control in CONTROLS:
+    tuned = tuned_corners(points)
+    for corner in dict.fromkeys(corner for corner, _ in points):
+        for control in [control for where, control in points if where == corner]:
             key = ('ac', corner, control)
             expected, found = value(block, key, 'gm_us', 'block'), value(model, key, 'gm_us', 'model')
             relative = (found - expected) / abs(expected)
@@ -199,6 +247,9 @@ def compare(model, block):
             add('THD (%)', corner, control, expected, found, f'x {factor:.3f}', f'x {THD_FACTOR:g}',
                 1 / THD_FACTOR <= factor <= THD_FACTOR)
 
+        if corner not in tuned:
+            continue
+
         # Tuning, as g_m at the ends of the range over g_m at 1.8 V
         key = ('tune', corner, None)
         for name, sign, control in (('tune_up_pct', 1, '2.2'), ('tune_down_pct', -1, '1.4')):
@@ -214,6 +265,51 @@ def compare(model, block):
         add('supply current (uA)', corner, '1.8', expected, found, f'{relative:+.2%}', f'{IDD_RELATIVE:.0%}',
             abs(relative) <= IDD_RELATIVE)
     return rows, all(row[7] for row in rows)
+
+
+def pending_key(row):
+    label, corner, control = row[:3]
+    return f'olive:model:{NAMES[label]}:{corner}' + (f':{control}' if control else '')
+
+
+def read_pending(path=PENDING):
+    """{key: reason} of the model's rows in the pending list."""
+    listed = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f'model_check: cannot read {path}: {error.strerror}') from None
+    for line in lines:
+        if not line.startswith('olive:model:'):
+            continue
+        match = re.fullmatch(r'(olive:model:\w+:\w+(?::[0-9.]+)?)\s+(\S.*)', line.strip())
+        if not match:
+            raise CheckError(f'model_check: unreadable row {line!r} in {path}, expected a key and a reason')
+        if match.group(1) in listed:
+            raise CheckError(f'model_check: {path} lists {match.group(1)} twice')
+        listed[match.group(1)] = match.group(2)
+    return listed
+
+
+def judge(rows, listed):
+    """Problems where the misses and the listed rows disagree, none when every miss is listed."""
+    problems = []
+    missed = {pending_key(row): row for row in rows if not row[7]}
+    for key, (label, corner, control, _, _, difference, allowed, _) in missed.items():
+        if key not in listed:
+            where = corner + (f' vc={control}' if control else '')
+            problems.append(f'{label} at {where} misses ({difference}, allowed {allowed}) '
+                            f'and signoff/pending has no {key}')
+    for key in listed:
+        if key not in missed:
+            problems.append(f'signoff/pending lists {key}, which no longer misses')
+    return problems
+
+
+def result(row, listed):
+    if row[7]:
+        return 'pass'
+    return 'listed miss' if pending_key(row) in listed else 'FAIL'
 
 
 def number(value):
@@ -260,17 +356,24 @@ def parameter_table(cards):
     return lines + ['']
 
 
-def report(rows, command, cards):
+def report(rows, command, cards, listed):
     """The model's parameters and the comparison, as generated reStructuredText tables."""
     lines = ['..', f'   Generated by {command}, so run it again instead of editing.', '']
     lines += parameter_table(cards)
     lines += ['.. list-table::', '   :header-rows: 1', '',
              '   * - figure', '     - corner', '     - V_C (V)', '     - extracted block', '     - model',
              '     - difference', '     - allowed', '     - result']
-    for label, corner, control, expected, found, difference, allowed, passed in rows:
+    for row in rows:
+        label, corner, control, expected, found, difference, allowed, _ = row
         lines += [f'   * - {label}', f'     - {corner}', f'     - {control or ""}', f'     - {number(expected)}',
                   f'     - {number(found)}', f'     - {difference}', f'     - {allowed}',
-                  f'     - {"pass" if passed else "FAIL"}']
+                  f'     - {result(row, listed)}']
+    misses = [row for row in rows if not row[7]]
+    if misses:
+        lines += ['', 'The misses, with the reason given in ``signoff/pending``:', '']
+        for row in misses:
+            where = row[1] + (f' at V_C = {row[2]} V' if row[2] else '')
+            lines.append(f'- {row[0]} at {where}: {listed.get(pending_key(row), "not listed")}')
     return '\n'.join(lines) + '\n'
 
 
@@ -280,6 +383,8 @@ def main(argv):
     parser.add_argument('--lib', required=True)
     parser.add_argument('--ac', required=True, help='signoff sim output of the ac bench (make check-ugf)')
     parser.add_argument('--values', required=True, help="the sign-off's spec/values.csv")
+    parser.add_argument('--points', required=True, help='signoff sim output of make model-points')
+    parser.add_argument('--pending', default=str(PENDING))
     parser.add_argument('--work', required=True)
     parser.add_argument('--doc', help='reStructuredText table to write')
     args = parser.parse_args(argv[1:])
@@ -289,22 +394,29 @@ def main(argv):
             if not Path(path).is_file():
                 raise CheckError(f'model_check: no {path}')
         cards = read_library(args.lib)
-        block = block_figures(args.ac, args.values)
+        listed = read_pending(args.pending)
+        block = block_figures(args.ac, args.values, args.points)
         model = model_figures(Path(args.osdi).resolve(), Path(args.lib).resolve(), args.work)
-        rows, passed = compare(model, block)
+        rows, _ = compare(model, block)
     except CheckError as error:
         print(error, file=sys.stderr)
         return 1
-    for label, corner, control, expected, found, difference, allowed, ok in rows:
+    for row in rows:
+        label, corner, control, expected, found, difference, allowed, _ = row
         where = corner + (f' vc={control}' if control else '')
         print(f'model_check: {label} at {where}: block {number(expected)}, model {number(found)}, '
-              f'{difference} (allowed {allowed}) {"pass" if ok else "FAIL"}')
+              f'{difference} (allowed {allowed}) {result(row, listed)}')
     if args.doc:
         Path(args.doc).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.doc).write_text(report(rows, command, cards))
+        Path(args.doc).write_text(report(rows, command, cards, listed))
+    problems = judge(rows, listed)
+    for problem in problems:
+        print(f'model_check: {problem}', file=sys.stderr)
     failed = sum(not row[7] for row in rows)
-    print(f'model_check: {"pass" if passed else "FAIL"}, {len(rows) - failed} of {len(rows)} figures within bounds')
-    return 0 if passed else 1
+    known = sum(result(row, listed) == 'listed miss' for row in rows)
+    print(f'model_check: {"FAIL" if problems else "pass"}, {len(rows) - failed} of {len(rows)} figures within '
+          f'bounds, {known} listed misses')
+    return 1 if problems else 0
 
 
 if __name__ == '__main__':

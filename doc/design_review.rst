@@ -101,7 +101,7 @@ A second reading of the plan and the specification, with nothing simulated, foun
      - The conventions do not say which output Ia is drawn from. If outp rises with inp, a termination wired inp to outp and inn to outn is a negative resistance. Negating both terminations of the ladder turns H(s) into -H(-s), which has the same magnitude and a delay of the opposite sign, so cutoff, ripple and delay spread all pass while the poles sit in the right half-plane. The VGA load has the same fault.
      - serious
      - Ia is drawn from outn and Ib from outp, so a positive input gives a positive v_out and a positive DC gain. A termination or VGA load is wired crosswise (inp to outn, inn to outp), which makes it the resistor 1/g_m. The filter and VGA benches add a transient from a seeded offset that must decay, and the Verilog-A comparison checks the sign of g_m.
-     - ``tests/python/test_benches.py``, which runs the ac, tune and startup benches on stand-ins of both signs and on the block at tt: a positive input gives a positive v_out, g_m and DC gain. ``make check-model`` holds the sign of the Verilog-A model's g_m equal to the extracted block's at tt, ss_hot and ff_cold, and ``tests/python/test_model.py`` holds that a copy of the model with ``tests/faults/model_sign.patch`` applied fails it. open: ``olive:filter:benches:seeded_decay`` and ``olive:vga:benches:seeded_decay``
+     - ``tests/python/test_benches.py``, which runs the ac, tune and startup benches on stand-ins of both signs and on the block at tt: a positive input gives a positive v_out, g_m and DC gain. ``make check-model`` holds the sign of the Verilog-A model's g_m equal to the extracted block's at every CI corner, and ``tests/python/test_model.py`` holds that a copy of the model with ``tests/faults/model_sign.patch`` applied fails it. open: ``olive:filter:benches:seeded_decay`` and ``olive:vga:benches:seeded_decay``
    * - S2
      - The NRL ratio is chosen at the CI corners only, but the cancelled fraction is largest where the load current is least (ss at -40 C, V_C = 1.4 V), which is a crossing. The crossings run only the supply bench, whose operating point looks normal with a negative g_out, so a latching integrator would pass them.
      - serious

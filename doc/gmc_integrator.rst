@@ -300,13 +300,17 @@ The tables below are written by ``doc/integrator_figures.py`` from one ``make te
 Behavioural model
 -----------------
 
-``models/gmc_integrator.va`` is a Verilog-A model of the block with the same ports, for fast runs of the filter and the VGA. ``make`` compiles it with OpenVAF into ``build/osdi/gmc_integrator.osdi``. You load it with ``pre_osdi build/osdi/gmc_integrator.osdi`` in a ``.control`` section ahead of the netlist, include ``models/gmc_integrator.lib`` and place ``N1 inp inn outp outn vc vdd vss gmc_integrator_tt`` (or ``_ss_hot``, ``_ff_cold``).
+``models/gmc_integrator.va`` is a Verilog-A model of the block with the same ports, for fast runs of the filter and the VGA. ``make`` compiles it with OpenVAF into ``build/osdi/gmc_integrator.osdi``. You load it with ``pre_osdi build/osdi/gmc_integrator.osdi`` in a ``.control`` section ahead of the netlist, include ``models/gmc_integrator.lib`` and place ``N1 inp inn outp outn vc vdd vss gmc_integrator_tt`` (or ``_ss_hot``, ``_ff_cold``, ``_sf``, ``_fs``).
 
-The model draws the signal current I = g1 v + g3 v^3 + g5 v^5 of the differential input v as Ia from outn and Ib from outp, half each way, with the sign convention of the block. Each coefficient and the differential output conductance are given at V_C = 1.4 V, 1.8 V and 2.2 V and interpolated by a parabola through the three; outside that range V_C is held at its nearer end. Each output has a capacitance to vss (MIM, devices and wiring) and a common-mode conductance that pulls the mean of the two outputs to the block's output common mode. Each input has a capacitance to vss, and the supply draws a constant current. The model has none of the block's excess phase (the ac bench puts the phase at f_u 12 to 18 degrees beyond -90 degrees at these corners), no noise, no offset and no dependence on the supply voltage or the input common mode.
+The model draws the signal current I = g1 v + g3 v^3 + g5 v^5 of the differential input v as Ia from outn and Ib from outp, half each way, with the sign convention of the block. Each coefficient and the differential output conductance are given at V_C = 1.4 V, 1.8 V and 2.2 V and interpolated by a parabola through the three. Outside that range V_C is held at its nearer end, where the block does not hold still. In the signoff sim run of the ac, thd and supply benches at tt and V_C = 1.2 V and 2.6 V of 2026-12-24, the block's g_m at 1.2 V is 8.89 uS against the model's 10.76 uS (f_u 24 % high in the model). At 2.6 V its g_m of 28.28 uS is within 1.4 % of the model's, but its DC gain falls to 32.6 dB (model 44.9 dB), its output common mode to 1.68 V (model 1.86 V) and its THD rises to 0.36 % (model 0.095 %). You should use the model only from 1.4 V to 2.2 V. Each output has a capacitance to vss (MIM, devices and wiring) and a common-mode conductance that pulls the mean of the two outputs to the block's output common mode. Each input has a capacitance to vss, and the supply draws a constant current. The model has none of the block's excess phase (the ac bench puts the phase at f_u 12 to 18 degrees beyond -90 degrees at these corners), no noise, no offset and no dependence on the supply voltage or the input common mode.
 
-``make model-fit`` fits the parameters to the extracted block at tt, ss_hot and ff_cold and writes ``models/gmc_integrator.lib``. g1 is the slope at zero input and g3 and g5 fit the output current at 0.1 V to 0.4 V, both from the ports bench (``benches/ports.sp`` in ``signoff/model.toml``, outputs held at 1.65 V), which also gives the input capacitance at 100 kHz and the common-mode conductance. The output capacitance is C per output from the ac bench at f_u, and the output conductance, output common mode and supply current are the sign-off's row figures.
+``make model-fit`` fits the parameters to the extracted block at every CI corner and writes ``models/gmc_integrator.lib``. g1 is the slope at zero input and g3 and g5 fit the output current at 0.1 V to 0.4 V, both from the ports bench (``benches/ports.sp`` in ``signoff/model.toml``, outputs held at 1.65 V), which also gives the input capacitance at 100 kHz and the common-mode conductance. The output capacitance is C per output from the ac bench at f_u, and the output conductance, output common mode and supply current are the sign-off's row figures.
 
-``make check-model``, part of ``make test``, runs the ac, tune, thd and supply decks with the model in place of the block at the three corners and holds every figure against the same bench on the extracted block in that sign-off run: g_m within 3 %, the DC gain within 1 dB, f_u within 5 %, the output common mode within 30 mV, the supply current within 5 %, THD within a factor of 1.5, the tuning span as g_m at 1.4 V and 2.2 V over g_m at 1.8 V within 3 %, and the sign of g_m equal (design review case S1). ``tests/python/test_model.py`` applies ``tests/faults/model_sign.patch`` to a copy of the model, which swaps the outputs that the signal current is drawn from, and holds that this copy fails on the sign of g_m. The tables below come from the last ``make test`` run. The output conductance, output common mode and supply current are fitted to the same sign-off figures that they are compared with, and g_m to the ports bench, so those rows agree by construction and check the model's equations and sign. THD is a prediction of the fitted curve, not a fitted figure, and the largest f_u difference (3.5 % at ff_cold and V_C = 1.4 V) lies where the block's phase at f_u is furthest from -90 degrees (-108 degrees).
+``make check-model``, part of ``make test``, runs the ac, tune, thd and supply decks with the model in place of the block and holds every figure against the same bench on the extracted block. It compares them at V_C = 1.4 V, 1.8 V and 2.2 V at tt, ss_hot and ff_cold, at 1.6 V and 2.0 V at tt, between the fitted points, and at 1.8 V at sf and fs. The tolerances are g_m within 3 %, the DC gain within 1 dB, f_u within 5 %, the output common mode within 30 mV, the supply current within 5 %, THD within a factor of 1.5, the tuning span as g_m at 1.4 V and 2.2 V over g_m at 1.8 V within 3 %, and the sign of g_m equal (design review case S1). The tuning span, supply current and sign are compared at each corner's 1.8 V point.
+
+The block's figures come from the sign-off run and the ac runs of ``make check-ugf``, except at 1.6 V and 2.0 V, where the sign-off runs no bench. There ``make model-points`` runs the ac, thd and supply benches once more through ``signoff sim`` on the extracted layout. A point whose figures are missing stops the check. A figure past its tolerance passes only where ``signoff/pending`` lists it as ``olive:model:FIGURE:CORNER:VC`` with its reason, and a listed figure that no longer misses fails the check.
+
+``tests/python/test_model.py`` applies ``tests/faults/model_sign.patch`` to a copy of the model, which swaps the outputs that the signal current is drawn from, and holds that this copy fails on the sign of g_m. The tables below come from the last ``make test`` run. The output conductance, output common mode and supply current are fitted to the same sign-off figures that they are compared with, and g_m to the ports bench, so those rows agree by construction at the fitted points and check the model's equations and sign. THD is a prediction of the fitted curve, not a fitted figure. Between the fitted points every coefficient is interpolated. At tt, g_m is 2.6 % high at 1.6 V and 1.4 % low at 2.0 V, and f_u follows it (4.6 % high at 1.6 V, the largest f_u difference). THD at tt and 1.6 V is a listed miss, 0.028 % in the model against 0.052 % in the block. g3 changes sign between 1.4 V and 1.8 V, and the parabola through the three fitted values gives -0.11 uS/V^2 at 1.6 V where the ports bench measures -0.19 uS/V^2.
 
 .. include:: model_figures.rst
 

@@ -16,7 +16,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'benches'))
 from sim_output import SimOutputError, runs  # noqa: E402
 
-CORNERS = ('tt', 'ss_hot', 'ff_cold')
+CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
 CONTROLS = (('low', '1.4'), ('mid', '1.8'), ('high', '2.2'))
 STEPS = (0.1, 0.2, 0.3, 0.4)
 MODULE = 'gmc_integrator_va'

@@ -17,6 +17,7 @@ import model_check as check  # noqa: E402
 OSDI = ROOT / 'build' / 'osdi' / 'gmc_integrator.osdi'
 LIBRARY = ROOT / 'models' / 'gmc_integrator.lib'
 AC_SIM = ROOT / 'build' / 'checks' / 'ac_sim.txt'
+POINTS_SIM = ROOT / 'build' / 'checks' / 'model_points.txt'
 VALUES = ROOT / 'build' / 'signoff' / 'olive_ladder' / 'spec' / 'values.csv'
 PATCH = ROOT / 'tests' / 'faults' / 'model_sign.patch'
 FIGURES = ROOT / 'build' / 'doc' / 'model_figures.rst'
@@ -94,15 +95,18 @@ def test_fit_fails_on_a_missing_or_garbled_figure(tmp_path, damage):
     assert not (tmp_path / 'model.lib').exists()
 
 
-def figures(gm=20.0, gain=47.0, ugf=2.7e6, vocm=1.85, thd=0.08, up=41.0, down=45.0, idd=187.0):
-    """A full set of figures for every run of the check, one value per kind."""
+def figures(gm=20.0, gain=47.0, ugf=2.7e6, vocm=1.85, thd=0.08, up=41.0, down=45.0, idd=187.0, at=None):
+    """A full set of figures for every run of the check, one value per kind, or changed only at one point."""
     table = {}
-    for corner in check.CORNERS:
-        for control in check.CONTROLS:
-            table[('ac', corner, control)] = {'gm_us': gm, 'dc_gain_db': gain, 'ugf_hz': ugf}
-            table[('supply', corner, control)] = {'vocm_v': vocm, 'idd_ua': idd}
-            table[('thd', corner, control)] = {'thd_pct': thd}
-        table[('tune', corner, None)] = {'tune_up_pct': up, 'tune_down_pct': down}
+    for corner, control in check.POINTS:
+        changed = at is None or at == (corner, control)
+        table[('ac', corner, control)] = {'gm_us': gm if changed else 20.0, 'dc_gain_db': gain if changed else 47.0,
+                                          'ugf_hz': ugf if changed else 2.7e6}
+        table[('supply', corner, control)] = {'vocm_v': vocm if changed else 1.85, 'idd_ua': idd if changed else 187.0}
+        table[('thd', corner, control)] = {'thd_pct': thd if changed else 0.08}
+        if control == '1.8':
+            table[('tune', corner, None)] = {'tune_up_pct': up if changed else 41.0,
+                                             'tune_down_pct': down if changed else 45.0}
     return table
 
 
@@ -136,36 +140,178 @@ def test_opposite_sign_fails(model_gm, block_gm):
     assert 'sign of g_m' in failing(rows)
 
 
-@pytest.mark.parametrize('damage', ['missing_ac', 'garbled_ac', 'missing_values', 'garbled_values', 'no_row'])
+def write_block_inputs(tmp_path, drop=None):
+    """A signoff sim output of the ac bench, a values.csv and a model-points output, with one line left out."""
+    ac, values, points = [], ['row,where,value,unit,netlist'], []
+    for corner in ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs'):
+        for control in check.CONTROLS:
+            where = corner + ('' if control == '1.8' else f' vc={control}')
+            ac.append(f'ac {where}: dc_gain_db=47, ugf_hz=2.7e+06, gm_us=19.75')
+            values.append(f'output_common_mode,{corner} vc={control},1.857,V,layout')
+            if control != '1.8':
+                values.append(f'thd_vc_range,{corner} vc={control},0.08,%,layout')
+        values += [f'thd,{corner},0.08,%,layout', f'supply_current,{corner},187,uA,layout',
+                   f'gm_tune_up,{corner},41,%,layout', f'gm_tune_down,{corner},45,%,layout']
+    for control in ('1.6', '2.0'):
+        points += [f'ac tt vc={control}: dc_gain_db=47.5, ugf_hz=2e+06, gm_us=15',
+                   f'thd tt vc={control}: thd_pct=0.05, thd_self_cm_pct=0.06',
+                   f'supply tt vc={control}: idd_ua=187.38, vocm_v=1.857']
+    paths = tmp_path / 'ac.txt', tmp_path / 'values.csv', tmp_path / 'points.txt'
+    for path, lines in zip(paths, (ac, values, points)):
+        path.write_text(''.join(line + '\n' for line in lines if line != drop))
+    return paths
+
+
+def test_block_inputs_give_every_point(tmp_path):
+    block = check.block_figures(*write_block_inputs(tmp_path))
+    for corner, control in check.POINTS:
+        for bench in check.POINT_BENCHES:
+            assert (bench, corner, control) in block, (bench, corner, control)
+    assert block[('ac', 'tt', '1.6')]['gm_us'] == 15
+    assert block[('thd', 'tt', '2.0')] == {'thd_pct': 0.05, 'thd_self_cm_pct': 0.06}
+    assert block[('supply', 'sf', '1.8')] == {'idd_ua': 187, 'vocm_v': 1.857}
+    assert block[('tune', 'fs', None)] == {'tune_up_pct': 41, 'tune_down_pct': 45}
+    assert ('tune', 'sf', None) in block and ('tune', 'ss_hot', None) in block
+
+
+# Each new point is read: without its line the check stops
+@pytest.mark.parametrize('drop', ['ac tt vc=1.6: dc_gain_db=47.5, ugf_hz=2e+06, gm_us=15',
+                                  'thd tt vc=2.0: thd_pct=0.05, thd_self_cm_pct=0.06',
+                                  'supply tt vc=1.6: idd_ua=187.38, vocm_v=1.857',
+                                  'ac sf: dc_gain_db=47, ugf_hz=2.7e+06, gm_us=19.75',
+                                  'output_common_mode,fs vc=1.8,1.857,V,layout',
+                                  'thd,sf,0.08,%,layout',
+                                  'gm_tune_up,fs,41,%,layout',
+                                  'supply_current,sf,187,uA,layout'])
+def test_missing_point_fails(tmp_path, drop):
+    with pytest.raises(check.CheckError) as error:
+        check.block_figures(*write_block_inputs(tmp_path, drop=drop))
+    print(f'model_check: {error.value}')
+
+
+@pytest.mark.parametrize('damage', ['missing_ac', 'garbled_ac', 'missing_values', 'garbled_values', 'no_row',
+                                    'missing_points', 'garbled_points', 'empty_points'])
 def test_missing_or_garbled_block_figures_fail(tmp_path, damage):
-    ac, values = tmp_path / 'ac.txt', tmp_path / 'values.csv'
-    ac.write_text('ac tt: gm_us=19.75, dc_gain_db=47, ugf_hz=2.7e6\n')
-    values.write_text('row,where,value,unit,netlist\n')
+    ac, values, points = write_block_inputs(tmp_path)
     if damage == 'garbled_ac':
-        ac.write_text('ac tt: gm_us=plenty\n')
+        ac.write_text(ac.read_text().replace('gm_us=19.75', 'gm_us=plenty', 1))
     elif damage == 'missing_ac':
         ac.unlink()
     elif damage == 'garbled_values':
-        values.write_text('row,where,value\nsupply_current,tt,high\n')
+        values.write_text(values.read_text() + 'supply_current,tt,high,uA,layout\n')
     elif damage == 'missing_values':
         values.unlink()
+    elif damage == 'no_row':
+        values.write_text('row,where,value,unit,netlist\n')
+    elif damage == 'missing_points':
+        points.unlink()
+    elif damage == 'garbled_points':
+        points.write_text(points.read_text().replace('thd_pct=0.05', 'thd_pct=low', 1))
+    else:
+        points.write_text('')
     with pytest.raises(check.CheckError) as error:
-        check.block_figures(ac, values)
+        check.block_figures(ac, values, points)
+    print(f'model_check: {error.value}')
+
+
+# Without the runs of make model-points the check stops before any model run, and writes no table
+def test_check_without_points_fails(tmp_path):
+    needed(OSDI)
+    ac, values, points = write_block_inputs(tmp_path)
+    points.unlink()
+    doc = tmp_path / 'model_figures.rst'
+    status = check.main(['model_check.py', '--osdi', str(OSDI), '--lib', str(LIBRARY), '--ac', str(ac),
+                         '--values', str(values), '--points', str(points), '--work', str(tmp_path / 'runs'),
+                         '--doc', str(doc)])
+    assert status == 1
+    assert not doc.exists() and not (tmp_path / 'runs').exists()
+
+
+# A change at one new point alone fails there, and only there
+@pytest.mark.parametrize('point, change, label', [
+    (('tt', '1.6'), {'thd': 0.08 * 1.501}, 'THD (%)'), (('tt', '2.0'), {'gm': 20.0 * 0.9699}, 'g_m (uS)'),
+    (('sf', '1.8'), {'vocm': 1.85 - 0.0301}, 'output common mode (V)'),
+    (('fs', '1.8'), {'idd': 187 * 0.9499}, 'supply current (uA)'),
+    (('fs', '1.8'), {'down': 45.0 - 1.8}, 'g_m(1.4 V) / g_m(1.8 V)'),
+])
+def test_new_point_is_judged(point, change, label):
+    rows, passed = check.compare(figures(at=point, **change), figures())
+    missed = [(row[0], row[1], row[2]) for row in rows if not row[7]]
+    print(f'model_check: {change} at {point} fails {missed}')
+    assert not passed
+    assert missed == [(label, point[0], point[1] if label[:4] != 'g_m(' else None)]
+
+
+def test_every_point_is_compared():
+    rows, passed = check.compare(figures(), figures())
+    assert passed
+    compared = {(row[1], row[2]) for row in rows if row[0] == 'g_m (uS)'}
+    assert compared == set(check.POINTS)
+    assert {row[1] for row in rows if row[0] == 'supply current (uA)'} == {'tt', 'ss_hot', 'ff_cold', 'sf', 'fs'}
+    assert {('tt', '1.6'), ('tt', '2.0'), ('sf', '1.8'), ('fs', '1.8')} <= set(check.POINTS)
+
+
+# A miss passes only where the pending list names it, and a listed figure that passes fails
+PENDING_ROW = 'olive:model:thd:tt:1.6              THD below the block, the reason'
+
+
+def test_listed_miss_passes():
+    rows, _ = check.compare(figures(at=('tt', '1.6'), thd=0.03), figures())
+    listed = {'olive:model:thd:tt:1.6': 'the reason'}
+    assert check.judge(rows, listed) == []
+    assert [check.result(row, listed) for row in rows if not row[7]] == ['listed miss']
+
+
+def test_unlisted_miss_fails():
+    rows, _ = check.compare(figures(at=('tt', '2.0'), thd=0.03), figures())
+    problems = check.judge(rows, {'olive:model:thd:tt:1.6': 'the reason'})
+    print(f'model_check: {problems}')
+    assert len(problems) == 2
+    assert 'signoff/pending has no olive:model:thd:tt:2.0' in problems[0]
+    assert 'olive:model:thd:tt:1.6, which no longer misses' in problems[1]
+
+
+def test_listed_tuning_and_supply_keys():
+    rows, _ = check.compare(figures(at=('sf', '1.8'), up=30.0, idd=150.0), figures())
+    keys = sorted(check.pending_key(row) for row in rows if not row[7])
+    assert keys == ['olive:model:idd:sf:1.8', 'olive:model:tune_up:sf']
+
+
+@pytest.mark.parametrize('text, keys', [
+    (f'olive:view:symbol  not ours\n{PENDING_ROW}\n', ['olive:model:thd:tt:1.6']),
+    ('olive:view:symbol  not ours\n', []),
+])
+def test_pending_rows_are_read(tmp_path, text, keys):
+    path = tmp_path / 'pending'
+    path.write_text(text)
+    assert sorted(check.read_pending(path)) == keys
+
+
+@pytest.mark.parametrize('damage', ['no_reason', 'garbled_key', 'twice', 'missing_file'])
+def test_garbled_pending_fails(tmp_path, damage):
+    path = tmp_path / 'pending'
+    text = {'no_reason': 'olive:model:thd:tt:1.6\n', 'garbled_key': 'olive:model:thd tt 1.6 the reason\n',
+            'twice': f'{PENDING_ROW}\n{PENDING_ROW}\n'}.get(damage)
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(check.CheckError) as error:
+        check.read_pending(path)
     print(f'model_check: {error.value}')
 
 
 # The model and the extracted block through the same benches (make check-model's run)
 def test_model_matches_the_block(tmp_path):
-    needed(OSDI, LIBRARY, AC_SIM, VALUES)
-    rows, passed = check.compare(check.model_figures(OSDI, LIBRARY, tmp_path),
-                                 check.block_figures(AC_SIM, VALUES))
-    print(f'model_check: {len(rows)} figures, failing {failing(rows)}')
-    assert passed
+    needed(OSDI, LIBRARY, AC_SIM, VALUES, POINTS_SIM)
+    rows, _ = check.compare(check.model_figures(OSDI, LIBRARY, tmp_path),
+                            check.block_figures(AC_SIM, VALUES, POINTS_SIM))
+    problems = check.judge(rows, check.read_pending())
+    print(f'model_check: {len(rows)} figures, failing {failing(rows)}, problems {problems}')
+    assert problems == []
 
 
 # Design review case S1: the model with its sign flipped, from a copy, must fail
 def test_sign_flipped_model_fails(tmp_path):
-    needed(OSDI, LIBRARY, AC_SIM, VALUES)
+    needed(OSDI, LIBRARY, AC_SIM, VALUES, POINTS_SIM)
     if shutil.which('openvaf') is None:
         raise AssertionError('openvaf is not on PATH')
     shutil.copytree(ROOT / 'models', tmp_path / 'models')
@@ -176,11 +322,13 @@ def test_sign_flipped_model_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0 and osdi.is_file(), result.stdout + result.stderr
     rows, passed = check.compare(check.model_figures(osdi, LIBRARY, tmp_path / 'runs'),
-                                 check.block_figures(AC_SIM, VALUES))
-    print(f'model_check: flipped model fails {failing(rows)}')
+                                 check.block_figures(AC_SIM, VALUES, POINTS_SIM))
+    listed = check.read_pending()
+    unlisted = sorted({row[0] for row in rows if not row[7] and check.pending_key(row) not in listed})
+    print(f'model_check: flipped model fails {failing(rows)}, unlisted {unlisted}')
     assert not passed
-    assert 'sign of g_m' in failing(rows)
-    assert 'DC gain (dB)' not in failing(rows) and 'THD (%)' not in failing(rows)
+    assert 'sign of g_m' in unlisted
+    assert 'DC gain (dB)' not in unlisted and 'THD (%)' not in unlisted
 
 
 # The guide's comparison table is the one of the last make check-model

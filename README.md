@@ -71,7 +71,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
 | `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
 | `make mc` | runs 500 fixed-seed mismatch samples of the gout, offset, ac and tune benches at tt on the extracted layout and writes `doc/monte_carlo.rst` with its two histograms; outside CI, about 15 minutes on 4 cores |
-| `make check-model` | runs the ac, tune, thd and supply decks with the Verilog-A model in place of the block at tt, ss_hot and ff_cold, and holds each figure against the extracted block in the last sign-off run; part of `make test` |
+| `make check-model` | runs the ac, tune, thd and supply decks with the Verilog-A model in place of the block at the fitted V_C at tt, ss_hot and ff_cold, at V_C = 1.6 V and 2.0 V at tt and at sf and fs, and holds each figure against the extracted block in the last sign-off run and in `make model-points`; part of `make test` |
 | `make model-fit` | fits the model's parameters to the extracted block again and writes `models/gmc_integrator.lib`; outside CI, after `make test` |
 | `make filter-cell` | measures the extracted integrator at its own output common mode at every CI corner and V_C, as the filter's instances see it, and writes `sizing/filter_cell.toml` |
 | `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
