@@ -182,7 +182,9 @@ def test_block_inputs_give_every_point(tmp_path):
                                   'output_common_mode,fs vc=1.8,1.857,V,layout',
                                   'thd,sf,0.08,%,layout',
                                   'gm_tune_up,fs,41,%,layout',
-                                  'supply_current,sf,187,uA,layout'])
+                                  'supply_current,sf,187,uA,layout'],
+                         ids=['ac_tt_1.6', 'thd_tt_2.0', 'supply_tt_1.6', 'ac_sf', 'vocm_fs', 'thd_sf', 'tune_fs',
+                              'idd_sf'])
 def test_missing_point_fails(tmp_path, drop):
     with pytest.raises(check.CheckError) as error:
         check.block_figures(*write_block_inputs(tmp_path, drop=drop))
@@ -233,7 +235,7 @@ def test_check_without_points_fails(tmp_path):
     (('sf', '1.8'), {'vocm': 1.85 - 0.0301}, 'output common mode (V)'),
     (('fs', '1.8'), {'idd': 187 * 0.9499}, 'supply current (uA)'),
     (('fs', '1.8'), {'down': 45.0 - 1.8}, 'g_m(1.4 V) / g_m(1.8 V)'),
-])
+], ids=['thd_tt_1.6', 'gm_tt_2.0', 'vocm_sf', 'idd_fs', 'tune_down_fs'])
 def test_new_point_is_judged(point, change, label):
     rows, passed = check.compare(figures(at=point, **change), figures())
     missed = [(row[0], row[1], row[2]) for row in rows if not row[7]]
@@ -280,7 +282,7 @@ def test_listed_tuning_and_supply_keys():
 @pytest.mark.parametrize('text, keys', [
     (f'olive:view:symbol  not ours\n{PENDING_ROW}\n', ['olive:model:thd:tt:1.6']),
     ('olive:view:symbol  not ours\n', []),
-])
+], ids=['listed', 'none'])
 def test_pending_rows_are_read(tmp_path, text, keys):
     path = tmp_path / 'pending'
     path.write_text(text)
