@@ -92,7 +92,10 @@ build/benches/.spiceinit: $(KIT)/libs.tech/ngspice/.spiceinit
 	@mkdir -p build/benches
 	@cp $< $@
 
-benches: $(DECKS) $(LPF_DECKS) build/benches/.spiceinit
+# The ac bench with the offset nulled, which has no row and runs only in make mc
+MC_DECKS := build/benches/ac_nulled.sp
+
+benches: $(DECKS) $(LPF_DECKS) $(MC_DECKS) build/benches/.spiceinit
 
 # Own layout rules on every GDS that make builds
 #
@@ -370,7 +373,8 @@ lpf-doc: lpf-extracted
 MC_SAMPLES := 500
 MC := build/mc
 
-mc: build/gds/gmc_integrator.gds build/schematic/gmc_integrator.spice $(DECKS) build/benches/.spiceinit | $(VENV_STAMP)
+mc: build/gds/gmc_integrator.gds build/schematic/gmc_integrator.spice $(DECKS) $(MC_DECKS) build/benches/.spiceinit \
+		| $(VENV_STAMP)
 	@rm -rf $(MC) && mkdir -p $(MC)
 	@echo "mc: gout, $(MC_SAMPLES) samples at three V_C"
 	@$(SIGNOFF) sim $(CONFIG) gout --corner tt --samples $(MC_SAMPLES) --at vc=1.4,1.8,2.2 --out $(MC)/gout >$(MC)/gout.txt 2>&1 || true
@@ -378,10 +382,12 @@ mc: build/gds/gmc_integrator.gds build/schematic/gmc_integrator.spice $(DECKS) b
 	@$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples $(MC_SAMPLES) --out $(MC)/offset >$(MC)/offset.txt 2>&1 || true
 	@echo "mc: ac, $(MC_SAMPLES) samples"
 	@$(SIGNOFF) sim $(CONFIG) ac --corner tt --samples $(MC_SAMPLES) --out $(MC)/ac >$(MC)/ac.txt 2>&1 || true
+	@echo "mc: ac_nulled, $(MC_SAMPLES) samples"
+	@$(SIGNOFF) sim $(CONFIG) ac_nulled --corner tt --samples $(MC_SAMPLES) --out $(MC)/ac_nulled >$(MC)/ac_nulled.txt 2>&1 || true
 	@echo "mc: tune, $(MC_SAMPLES) samples"
 	@$(SIGNOFF) sim $(CONFIG) tune --corner tt --samples $(MC_SAMPLES) --out $(MC)/tune >$(MC)/tune.txt 2>&1 || true
 	@$(VENV)/bin/python benches/mc_report.py --samples $(MC_SAMPLES) \
-		--gout $(MC)/gout --offset $(MC)/offset --ac $(MC)/ac --tune $(MC)/tune \
+		--gout $(MC)/gout --offset $(MC)/offset --ac $(MC)/ac --ac_nulled $(MC)/ac_nulled --tune $(MC)/tune \
 		--doc doc/monte_carlo.rst --pictures doc/pictures \
 		--spiceinit build/benches/.spiceinit --rerun-in $(MC)/rerun
 

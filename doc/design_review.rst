@@ -51,7 +51,7 @@ The architecture was reviewed before design work began, by reviewers who had onl
      - Forty clean Monte Carlo samples bound the failure rate only below 7.2 %, and 500 below 0.6 %, which shows no 3 sigma.
      - serious
      - ``make mc`` reports mean and sigma of gout_ns at each V_C and checks that the mean less 3 sigma stays positive.
-     - ``make mc`` (``benches/mc_report.py``, doc/monte_carlo.rst), 500 samples at tt on the extracted layout in the run of 2026-12-24: the mean less 3 sigma of gout_ns is 7.05 nS, 25.9 nS and 62.4 nS at V_C = 1.4 V, 1.8 V and 2.2 V, and no sample is at or below 0, which bounds the failure rate below 0.6 %. The same run finds one sample of the 500 below the 30 dB of dc_gain (``olive:mc:dc_gain``)
+     - ``make mc`` (``benches/mc_report.py``, doc/monte_carlo.rst), 500 samples at tt on the extracted layout in the run of 2026-12-24: the mean less 3 sigma of gout_ns is 7.05 nS, 25.9 nS and 62.4 nS at V_C = 1.4 V, 1.8 V and 2.2 V, and no sample is at or below 0, which bounds the failure rate below 0.6 %. The same run finds one sample of the 500 below the 30 dB of dc_gain with free outputs (29.11 dB, sample 131). With the offset nulled, as in a filter, the least is 43.96 dB (sample 166, the ac_nulled bench)
    * - R9
      - Under the locked row ``olive_ladder:*`` a row that was met could fail again and still read as open.
      - serious

@@ -239,6 +239,11 @@ Every bench is an xschem testbench in ``xschem/``, which ``make`` netlists into 
      - operating point with a DC servo (gain -1000) from the outputs to the differential input
      - vos_mv
      - 0.2 s
+   * - ac_nulled
+     - ``xschem/tb_ac_nulled.sch``
+     - the offset bench's servo through an ideal RC of 1e9 s, so the outputs are equal at DC and the loop is open at 1 Hz; AC at 1 Hz. It has no row and runs only in ``make mc``.
+     - dc_gain_db and dc_phase_deg of v_out over V_inp - V_inn, vos_mv, vout_dc_mv
+     - 0.3 s, timed under load beside 0.4 s for ac
    * - noise
      - ``xschem/tb_noise.sch``
      - .noise at 100 kHz, outputs free, referred to the differential input; ``benches/noise_groups.py`` sums the device contributions by group
@@ -257,7 +262,7 @@ The thd and tune benches hold the outputs, because the open-loop integrator woul
 Own checks
 ----------
 
-- **Sign and scale** (``tests/python/test_benches.py``, cases R1, S1 and R12). Each deck is run in plain ngspice with stand-ins whose figures are worked out in their own comments (``tests/cases/benches``): a 10 MOhm resistor reads +100 nS on the gout bench and -10 MOhm reads -100 nS; ideal transconductors of either sign give g_m of +20 or -20 uS, a DC phase of 0 or 180 degrees and a v_out of +100 or -100 mV; a known offset, supply current, third harmonic and a latching stand-in read as worked out. With the block itself at tt, a positive input gives a positive v_out, g_m and DC gain.
+- **Sign and scale** (``tests/python/test_benches.py``, cases R1, S1 and R12). Each deck is run in plain ngspice with stand-ins whose figures are worked out in their own comments (``tests/cases/benches``): a 10 MOhm resistor reads +100 nS on the gout bench and -10 MOhm reads -100 nS; ideal transconductors of either sign give g_m of +20 or -20 uS, a DC phase of 0 or 180 degrees and a v_out of +100 or -100 mV; a known offset, supply current, third harmonic and a latching stand-in read as worked out. The ac_nulled bench reads 40 dB from both transconductors and from the 2 mV offset stand-in, whose offset it nulls. With the block itself at tt, a positive input gives a positive v_out, g_m and DC gain, and the ac_nulled bench gives the gain of the ac bench within 0.01 dB.
 - **ugf_vs_gm** (``benches/ugf_vs_gm.py``, ``make check-ugf``, case R5). It compares f_u from the ac bench with g_m / (2 pi C), where g_m and C come from the same run with the outputs free and C is the capacitance of one output at f_u: the MIM value plus the device capacitances at the operating point (and the wiring, once the layout is extracted). It passes within 10 %. On the schematic the ratio lies between 0.965 and 1.038 over the five corners and three V_C; with the MIM alone as C it would be 0.50 to 0.60.
 - **Noise groups** (``benches/noise_groups.py``, cases R7 and C4), run by the sign-off after every noise run. It fails when the device contributions do not add up to the output noise within 1 %.
 - **Own layout rules** (``rules/``, ``make rules``, described in doc/rules.rst). The guard-ring rule finds every NMOS of the block inside the ptap ring and every PMOS inside an ntap ring of its own NWell, the M5 pair inside the rings of their own wells. The largest distance from N+ Activ to a substrate tie (LU.b) and the smallest space beside a wide line on each metal layer are given in that guide's table.
@@ -318,9 +323,9 @@ Datasheet
 Crossings and Monte Carlo
 -------------------------
 
-Two runs outside CI look where the sign-off does not. ``make crossings`` runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at seven corner crossings of process, passives, supply (3.0 V to 3.6 V) and temperature, and writes doc/crossings.rst with every figure beside the worst CI corner. Every row miss there must be listed in ``signoff/pending``, and a g_out that is not positive fails it. ``make mc`` runs 500 mismatch samples of the gout, offset, ac and tune benches at tt and writes doc/monte_carlo.rst. Both run on the extracted layout.
+Two runs outside CI look where the sign-off does not. ``make crossings`` runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at seven corner crossings of process, passives, supply (3.0 V to 3.6 V) and temperature, and writes doc/crossings.rst with every figure beside the worst CI corner. Every row miss there must be listed in ``signoff/pending``, and a g_out that is not positive fails it. ``make mc`` runs 500 mismatch samples of the gout, offset, ac, ac_nulled and tune benches at tt and writes doc/monte_carlo.rst. Both run on the extracted layout.
 
-The gout, tune, thd, supply-current, DC-gain and startup rows hold at every crossing. The least g_out is 19.1 nS (ss_hot_3v0, V_C = 1.4 V), and the least DC gain is 40.2 dB (ff_hot_3v0, V_C = 2.2 V). Over the 500 samples the mean of g_out less 3 sigma is 7.05 nS at V_C = 1.4 V, and the offset sigma is 1.58 mV (1.49 mV to 1.68 mV at 95 %), against the 1.54 mV that the sizing code predicts. These figures come from the runs of 2026-12-24.
+The gout, tune, thd, supply-current, DC-gain and startup rows hold at every crossing. The least g_out is 19.1 nS (ss_hot_3v0, V_C = 1.4 V), and the least DC gain is 40.2 dB (ff_hot_3v0, V_C = 2.2 V). Over the 500 samples the mean of g_out less 3 sigma is 7.05 nS at V_C = 1.4 V, and the offset sigma is 1.58 mV (1.49 mV to 1.68 mV at 95 %), against the 1.54 mV that the sizing code predicts. With the offset nulled, as in a filter, the least DC gain is 43.96 dB (sample 166), against 29.11 dB (sample 131) with free outputs. These figures come from the runs of 2026-12-24.
 
 Wire resistance
 ---------------
@@ -339,7 +344,7 @@ Known weaknesses
 - The start-up time is counted from the start of the supply ramp. The output common mode follows the ramp and is within 50 mV of its final value from 9.9 us, before the ramp ends, at every CI corner.
 - The output common mode sits a fixed drop below vdd, so it follows the supply one to one: 1.59 V to 1.60 V at the 3.0 V crossings and 2.12 V to 2.16 V at the 3.6 V crossings (doc/crossings.rst). The stretch row's 1.35 V to 1.95 V is missed at both 3.6 V crossings.
 - With an output pulled to vss, the whole supply lies across the injection source MI and the CMFB device MC1 of that side, 3.6 V at the high supply against the 3.3 V rating of the hv devices. In normal operation no device sees more than 3.09 V at any crossing.
-- One of the 500 Monte Carlo samples at tt (sample 131) has a DC gain of 29.11 dB, below the 30 dB of dc_gain. Its input offset of -5.32 mV, multiplied by the DC gain, sets the free outputs of the ac bench 1.02 V apart, where the gain falls (doc/monte_carlo.rst).
+- One of the 500 Monte Carlo samples at tt (sample 131) has a DC gain of 29.11 dB with free outputs, below the 30 dB of dc_gain. Its input offset of -5.32 mV, multiplied by the DC gain, sets the free outputs of the ac bench 1.02 V apart, where the gain falls. With its offset nulled, as the loops of a filter do, the same sample gives 50.14 dB, and the least of the 500 is 43.96 dB (sample 166, doc/monte_carlo.rst).
 - The wiring adds about a quarter of a picofarad to each output (see Wiring on the outputs), most of it in the primitives' Metal2 buses and the Metal4 tracks under the Metal5 sheet, so f_u at tt falls by about a fifth from the schematic (2.72 MHz against 3.44 MHz at V_C = 1.8 V). The two outputs differ by a few percent.
 - The paired output tracks and drops couple outp to outn by about 61 fF, which acts in the differential path as part of C per output. Other neighbouring tracks and buses couple bias nodes to signal nodes (pb to ya about 49 fF). No row is affected, but the extracted netlist carries them.
 - In the LEF, inp and inn lie under the capacitor array's Metal5 sheet, walled in by Metal4 obstructions, so a router cannot reach them. outp, outn and vss can be reached only along Metal4 from the block's edge. Until their tracks are brought to the edge, you connect the inputs by hand at the top level. This is open in ``signoff/pending``.

@@ -74,6 +74,18 @@ def test_offset_bench_reads_a_known_offset(tmp_path):
     assert close(values['vos_mv'], 2.0, 1e-3), values
 
 
+# The servo holds v_out at -V_sig / 1000 and leaves 2 mV / (100 x 1000) of the offset, at a DC gain of 100
+@pytest.mark.parametrize('standin, phase, offset', [
+    ('transconductor_positive.sp', 0.0, 0.0), ('transconductor_negative.sp', 180.0, 0.0), ('offset_2mv.sp', 0.0, 2.0),
+], ids=['positive', 'negative', 'offset_2mv'])
+def test_nulled_ac_bench_reads_gain_and_offset(tmp_path, standin, phase, offset):
+    values = run('ac_nulled', tmp_path, standin)
+    assert close(values['dc_gain_db'], 40.0, 1e-4), values
+    assert abs(abs(values['dc_phase_deg']) - phase) < 0.01, values
+    assert abs(values['vos_mv'] - offset) < 1e-4, values
+    assert abs(values['vout_dc_mv'] - offset / 1000) < 1e-6, values
+
+
 def test_thd_bench_reads_a_known_third_harmonic(tmp_path):
     values = run('thd', tmp_path, 'cubic.sp')
     expected = 100 * (2.5e-6 * 0.4 ** 3 / 4) / (10e-6 * 0.4 + 3 * 2.5e-6 * 0.4 ** 3 / 4)
@@ -89,3 +101,11 @@ def test_block_positive_input_positive_output(tmp_path):
     assert values['gm_us'] > 0 and values['gm_self_cm_us'] > 0, values
     values = run('ac', tmp_path / 'ac')
     assert abs(values['dc_phase_deg']) < 1.0, values
+
+
+# Without mismatch the servo has nothing to null, so both ac benches give the same gain
+def test_block_nulled_gain_equals_free_gain(tmp_path):
+    free = run('ac', tmp_path / 'ac')
+    nulled = run('ac_nulled', tmp_path / 'ac_nulled')
+    assert abs(nulled['vos_mv']) < 1e-3, nulled
+    assert abs(nulled['dc_gain_db'] - free['dc_gain_db']) < 0.01, (free, nulled)

@@ -38,22 +38,35 @@ def write_bench(out, bench, count, values):
     return out
 
 
-def sample_set(tmp_path, count, gout=None, vos=None, gain=None, tune_up=None):
-    """All four benches with count samples; gout is g_out at V_C = 1.4 V, the other V_C sit at 100 nS."""
+def gm_for(gain_db):
+    """g_m in uS that gives gain_db as g_m / (2 g_out) with g_out = 100 nS."""
+    return 2 * 100e-9 * 10 ** (gain_db / 20) * 1e6
+
+
+def sample_set(tmp_path, count, gout=None, vos=None, gain=None, tune_up=None, nulled=None, gm=None):
+    """All five benches with count samples; gout is g_out at V_C = 1.4 V, the other V_C sit at 100 nS.
+
+    Unless gm is given, g_m of every sample matches its nulled gain, so that the hand check holds anywhere."""
     gout = gout or [50.0] * count
+    vos = vos or [float(k) for k in range(count)]
+    nulled = nulled or [40.0] * count
     values = {
         'gout': {('tt_vc_1.4', 'gout_ns'): gout,
                  ('tt_vc_1.8', 'gout_ns'): [100.0] * count, ('tt_vc_2.2', 'gout_ns'): [100.0] * count},
-        'offset': {('tt', 'vos_mv'): vos or [float(k) for k in range(count)]},
+        'offset': {('tt', 'vos_mv'): vos},
         'ac': {('tt', 'dc_gain_db'): gain or [47.0] * count},
-        'tune': {('tt', 'tune_up_pct'): tune_up or [40.0] * count},
+        'ac_nulled': {('tt', 'dc_gain_db'): nulled, ('tt', 'vos_mv'): vos},
+        'tune': {('tt', 'tune_up_pct'): tune_up or [40.0] * count,
+                 ('tt', 'gm_us'): gm or [gm_for(value) for value in nulled]},
     }
     return {bench: write_bench(tmp_path / bench, bench, count, values[bench]) for bench in mc.PLACES}
 
 
-def arguments(tmp_path, outs, count):
+def arguments(tmp_path, outs, count, pending=''):
+    (tmp_path / 'pending').write_text(pending)
     words = ['mc_report.py', '--samples', str(count), '--doc', str(tmp_path / 'mc.rst'),
-             '--sizing', str(SIZING), '--figures', str(GUIDE), '--limits', str(LIMITS)]
+             '--sizing', str(SIZING), '--figures', str(GUIDE), '--limits', str(LIMITS),
+             '--pending', str(tmp_path / 'pending')]
     for bench, out in outs.items():
         words += [f'--{bench}', str(out)]
     return words

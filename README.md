@@ -70,7 +70,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
 | `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
-| `make mc` | runs 500 fixed-seed mismatch samples of the gout, offset, ac and tune benches at tt on the extracted layout and writes `doc/monte_carlo.rst` with its two histograms; outside CI, about 15 minutes on 4 cores |
+| `make mc` | runs 500 fixed-seed mismatch samples of the gout, offset, ac, ac_nulled and tune benches at tt on the extracted layout and writes `doc/monte_carlo.rst` with its two histograms; it fails when g_out's mean less 3 sigma is not positive, or on a nulled DC gain below 30 dB that `signoff/pending` does not list. Outside CI, 43 minutes on 2 cores of a shared machine in the run of 2026-12-24 |
 | `make check-model` | runs the ac, tune, thd and supply decks with the Verilog-A model in place of the block at tt, ss_hot and ff_cold, and holds each figure against the extracted block in the last sign-off run; part of `make test` |
 | `make model-fit` | fits the model's parameters to the extracted block again and writes `models/gmc_integrator.lib`; outside CI, after `make test` |
 | `make filter-cell` | measures the extracted integrator at its own output common mode at every CI corner and V_C, as the filter's instances see it, and writes `sizing/filter_cell.toml` |
