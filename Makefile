@@ -432,10 +432,12 @@ mc: build/gds/gmc_integrator.gds build/schematic/gmc_integrator.spice $(DECKS) b
 #
 # Each bench runs once at every corner of signoff/crossings.toml, the CI
 # corners among them, with no mismatch samples. A failed bench is recorded and
-# judged by the report, which writes doc/crossings.rst.
+# judged by the report, which writes doc/crossings.rst. The filter's benches
+# run on its schematic, as in the sign-off, because it has no layout; lpf_ac
+# stays at the V_C = 1.8 V of its rows.
 CROSSINGS_CONFIG := signoff/crossings.toml
-CROSSING_BENCHES := gout ac tune thd supply noise startup devvolt
-CROSSING_AT_VC := gout ac thd supply devvolt
+CROSSING_BENCHES := lpf_ac lpf_supply gout ac tune thd supply noise startup devvolt
+CROSSING_AT_VC := gout ac thd supply devvolt lpf_supply
 
 crossings: all
 	@rm -rf build/crossings
@@ -451,7 +453,7 @@ crossings: all
 	@for run in build/signoff/crossings.sim.devvolt/spec/devvolt/*/; do \
 		cp $$run/device_voltages.json build/crossings/devvolt/$$(basename $$run).json 2>/dev/null || true; \
 	done
-	@$(PYTHON) benches/crossings_report.py build/crossings doc/crossings.rst
+	@$(PYTHON) benches/crossings_report.py build/crossings doc/crossings.rst --date $$(date -u +%F)
 
 # Row figures with wire resistance, outside CI
 #

@@ -318,7 +318,7 @@ Datasheet
 Crossings and Monte Carlo
 -------------------------
 
-Two runs outside CI look where the sign-off does not. ``make crossings`` runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at seven corner crossings of process, passives, supply (3.0 V to 3.6 V) and temperature, and writes doc/crossings.rst with every figure beside the worst CI corner. Every row miss there must be listed in ``signoff/pending``, and a g_out that is not positive fails it. ``make mc`` runs 500 mismatch samples of the gout, offset, ac and tune benches at tt and writes doc/monte_carlo.rst. Both run on the extracted layout.
+Two runs outside CI look where the sign-off does not. ``make crossings`` runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at seven corner crossings of process, passives, supply (3.0 V to 3.6 V) and temperature, and writes doc/crossings.rst with every figure beside the worst CI corner, together with two of the filter's benches (doc/elliptic_lpf.rst). Every row miss there must be listed in ``signoff/pending``, and a g_out that is not positive fails it. ``make mc`` runs 500 mismatch samples of the gout, offset, ac and tune benches at tt and writes doc/monte_carlo.rst. Both run the integrator's benches on its extracted layout.
 
 The gout, tune, thd, supply-current, DC-gain and startup rows hold at every crossing. The least g_out is 19.1 nS (ss_hot_3v0, V_C = 1.4 V), and the least DC gain is 40.2 dB (ff_hot_3v0, V_C = 2.2 V). Over the 500 samples the mean of g_out less 3 sigma is 7.05 nS at V_C = 1.4 V, and the offset sigma is 1.58 mV (1.49 mV to 1.68 mV at 95 %), against the 1.54 mV that the sizing code predicts. These figures come from the runs of 2026-12-24.
 

@@ -20,6 +20,14 @@ GOOD = {'gout_ns': 40.0, 'gout_self_cm_ns': 42.0, 'dc_gain_db': 47.0, 'dc_phase_
         'tune_down_pct': 40.0, 'gm_self_cm_us': 20.0, 'thd_pct': 0.3, 'thd_self_cm_pct': 0.3, 'idd_ua': 300.0,
         'vocm_v': 1.65, 'vn_nv': 80.0, 'settle_us': 9.9, 'vout_end_mv': 1.0, 'vds_max_v': 3.0, 'vgs_max_v': 2.2,
         'vgd_max_v': 2.1, 'vbs_max_v': 0.8, 'normal_max_v': 3.0, 'pulled_max_v': 3.0}
+FILTER_GOOD = {'dc_gain_db': -0.16, 'peak_db': -0.16, 'ripple_db': 0.88, 'fc_khz': 141.0, 'stopband_db': 38.7,
+               'gdd_us': 3.1, 'idd_ua': 1500.0, 'vcm_in_v': 1.76, 'vcm_n1_v': 1.76, 'vcm_nl_v': 1.76,
+               'vcm_out_v': 1.76, 'vd_n1_mv': 0.0, 'vd_nl_mv': 0.0, 'vd_out_mv': 0.0}
+CASES = ROOT / 'tests' / 'cases' / 'crossings'
+
+
+def good(bench, name):
+    return FILTER_GOOD[name] if bench in report.FILTER_BENCHES else GOOD[name]
 
 
 def where_text(corner, vc):
@@ -37,7 +45,7 @@ def write_folder(folder, changes=None, skip=(), failed=()):
                 if (bench, corner, vc) in skip:
                     continue
                 place = where_text(corner, vc)
-                figures = {name: changes.get((bench, name, corner, vc), GOOD[name]) for name in names}
+                figures = {name: changes.get((bench, name, corner, vc), good(bench, name)) for name in names}
                 if (bench, corner, vc) in failed:
                     lines.append(f'{bench} {place}: ngspice failed, timestep too small')
                 else:
@@ -45,7 +53,8 @@ def write_folder(folder, changes=None, skip=(), failed=()):
                 for row in ROWS:
                     name = row['figure'].split('.')[1]
                     if row['figure'].split('.')[0] == bench and (bench, corner, vc) not in failed:
-                        table.append(f'{row["name"]},{place},{figures[name]!r},{row.get("unit", "")},layout')
+                        netlist = 'schematic' if bench in report.FILTER_BENCHES else 'layout'
+                        table.append(f'{row["name"]},{place},{figures[name]!r},{row.get("unit", "")},{netlist}')
         (folder / f'{bench}.txt').write_text('\n'.join(lines) + '\n')
         (folder / f'{bench}.csv').write_text('\n'.join(table) + '\n')
         (folder / f'{bench}.status').write_text('0\n')
@@ -199,3 +208,123 @@ def test_normal_operation_leaves_out_held_outputs(tmp_path, held, free):
     entry = normal[('tt_3v6', '1.8')]['vds']
     print(f'crossings_report: normal vds {entry}')
     assert (entry['value_v'], entry['condition'], entry['schematic']) == (free, 'startup', 'M2')
+
+
+def splice_case(folder, corner):
+    """Put the captured output of the filter's benches at one crossing in place of the written one."""
+    for bench in report.FILTER_BENCHES:
+        case = (CASES / f'{bench}_{corner}.txt').read_text().splitlines()
+        written = (folder / f'{bench}.txt').read_text().splitlines()
+        kept = [line for line in written if not line.startswith(f'{bench} {corner}')]
+        (folder / f'{bench}.txt').write_text('\n'.join(kept + case) + '\n')
+    rows = (CASES / f'lpf_ac_{corner}.csv').read_text().splitlines()
+    written = (folder / 'lpf_ac.csv').read_text().splitlines()
+    kept = [line for line in written if f',{corner},' not in line]
+    (folder / 'lpf_ac.csv').write_text('\n'.join(kept + rows[1:]) + '\n')
+
+
+# The filter's rows and figures, read from the output of signoff sim at ff_hot_3v0
+def test_filter_rows_read_and_judged(tmp_path):
+    folder = write_folder(tmp_path / 'crossings')
+    splice_case(folder, 'ff_hot_3v0')
+    _, _, crossings, rows, runs, values, _, problems = report.collect(folder, ROOT)
+    assert not problems
+    assert runs['lpf_ac'][('ff_hot_3v0', None)]['ripple_db'] == 0.86636
+    assert runs['lpf_supply'][('ff_hot_3v0', '2.2')]['vcm_n1_v'] == 1.6175
+    assert values[('inband_ripple', 'ff_hot_3v0', None)] == 0.866356
+    verdicts, misses = report.judge(rows, values, crossings, CI_CORNERS)
+    worst = {row['name']: worst for row, worst, _ in verdicts}
+    print(f'crossings_report: filter rows {worst["inband_ripple"]}, {worst["group_delay_distortion"]}')
+    assert worst['inband_ripple'] == (('ss_cold', None), 0.88)
+    assert worst['group_delay_distortion'] == (('ss_cold', None), 3.1)
+    assert not misses
+    least, _ = report.extremes(runs, 'lpf_supply', 'vcm_n1_v', crossings)
+    assert least == (('ff_hot_3v0', '2.2'), 1.6175)
+
+    (tmp_path / 'pending').write_text('')
+    output = tmp_path / 'crossings.rst'
+    status = report.main(['crossings_report.py', str(folder), str(output), '--root', str(ROOT),
+                          '--pending', str(tmp_path / 'pending')])
+    text = output.read_text()
+    assert status == 0
+    assert 'lpf_ac bench' in text and 'lpf_supply bench' in text
+    assert '1.617 (ff_hot_3v0 vc=2.2)' in text
+    assert 'differ by at most 0.0 mV' in text
+    assert '   * - 1.4\n     - 1.623\n     - 1.623\n     - 1.623\n     - 1489' in text
+
+
+# Each filter row just past and just inside its limit at one crossing
+@pytest.mark.parametrize('name, row, value, missed', [
+    ('ripple_db', 'inband_ripple', 1.001, True), ('ripple_db', 'inband_ripple', 0.999, False),
+    ('gdd_us', 'group_delay_distortion', 15.001, True), ('gdd_us', 'group_delay_distortion', 14.999, False)])
+def test_filter_row_at_the_limit(tmp_path, name, row, value, missed):
+    changes = {('lpf_ac', name, 'ss_hot_3v0', None): value}
+    status, output = run(tmp_path / 'bare', changes=changes)
+    print(f'crossings_report: {row} at {value} gives status {status}')
+    assert status == (1 if missed else 0)
+    if missed:
+        assert f'{row} at ss_hot_3v0: {value:.4g}. not in signoff/pending' in output.read_text()
+        listed = f'olive:crossings:{row}:ss_hot_3v0  missed by a planted figure\n'
+        assert run(tmp_path / 'listed', pending=listed, changes=changes)[0] == 0
+
+
+@pytest.mark.parametrize('skip', [('lpf_ac', 'ff_wcs', None), ('lpf_supply', 'ss_cold', '2.2'),
+                                  ('lpf_supply', 'ff_hot_3v0', '1.4')])
+def test_missing_filter_run_fails(tmp_path, skip):
+    status, _ = run(tmp_path, skip=[skip])
+    folder = tmp_path / 'crossings'
+    print(f'crossings_report: without {skip} status {status}')
+    assert status == 1
+    assert any(f'{skip[0]} has no run at' in problem for problem in report.collect(folder, ROOT)[-1])
+
+
+def test_failed_filter_run_fails(tmp_path):
+    folder = write_folder(tmp_path / 'crossings', failed=[('lpf_ac', 'tt_3v6', None)])
+    problems = report.collect(folder, ROOT)[-1]
+    print(f'crossings_report: {problems}')
+    assert any('lpf_ac failed at tt_3v6' in problem for problem in problems)
+
+
+@pytest.mark.parametrize('damage', ['missing_text', 'missing_status', 'garbled_line'])
+def test_missing_or_garbled_filter_output_fails(tmp_path, damage):
+    folder = write_folder(tmp_path / 'crossings')
+    if damage == 'missing_text':
+        (folder / 'lpf_supply.txt').unlink()
+    elif damage == 'missing_status':
+        (folder / 'lpf_ac.status').unlink()
+    else:
+        with open(folder / 'lpf_ac.txt', 'a') as handle:
+            handle.write('lpf_ac ss_cold spare words: ripple_db=0.9\n')
+    with pytest.raises(report.ReportError) as error:
+        report.collect(folder, ROOT)
+    print(f'crossings_report: {error.value}')
+
+
+# The least and greatest node common mode and the worst ripple, in both orders
+RIPPLE = {1.60: 0.70, 1.90: 0.95}
+
+
+@pytest.mark.parametrize('first, second', [(1.60, 1.90), (1.90, 1.60)])
+def test_filter_extremes_in_both_orders(tmp_path, first, second):
+    changes = {('lpf_supply', 'vcm_nl_v', 'ss_cold', '1.8'): first,
+               ('lpf_supply', 'vcm_nl_v', 'tt_3v6', '2.2'): second,
+               ('lpf_ac', 'ripple_db', 'ss_cold', None): RIPPLE[first],
+               ('lpf_ac', 'ripple_db', 'tt_3v6', None): RIPPLE[second]}
+    folder = write_folder(tmp_path / 'crossings', changes=changes)
+    _, _, crossings, rows, runs, values, _, _ = report.collect(folder, ROOT)
+    least, greatest = report.extremes(runs, 'lpf_supply', 'vcm_nl_v', crossings)
+    low, high = (('ss_cold', '1.8'), ('tt_3v6', '2.2')) if first < second else (('tt_3v6', '2.2'), ('ss_cold', '1.8'))
+    print(f'crossings_report: nl from {least} to {greatest}')
+    assert least == (low, 1.60) and greatest == (high, 1.90)
+    verdicts, _ = report.judge(rows, values, crossings, CI_CORNERS)
+    worst = next(worst for row, worst, _ in verdicts if row['name'] == 'inband_ripple')
+    assert worst == ((high[0], None), 0.95)
+
+
+def test_garbled_date_fails(tmp_path):
+    folder = write_folder(tmp_path / 'crossings')
+    (tmp_path / 'pending').write_text('')
+    status = report.main(['crossings_report.py', str(folder), str(tmp_path / 'crossings.rst'), '--root', str(ROOT),
+                          '--pending', str(tmp_path / 'pending'), '--date', '24 December'])
+    assert status == 1
+    assert not (tmp_path / 'crossings.rst').exists()

@@ -81,7 +81,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make check-lpf-decay`, `make check-vga-decay` | run the seeded decay bench of the filter or the VGA on its schematic at tt in plain ngspice, and fail when a node grows; part of `make test` |
 | `make lpf-extracted` | runs the filter's four benches at every CI corner with the extracted integrator in each instance (`signoff/lpf.toml`), judges the filter's rows there and writes the figures of `doc/elliptic_lpf.rst`; part of `make test`, and `make lpf-doc` copies the figures over the committed ones |
 | `make rc-compare` | runs the rows once more with wire resistance in the integrator's extraction (`parasitics = "rc"`) and writes every figure that moves by more than 1 % into `doc/rc_figures.rst`; outside CI |
-| `make crossings` | runs the gout, ac, tune, thd, supply, noise, startup and device-voltage benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
+| `make crossings` | runs the integrator's gout, ac, tune, thd, supply, noise, startup and device-voltage benches and the filter's lpf_ac and lpf_supply benches once at every corner of `signoff/crossings.toml` (the CI corners and seven crossings of process, passives, supply and temperature) and writes `doc/crossings.rst`; outside CI |
 | `make datasheet` | runs CACE (`cace/gmc_integrator.yaml`) on the sign-off's extraction of the integrator at the five CI corners and writes `doc/gmc_integrator_datasheet.md` and its four plots in `doc/pictures`; outside CI, about 9 minutes on 2 cores (the datasheet gives the last run's time) |
 | `make datasheet-compare` | compares the committed datasheet with the last sign-off run, as `tests/python/test_datasheet_compare.py` does in `make test` |
 | `make cace-templates` | writes the CACE templates from the xschem testbenches into `build/cace/templates` (`cace/templates.py`); `make cace-templates-update` copies them over `cace/templates` after you change a testbench, and a test holds the committed ones equal to a fresh run |
