@@ -202,4 +202,4 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - The joined CMFB loops put the node common modes below a lone instance's, and at ff, 85 C and 3.0 V only 55 mV to 75 mV above V_C - V_T3 at V_C = 2.2 V.
      - minor
      - The crossings also run the filter's ac bench.
-     - open: ``make crossings`` for the filter, once its benches exist
+     - open: ``make crossings`` runs lpf_ac and lpf_supply at the seven crossings on the filter's schematic (doc/crossings.rst, run of 2026-12-24). At ff_hot_3v0 the nodes sit at 1.617 V to 1.623 V over V_C, and the lowest at any crossing is 1.611 V (ss_hot_3v0, V_C = 2.2 V). Without mismatch every node sits at a lone instance's common mode, so the drop of the joined loops and the margin to V_C - V_T3 are not measured yet (``olive:filter:crossings``)

@@ -80,6 +80,8 @@ Four xschem testbenches (``xschem/tb_lpf_*.sch``) drive the filter differentiall
 
 The sign-off judges the filter's rows on its schematic, with the integrator's schematic in every instance, because the filter has no layout. ``make lpf-extracted`` runs the same four decks with the integrator as Magic extracted it in every instance (``signoff/lpf.toml``, ``benches/lpf_extracted.py``) at the five CI corners, and ``benches/lpf_report.py`` judges the rows there and fails on a miss that ``signoff/pending`` does not list. The schematic runs give an edge about 3 % higher than the extracted ones, because the integrator's schematic lacks the wiring capacitance.
 
+``make crossings`` runs lpf_ac and lpf_supply once more at the seven corner crossings of process, passives, supply (3.0 V to 3.6 V) and temperature in ``signoff/crossings.toml``, with ``signoff sim signoff/crossings.toml lpf_ac --samples 0``. Like the sign-off, it runs them on the filter's schematic with the integrator's schematic in every instance. lpf_ac stays at V_C = 1.8 V, and lpf_supply runs at V_C = 1.4 V, 1.8 V and 2.2 V. ``benches/crossings_report.py`` judges inband_ripple and group_delay_distortion there, fails on a miss that ``signoff/pending`` does not list as ``olive:crossings:ROW:CORNER``, and writes the figures into doc/crossings.rst.
+
 The project adds one row of its own, filter_seeded_decay, which must read 0 at every corner: a seeded offset must decay (review cases S1 and F5). The fault lpf_termination_straight wires the output termination xt3 straight instead of crosswise, and that row must catch it.
 
 Figures
@@ -90,6 +92,8 @@ The table below comes from ``make lpf-extracted`` in the ``make test`` run of 20
 .. include:: elliptic_lpf_bench_figures.rst
 
 At tt and V_C = 1.8 V the edge is 137.82 kHz, 0.12 % below the prediction, and the ripple is 0.863 dB against 0.861 dB. ``tests/python/test_lpf.py`` holds the two within 1 % and 0.05 dB. Over the CI corners the ripple stays between 0.852 dB and 0.871 dB, and the group-delay spread is at most 6.01 us (ss_hot), so inband_ripple and group_delay_distortion are met. The V_C that puts the edge at 138 kHz is 1.799 V at tt, 2.254 V at ss_hot and 1.461 V at ff_cold.
+
+At the seven corner crossings (doc/crossings.rst, the make crossings run of 2026-12-24, on the schematic) the ripple is at most 0.909 dB (ss_cold) and the group-delay spread at most 5.29 us (ss_hot_3v0), so both rows hold there too. The nodes sit at 1.611 V (ss_hot_3v0, V_C = 2.2 V) to 1.933 V (tt_3v6), and at 1.617 V to 1.623 V at ff_hot_3v0, the crossing of case F8. The filter draws 1178 uA (ss_hot_3v0) to 1963 uA (ff_cold_3v6), within 3.3 % of eight times the integrator's supply bench (extracted) at every crossing.
 
 A 10 mV seed on every node decays to 1 % in 12.6 us (ff_cold) to 32.8 us (ss_hot). The filter draws 1348 uA to 1730 uA, and its nodes sit at 1.727 V (fs) to 1.803 V (sf), each node at the common mode of a lone instance, because without mismatch the eight instances are equal.
 
@@ -103,4 +107,4 @@ Known weaknesses
 - The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
 - The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.
 - The stopband attenuation is 38.8 dB to 39.0 dB, below the prototype's 40 dB, measured from the passband peak to the highest gain beyond the stopband edge scaled to the realised passband edge.
-- The filter's noise, THD and swing, its spread over mismatch and its corner crossings are not measured yet. Without mismatch every node sits at one instance's own common mode, so the lower node common modes of case F8 do not show here.
+- The filter's noise, THD and swing and its spread over mismatch are not measured yet, and at the corner crossings only lpf_ac and lpf_supply run, on the schematic. Without mismatch every node sits at one instance's own common mode, so the lower node common modes of case F8 do not show here or in doc/crossings.rst.
