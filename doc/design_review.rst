@@ -167,7 +167,7 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - The prototype's ripple is exactly the row's 1 dB, and the integrator's excess phase at 138 kHz raises the ladder's Q. The realised ripple was 1.07 dB to 1.16 dB over the CI corners at V_C = 1.8 V.
      - serious
      - An rppd resistor in series with each node's MIM gives phase lead, R C equal to the integrator's excess delay at tt, and the node capacitances are predistorted to at most 0.9 dB of ripple at every CI corner. The prototype and its test against scipy stay as they are.
-     - ``sizing/sfg.py`` (``make sfg``, doc/elliptic_lpf.rst), whose fit predicts 0.851 dB to 0.870 dB at V_C = 1.8 V over the CI corners from the integrator's extracted figures, and ``tests/python/test_sfg.py``, which also compares the graph with an ngspice run of the same graph from the Verilog-A model. The lpf_ac bench measures the inband_ripple row, on the schematic in ``signoff run`` and with the extracted integrator in ``make lpf-extracted``: 0.852 dB to 0.871 dB over the CI corners with the extracted integrator, 0.876 dB to 0.891 dB on the schematic (run of 2026-12-24)
+     - ``sizing/sfg.py`` (``make sfg``, doc/elliptic_lpf.rst), whose fit predicts 0.851 dB to 0.870 dB at V_C = 1.8 V over the CI corners from the integrator's extracted figures, and ``tests/python/test_sfg.py``, which also compares the graph with an ngspice run of the same graph from the Verilog-A model. The lpf_ac bench measures the inband_ripple row, on the schematic in ``signoff run`` and with the extracted integrator in ``make lpf-extracted``: 0.852 dB to 0.871 dB over the CI corners with the extracted integrator, 0.878 dB to 0.892 dB on the schematic (run of 2026-12-24)
    * - F2
      - The filter's input-referred noise is about 1.4 times one integrator's, 133 nV/rtHz at tt, and scaling g_m and every capacitor to reach 100 nV/rtHz needs 1.45 times the kit's recommended MIM area per chip.
      - serious
@@ -187,7 +187,7 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - The filter's DC gain is 0 dB, so a seeded input offset stays at the output and the planned seeded-decay case could not pass.
      - minor
      - The decay bench starts from a differential initial condition on the internal nodes with the input at zero, and passes when every node falls below 1 % of its seed within 20 time constants.
-     - the lpf_decay bench and the project's row filter_seeded_decay in ``signoff run``, with the fault lpf_termination_straight, and ``make lpf-extracted``: every node falls to 1 % of a 10 mV seed in 12.6 us to 32.8 us over the CI corners (run of 2026-12-24), and the fault makes the output oscillate at about 12 mV. open for the VGA: ``olive:vga:benches:seeded_decay``
+     - the lpf_decay bench and the project's row filter_seeded_decay in ``signoff run``, with the fault lpf_termination_straight, and ``make lpf-extracted``: every node falls to 1 % of a 10 mV seed in 12.6 us to 29.1 us over the CI corners (run of 2026-12-24), and the fault makes the output oscillate at about 12 mV. open for the VGA: ``olive:vga:benches:seeded_decay``
    * - F6
      - The VGA's gain follows the ratio of the two g_m values, not of the two V_C values, and at its largest gain a 0.8 Vpp input drove the output to 1.91 Vpp with 1.18 % THD.
      - minor
@@ -197,7 +197,7 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - The MIM corner (+10 % and -9.8 %) widens the cutoff's spread beyond the g_m spread, and the stopband fell short of the prototype's 40 dB.
      - minor
      - Stated. The cutoff rows are stretch, on-chip V_C tuning is a later release, and the stopband is printed.
-     - the lpf_ac and lpf_tune benches (doc/elliptic_lpf.rst) with the extracted integrator: the edge at V_C = 1.8 V spans 93.6 kHz to 217.3 kHz over the CI corners and the stopband 38.85 dB to 39.02 dB (run of 2026-12-24). The cutoff misses cutoff_low at ff_cold and cutoff_high at ss_hot, both listed in ``signoff/pending``
+     - the lpf_ac and lpf_tune benches (doc/elliptic_lpf.rst) with the extracted integrator: the edge at V_C = 1.8 V spans 93.7 kHz to 217.3 kHz over the CI corners and the stopband 38.79 dB to 38.96 dB (run of 2026-12-24). The cutoff misses cutoff_low at ff_cold and cutoff_high at ss_hot, both listed in ``signoff/pending``
    * - F8
      - The joined CMFB loops put the node common modes below a lone instance's, and at ff, 85 C and 3.0 V only 55 mV to 75 mV above V_C - V_T3 at V_C = 2.2 V.
      - minor

@@ -13,7 +13,7 @@ Signal-flow graph
 
 Each node of the ladder is a node of the filter, as a differential pair of wires with a MIM capacitor from each wire to vss. Node n1 carries V1, node nl the inductor current as a voltage (I_L / g_m) and node n3 the output V3. Every transconductor of the graph is one instance. The input is two instances in parallel, which makes up the 6 dB that the terminations lose, so the DC gain is 0 dB. Each termination is an instance whose inputs read its own node crosswise (inp to outn, inn to outp), which makes it a conductance g_m. The other four instances close the two loops, wired straight or crosswise as the leapfrog signs need. C2 is a pair of floating capacitors between n1 and n3.
 
-The added MIM at a node is the prototype's capacitance there, scaled by g_m / (2 pi 138 kHz), less the output capacitance of every instance joined at the node and the input capacitance of every instance that reads it (design review case F3). Both are measured on the extracted block at its own output common mode, 1.73 V to 1.80 V over the corners, by the filter_cell bench (``make filter-cell``, ``sizing/filter_cell.toml``). At tt the block's output carries 1.146 pF and its input 0.698 pF at V_C = 1.8 V.
+The added MIM at a node is the prototype's capacitance there, scaled by g_m / (2 pi 138 kHz), less the output capacitance of every instance joined at the node and the input capacitance of every instance that reads it (design review case F3). Both are measured on the extracted block at its own output common mode, 1.73 V to 1.80 V over the corners, by the filter_cell bench (``make filter-cell``, ``sizing/filter_cell.toml``). At tt the block's output carries 1.147 pF and its input 0.720 pF at V_C = 1.8 V.
 
 The integrator's transconductance lags by 16.3 ns at 138 kHz at tt and V_C = 1.8 V (10 ns to 28 ns over V_C). Each node's MIM has an rppd resistor in series with R C equal to that delay, which gives phase lead (case F1). ``sizing/sfg.py`` then predistorts the four capacitances, one factor each, fitting the response built from the measured figures at every CI corner to at most 0.9 dB of ripple at V_C = 1.8 V and a passband edge within 1 % of 138 kHz at tt.
 
@@ -89,16 +89,16 @@ The table below comes from ``make lpf-extracted`` in the ``make test`` run of 20
 
 .. include:: elliptic_lpf_bench_figures.rst
 
-At tt and V_C = 1.8 V the edge is 137.82 kHz, 0.12 % below the prediction, and the ripple is 0.863 dB against 0.861 dB. ``tests/python/test_lpf.py`` holds the two within 1 % and 0.05 dB. Over the CI corners the ripple stays between 0.852 dB and 0.871 dB, and the group-delay spread is at most 6.01 us (ss_hot), so inband_ripple and group_delay_distortion are met. The V_C that puts the edge at 138 kHz is 1.799 V at tt, 2.254 V at ss_hot and 1.461 V at ff_cold.
+At tt and V_C = 1.8 V the edge is 137.83 kHz, 0.13 % below the prediction, and the ripple is 0.863 dB against 0.861 dB. ``tests/python/test_lpf.py`` holds the two within 1 % and 0.05 dB. Over the CI corners the ripple stays between 0.852 dB and 0.871 dB, and the group-delay spread is at most 6.02 us (ss_hot), so inband_ripple and group_delay_distortion are met. The V_C that puts the edge at 138 kHz is 1.799 V at tt, 2.253 V at ss_hot and 1.462 V at ff_cold.
 
-A 10 mV seed on every node decays to 1 % in 12.6 us (ff_cold) to 32.8 us (ss_hot). The filter draws 1348 uA to 1730 uA, and its nodes sit at 1.727 V (fs) to 1.803 V (sf), each node at the common mode of a lone instance, because without mismatch the eight instances are equal.
+A 10 mV seed on every node decays to 1 % in 12.6 us (ff_cold) to 29.1 us (ss_hot). The filter draws 1348 uA to 1730 uA, and its nodes sit at 1.727 V (fs) to 1.803 V (sf), each node at the common mode of a lone instance, because without mismatch the eight instances are equal.
 
 The last table gives the edge in kHz at each V_C of the lpf_tune grid.
 
 Known weaknesses
 ----------------
 
-- cutoff_low is missed at ff_cold (126.65 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.03 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``.
+- cutoff_low is missed at ff_cold (126.63 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.09 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``.
 - The edge follows V_C only from about 1.3 V to 2.4 V. Below that range the integrator's g_m flattens, and above it g_m stops rising and the edge falls again (the lpf_tune grid in the last table).
 - The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
 - The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.

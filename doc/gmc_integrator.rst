@@ -32,7 +32,7 @@ Ports
 
 The symbol is ``xschem/gmc_integrator.sym`` and the schematic ``xschem/gmc_integrator.sch``. ``make`` netlists the schematic into ``build/schematic/gmc_integrator.spice``.
 
-``make`` also writes the block's LEF abstract ``build/lef/gmc_integrator.lef`` from the GDS with Magic, and ``lef/gmc_integrator.lef`` is its committed copy, which ``make lef`` renews after a layout change. The macro is 108.26 um by 134.08 um, the bounding box of the GDS. Each pin is the Metal4 track that carries the port's label, given below in the layout's own coordinates, whose origin lies 2.24 um right of and 1.27 um above the macro's lower left corner. Obstructions cover the rest of the metal from Metal1 to TopMetal1.
+``make`` also writes the block's LEF abstract ``build/lef/gmc_integrator.lef`` from the GDS with Magic, and ``lef/gmc_integrator.lef`` is its committed copy, which ``make lef`` renews after a layout change. The macro is 108.26 um by 134.08 um, the bounding box of the GDS. Each pin is the Metal4 track that carries the port's label, run out to the left or right edge of the macro, and is given below in the layout's own coordinates, whose origin lies 2.24 um right of and 1.27 um above the macro's lower left corner. Obstructions cover the rest of the metal from Metal1 to TopMetal1 and leave each pin's row open from the pin to the edge. Metal4 is a vertical layer in the kit's technology LEF, so a router either runs the last stretch to a pin on Metal4 against its preferred direction or drops onto it from Metal3 or Metal5 in the margin of at least 3.5 um between the edge and the obstructions of those layers. ``tests/python/test_lef.py`` fails when a pin does not reach the edge or an obstruction of its own layer covers its end there.
 
 .. list-table::
    :header-rows: 1
@@ -43,48 +43,56 @@ The symbol is ``xschem/gmc_integrator.sym`` and the schematic ``xschem/gmc_integ
      - layer
      - x (um)
      - y (um)
+     - edge
    * - inp
      - input
      - signal
      - Metal4
-     - 46.65 to 51.75
+     - -2.24 to 51.75
      - 94.05 to 94.35
+     - left
    * - inn
      - input
      - signal
      - Metal4
-     - 44.85 to 52.35
+     - -2.24 to 52.35
      - 93.45 to 93.75
+     - left
    * - outp
      - output
      - signal
      - Metal4
-     - 1.70 to 102.08
+     - 1.70 to 106.02
      - 99.45 to 99.75
+     - right
    * - outn
      - output
      - signal
      - Metal4
-     - 1.70 to 102.08
+     - 1.70 to 106.02
      - 100.05 to 100.35
+     - right
    * - vc
      - input
      - signal
      - Metal4
-     - 58.65 to 73.95
+     - 58.65 to 106.02
      - 43.65 to 43.95
+     - right
    * - vdd
      - inout
      - power
      - Metal4
-     - 1.62 to 73.35
+     - -2.24 to 73.35
      - 109.65 to 109.95
+     - left
    * - vss
      - inout
      - ground
      - Metal4
-     - 3.34 to 73.35
+     - -2.24 to 73.35
      - 62.25 to 62.55
+     - left
 
 Sign and scale
 --------------
@@ -192,7 +200,7 @@ Every row runs its drain and source buses over the fingers where the finger widt
 
 The capacitor array lies over the NMOS region. Its Metal5 bottom plate is one sheet at vss, so every wire below it is shielded from both top plates, and no output wire passes over a capacitor of the other side. Both plate spines run the full height of the array.
 
-The block is routed on two layers above the primitives. Each net has one horizontal Metal4 track, and each bus or rail of the net rises to it on a vertical Metal3 drop (through via1 as well where the pin is a Metal1 rail). The capacitor's spines and sheet take a via stack straight up from the track where it passes under them. outp and outn are routed as a pair: their tracks lie one pitch apart over the same length, reaching spine A at one end and spine B at the other, and each instance's two output buses get drops side by side. Every port is labelled on its Metal4 track in the top cell.
+The block is routed on two layers above the primitives. Each net has one horizontal Metal4 track, and each bus or rail of the net rises to it on a vertical Metal3 drop (through via1 as well where the pin is a Metal1 rail). The capacitor's spines and sheet take a via stack straight up from the track where it passes under them. outp and outn are routed as a pair: their tracks lie one pitch apart over the same length, reaching spine A at one end and spine B at the other, and each instance's two output buses get drops side by side. Each port's track then runs on to an edge of the block, inp, inn, vdd and vss to the left and outp, outn and vc to the right, and the port is labelled on the whole track in the top cell.
 
 The first floorplan, drawn with the primitives as they were, covered 27,202 um2 in the sign-off's area figure. Buses over the fingers and 1 um dummies brought the bounding box to 20,954 um2 (read from that step's GDS with KLayout), and the split mirrors and the packed shelves to 14,403 um2 in the sign-off's figure. The closed ntap rings round the two M5 wells, drawn for the guard-ring rule, raised it to the figure in the table of rows below, under the 15,000 um2 of the area row.
 
@@ -341,7 +349,7 @@ Known weaknesses
 - With an output pulled to vss, the whole supply lies across the injection source MI and the CMFB device MC1 of that side, 3.6 V at the high supply against the 3.3 V rating of the hv devices. In normal operation no device sees more than 3.09 V at any crossing.
 - One of the 500 Monte Carlo samples at tt (sample 131) has a DC gain of 29.11 dB, below the 30 dB of dc_gain. Its input offset of -5.32 mV, multiplied by the DC gain, sets the free outputs of the ac bench 1.02 V apart, where the gain falls (doc/monte_carlo.rst).
 - The wiring adds about a quarter of a picofarad to each output (see Wiring on the outputs), most of it in the primitives' Metal2 buses and the Metal4 tracks under the Metal5 sheet, so f_u at tt falls by about a fifth from the schematic (2.72 MHz against 3.44 MHz at V_C = 1.8 V). The two outputs differ by a few percent.
-- The paired output tracks and drops couple outp to outn by about 61 fF, which acts in the differential path as part of C per output. Other neighbouring tracks and buses couple bias nodes to signal nodes (pb to ya about 49 fF). No row is affected, but the extracted netlist carries them.
-- In the LEF, inp and inn lie under the capacitor array's Metal5 sheet, walled in by Metal4 obstructions, so a router cannot reach them. outp, outn and vss can be reached only along Metal4 from the block's edge. Until their tracks are brought to the edge, you connect the inputs by hand at the top level. This is open in ``signoff/pending``.
+- The paired output tracks and drops couple outp to outn by about 62 fF, which acts in the differential path as part of C per output. Other neighbouring tracks and buses couple bias nodes to signal nodes (pb to ya about 49 fF). No row is affected, but the extracted netlist carries them.
+- The input tracks run side by side under the Metal5 sheet for about 47 um to the left edge, so the source that drives the inputs sees their wiring. In ``signoff extract`` of 2026-12-24 they add 8.6 fF between inp and inn and 3 fF to 4 fF from each to vss, for 43.3 fF between the two inputs and 53.3 fF (inp) and 60.4 fF (inn) to vss in all.
 - The noise groups follow the schematic's instance names, so they are given on the schematic only.
 - The capacitor array lies over active devices, which the kit allows but which puts the Metal5 sheet within the reach of substrate noise from the rows below.

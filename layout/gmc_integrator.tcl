@@ -11,6 +11,13 @@ namespace eval olive::gmc_integrator {
     variable ring_clearance 0.50
     variable region_gap 1.00
     variable dummy_length 1.0
+
+    # Magic grows ThickGateOx this far beyond every hv diffusion when it writes
+    # GDS, so the guard rings' oxide reaches past the layout that Magic reports
+    variable thick_oxide 0.27
+
+    # Edge of the block that each port's track runs out to
+    variable port_sides {inp left inn left outp right outn right vc right vdd left vss left}
 }
 
 # Size table
@@ -607,6 +614,39 @@ proc olive::gmc_integrator::route_net {occupied_name net pins} {
     error "gmc_integrator: no track height gives net $net a place for every pin (last refused: $last_failure)"
 }
 
+# Outline of the GDS, from the guard rings: the ntap ring's NWell and the
+# thick oxide round both rings
+proc olive::gmc_integrator::outline {rings} {
+    variable thick_oxide
+    set boxes {}
+    foreach ring $rings {
+        lappend boxes [grow [dict get $ring outer] $thick_oxide]
+        if {[dict exists $ring well]} {
+            lappend boxes [dict get $ring well]
+        }
+    }
+    return [lmap value [union $boxes] {olive::snap $value}]
+}
+
+# Stub that runs a net's track out to the left or right edge of the outline,
+# or {} where the track reaches it already
+proc olive::gmc_integrator::edge_stub {occupied net track side outline} {
+    lassign $track x1 y1 x2 y2
+    lassign $outline left - right -
+    switch -- $side {
+        left {set stub [list $left $y1 $x1 $y2]}
+        right {set stub [list $x2 $y1 $right $y2]}
+        default {error "gmc_integrator: $net has the side '$side', expected left or right"}
+    }
+    if {[lindex $stub 2] <= [lindex $stub 0]} {
+        return {}
+    }
+    if {![clear_of $occupied m4 $net $stub]} {
+        error "gmc_integrator: the track of $net cannot reach the $side edge at y = [format %.2f [expr {($y1 + $y2) / 2.0}]]"
+    }
+    return $stub
+}
+
 # Pins of one placed instance, as {net layer box}
 proc olive::gmc_integrator::pins_of {name primitive nets boxes dx dy} {
     set pins {}
@@ -672,6 +712,7 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
 
     # Guard rings, ptap round the NMOS region and ntap round the PMOS region
     set pins {}
+    set rings {}
     foreach {region type net} [list $nmos ptap vss $pmos ntap vdd] {
         set inner [lmap value [grow [dict get $region outline] $ring_clearance] {olive::snap $value}]
         set cell gmc_ring_$type
@@ -682,6 +723,11 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
         load $top
         olive::place $cell 0 0
         lappend pins [list $net m1 [dict get $drawn ring] ring_$type ring]
+        set outer [dict create outer [grow $inner $ring]]
+        if {$type eq "ntap"} {
+            dict set outer well [dict get $drawn bbox]
+        }
+        lappend rings $outer
     }
 
     # Stretch both plate spines over the array's height, so that the output tracks
@@ -729,8 +775,16 @@ proc olive::gmc_integrator::draw {{sizes_path {}}} {
         dict set tracks $net [route_net occupied $net $net_pins]
     }
 
-    # Ports on their Metal4 tracks
-    foreach net {inp inn outp outn vc vdd vss} {
+    # Ports on their Metal4 tracks, each run out to the block's edge
+    variable port_sides
+    set edges [outline $rings]
+    dict for {net side} $port_sides {
+        set stub [edge_stub $occupied $net [dict get $tracks $net] $side $edges]
+        if {$stub ne {}} {
+            olive::rect m4 {*}$stub
+            occupy occupied m4 $net $stub
+            dict set tracks $net [union [list [dict get $tracks $net] $stub]]
+        }
         olive::pin $net m4 {*}[dict get $tracks $net]
     }
     puts "gmc_integrator: [expr {[llength $order] + 2}] nets routed"

@@ -77,4 +77,40 @@ namespace eval test_gmc_integrator {
     # Drops keep the Metal3 minimum area when the track passes through the pin
     equals gmc_integrator/drop_short {olive::gmc_integrator::drop_box 1.0 2.0 2.0} {0.85 1.85 1.15 2.45}
     equals gmc_integrator/drop_long {olive::gmc_integrator::drop_box 1.0 5.0 2.0} {0.85 1.85 1.15 5.15}
+
+    # Outline of the GDS from the rings, the NWell or the thick oxide being the wider, in both orders
+    equals gmc_integrator/outline_well_wider {
+        olive::gmc_integrator::outline [list [dict create outer {0 0 100 50}] \
+            [dict create outer {-1 60 101 90} well {-1.62 59.38 101.62 90.62}]]
+    } {-1.620 -0.270 101.620 90.620}
+    equals gmc_integrator/outline_well_wider_reversed {
+        olive::gmc_integrator::outline [list [dict create outer {-1 60 101 90} well {-1.62 59.38 101.62 90.62}] \
+            [dict create outer {0 0 100 50}]]
+    } {-1.620 -0.270 101.620 90.620}
+    equals gmc_integrator/outline_oxide_wider {
+        olive::gmc_integrator::outline [list [dict create outer {-5 0 105 50}] \
+            [dict create outer {-1 60 101 90} well {-1.62 59.38 101.62 90.62}]]
+    } {-5.270 -0.270 105.270 90.620}
+
+    # Port stubs out to the edge, clear of other nets by 0.30 um and just inside it
+    equals gmc_integrator/edge_stub_left {
+        olive::gmc_integrator::edge_stub {} inp {10 4.85 20 5.15} left {-2.24 -1.27 106.02 132.81}
+    } {-2.24 4.85 10 5.15}
+    equals gmc_integrator/edge_stub_right {
+        olive::gmc_integrator::edge_stub {} vc {10 4.85 20 5.15} right {-2.24 -1.27 106.02 132.81}
+    } {20 4.85 106.02 5.15}
+    equals gmc_integrator/edge_stub_at_edge {
+        olive::gmc_integrator::edge_stub {} vc {10 4.85 106.02 5.15} right {-2.24 -1.27 106.02 132.81}
+    } {}
+    equals gmc_integrator/edge_stub_clear {
+        olive::gmc_integrator::edge_stub [dict create m4 [list {a 0 5.45 5 5.75} {inp 0 4.85 5 5.15}]] \
+            inp {10 4.85 20 5.15} left {-2.24 -1.27 106.02 132.81}
+    } {-2.24 4.85 10 5.15}
+    fails gmc_integrator/edge_stub_blocked {
+        olive::gmc_integrator::edge_stub [dict create m4 [list {a 0 5.445 5 5.75}]] \
+            inp {10 4.85 20 5.15} left {-2.24 -1.27 106.02 132.81}
+    } {the track of inp cannot reach the left edge at y = 5.00}
+    fails gmc_integrator/edge_stub_side {
+        olive::gmc_integrator::edge_stub {} inp {10 4.85 20 5.15} top {-2.24 -1.27 106.02 132.81}
+    } {inp has the side 'top', expected left or right}
 }

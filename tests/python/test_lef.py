@@ -158,6 +158,53 @@ def read_lef(path):
     return macro
 
 
+# Which sides of the macro a pin reaches
+#
+# The boundary is SIZE placed at minus ORIGIN. A pin reaches a side when one of
+# its metal shapes lies inside the boundary with an edge on that side, and no
+# obstruction of its own layer covers any of that edge.
+EDGE_TOLERANCE = 1e-6
+
+
+def boundary(macro):
+    left, bottom = (-value for value in macro['origin'])
+    width, height = macro['size']
+    return left, bottom, left + width, bottom + height
+
+
+def covers(box, edge):
+    """Whether a box covers a length of an edge given as (axis, at, low, high)."""
+    axis, at, low, high = edge
+    x1, y1, x2, y2 = box
+    across, along = ((x1, x2), (y1, y2)) if axis == 'x' else ((y1, y2), (x1, x2))
+    return (across[0] <= at + EDGE_TOLERANCE and across[1] >= at - EDGE_TOLERANCE
+            and min(high, along[1]) - max(low, along[0]) > EDGE_TOLERANCE)
+
+
+def edge_sides(macro, name):
+    if name not in macro['pins']:
+        raise LefError(f'{macro["name"]} has no PIN {name}')
+    left, bottom, right, top = boundary(macro)
+    tolerance = EDGE_TOLERANCE
+    sides = set()
+    for layer, (x1, y1, x2, y2) in macro['pins'][name]['shapes']:
+        if x1 < left - tolerance or y1 < bottom - tolerance or x2 > right + tolerance or y2 > top + tolerance:
+            raise LefError(f'{name} has a {layer} shape outside the boundary of {macro["name"]}')
+        if layer not in METALS.values():
+            continue
+        edges = {
+            'left': (abs(x1 - left) <= tolerance, ('x', left, y1, y2)),
+            'right': (abs(x2 - right) <= tolerance, ('x', right, y1, y2)),
+            'bottom': (abs(y1 - bottom) <= tolerance, ('y', bottom, x1, x2)),
+            'top': (abs(y2 - top) <= tolerance, ('y', top, x1, x2)),
+        }
+        for side, (touches, edge) in edges.items():
+            blocked = any(covers(box, edge) for obstruction, box in macro['obstructions'] if obstruction == layer)
+            if touches and not blocked:
+                sides.add(side)
+    return sorted(sides)
+
+
 @pytest.fixture(scope='module')
 def lef():
     return read_lef(LEF)
@@ -200,6 +247,47 @@ def test_lef_pin_on_its_labelled_track(lef, gds, name):
     assert lef['pins'][name]['shapes'] == [(METALS[label['layer']], pytest.approx(label['under'][0], abs=1e-6))]
 
 
+# Every pin reaches the macro's edge
+@pytest.mark.parametrize('name', PINS)
+def test_lef_pin_reaches_the_edge(lef, name):
+    sides = edge_sides(lef, name)
+    print(f'lef: {name} reaches the {" and ".join(sides) or "no"} side')
+    assert sides, f'{name} reaches no side of the macro clear of obstructions'
+
+
+EDGE_TOUCH = {'left': ['left'], 'right': ['right'], 'bottom': ['bottom'], 'top': ['top']}
+
+
+@pytest.mark.parametrize('name', EDGE_TOUCH)
+def test_edge_sides_of_a_pin_on_the_boundary(name):
+    assert edge_sides(read_lef(CASES / 'edge_touch.lef'), name) == EDGE_TOUCH[name]
+
+
+@pytest.mark.parametrize('name', EDGE_TOUCH)
+def test_edge_sides_of_a_pin_one_grid_step_short(name):
+    assert edge_sides(read_lef(CASES / 'edge_short.lef'), name) == []
+
+
+@pytest.mark.parametrize('name', ['a', 'b', 'c'])
+def test_edge_sides_of_a_walled_pin(name):
+    assert edge_sides(read_lef(CASES / 'edge_walled.lef'), name) == []
+
+
+def test_edge_sides_refuse_a_pin_outside_the_boundary():
+    with pytest.raises(LefError, match='a has a Metal4 shape outside the boundary'):
+        edge_sides(read_lef(CASES / 'edge_outside.lef'), 'a')
+
+
+def test_edge_sides_refuse_a_missing_pin():
+    with pytest.raises(LefError, match='block has no PIN b'):
+        edge_sides(read_lef(CASES / 'edge_no_pin.lef'), 'b')
+
+
+def test_edge_sides_refuse_a_garbled_lef():
+    with pytest.raises(LefError, match='ORIGIN has 1 values'):
+        edge_sides(read_lef(CASES / 'edge_garbled.lef'), 'a')
+
+
 # Reader against broken files
 GARBLED = {
     'short_rect': 'RECT has 3 values',
@@ -235,7 +323,7 @@ def guide_pins():
     rows = []
     for block in re.split(r'\n\s*\* - ', ports.group(1))[1:]:
         rows.append([cell.strip() for cell in re.split(r'\n\s*- ', block.split('\n\n')[0])])
-    header = ['pin', 'direction', 'use', 'layer', 'x (um)', 'y (um)']
+    header = ['pin', 'direction', 'use', 'layer', 'x (um)', 'y (um)', 'edge']
     assert header in rows, f'the Ports section of {GUIDE} has no pin table'
     start = rows.index(header) + 1
     return [row for row in rows[start:start + len(PINS)] if len(row) == len(header)]
@@ -243,9 +331,10 @@ def guide_pins():
 
 def test_guide_pin_table_equals_lef(lef):
     table = {}
-    for name, direction, use, layer, x, y in guide_pins():
+    for name, direction, use, layer, x, y, edge in guide_pins():
         left, right = (float(value) for value in x.split(' to '))
         bottom, top = (float(value) for value in y.split(' to '))
-        table[name] = (direction.upper(), use.upper(), [(layer, [left, bottom, right, top])])
-    expected = {name: (entry['direction'], entry['use'], entry['shapes']) for name, entry in lef['pins'].items()}
+        table[name] = (direction.upper(), use.upper(), [(layer, [left, bottom, right, top])], edge.split(' and '))
+    expected = {name: (entry['direction'], entry['use'], entry['shapes'], edge_sides(lef, name))
+                for name, entry in lef['pins'].items()}
     assert table == expected

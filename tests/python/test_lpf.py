@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -89,10 +90,11 @@ def test_tables_that_cannot_be_read_fail(tmp_path, damage):
     elif damage == 'seven_instances':
         text = text.replace('xin2  in  n1  straight  vc\n', '', 1)
     elif damage == 'garbled_side':
-        text = text.replace('c_nl  nl  ', 'c_nl  nl  x', 1).replace('  29.600  ', '  2x.600  ', 1)
+        text = re.sub(r'^(c_nl\s+nl\s+\S+\s+\d)\d', r'\1x', text, count=1, flags=re.M)
     elif damage == 'no_resistor':
         text = '\n'.join(line for line in text.splitlines() if not line.startswith('r_nl'))
     if damage != 'missing':
+        assert text != TABLES.read_text(), f'the {damage} damage left the tables as they were'
         path.write_text(text)
     with pytest.raises(elliptic_lpf.TablesError) as error:
         elliptic_lpf.read_tables(path)
