@@ -13,7 +13,7 @@ Signal-flow graph
 
 Each node of the ladder is a node of the filter, as a differential pair of wires with a MIM capacitor from each wire to vss. Node n1 carries V1, node nl the inductor current as a voltage (I_L / g_m) and node n3 the output V3. Every transconductor of the graph is one instance. The input is two instances in parallel, which makes up the 6 dB that the terminations lose, so the DC gain is 0 dB. Each termination is an instance whose inputs read its own node crosswise (inp to outn, inn to outp), which makes it a conductance g_m. The other four instances close the two loops, wired straight or crosswise as the leapfrog signs need. C2 is a pair of floating capacitors between n1 and n3.
 
-The added MIM at a node is the prototype's capacitance there, scaled by g_m / (2 pi 138 kHz), less the output capacitance of every instance joined at the node and the input capacitance of every instance that reads it (design review case F3). Both are measured on the extracted block at its own output common mode, 1.73 V to 1.80 V over the corners, by the filter_cell bench (``make filter-cell``, ``sizing/filter_cell.toml``). At tt the block's output carries 1.146 pF and its input 0.698 pF at V_C = 1.8 V.
+The added MIM at a node is the prototype's capacitance there, scaled by g_m / (2 pi 138 kHz), less the output capacitance of every instance joined at the node and the input capacitance of every instance that reads it (design review case F3). Both are measured on the extracted block at its own output common mode, 1.73 V to 1.80 V over the corners, by the filter_cell bench (``make filter-cell``, ``sizing/filter_cell.toml``). At tt the block's output carries 1.147 pF and its input 0.720 pF at V_C = 1.8 V.
 
 The integrator's transconductance lags by 16.3 ns at 138 kHz at tt and V_C = 1.8 V (10 ns to 28 ns over V_C). Each node's MIM has an rppd resistor in series with R C equal to that delay, which gives phase lead (case F1). ``sizing/sfg.py`` then predistorts the four capacitances, one factor each, fitting the response built from the measured figures at every CI corner to at most 0.9 dB of ripple at V_C = 1.8 V and a passband edge within 1 % of 138 kHz at tt.
 
@@ -99,7 +99,7 @@ The table below comes from ``make lpf-extracted`` in the ``make test`` run of 20
 
 .. include:: elliptic_lpf_bench_figures.rst
 
-At tt and V_C = 1.8 V the edge is 137.82 kHz, 0.12 % below the prediction, and the ripple is 0.863 dB against 0.861 dB. ``tests/python/test_lpf.py`` holds the two within 1 % and 0.05 dB. Over the CI corners the ripple stays between 0.852 dB and 0.871 dB, and the group-delay spread is at most 6.01 us (ss_hot), so inband_ripple and group_delay_distortion are met. The V_C that puts the edge at 138 kHz is 1.799 V at tt, 2.254 V at ss_hot and 1.461 V at ff_cold.
+At tt and V_C = 1.8 V the edge is 137.83 kHz, 0.13 % below the prediction, and the ripple is 0.863 dB against 0.861 dB. ``tests/python/test_lpf.py`` holds the two within 1 % and 0.05 dB. Over the CI corners the ripple stays between 0.852 dB and 0.871 dB, and the group-delay spread is at most 6.02 us (ss_hot), so inband_ripple and group_delay_distortion are met. The V_C that puts the edge at 138 kHz is 1.799 V at tt, 2.253 V at ss_hot and 1.462 V at ff_cold.
 
 At the seven corner crossings (doc/crossings.rst, the make crossings run of 2026-12-24, on the schematic) the ripple is at most 0.909 dB (ss_cold) and the group-delay spread at most 5.29 us (ss_hot_3v0), so both rows hold there too. The nodes sit at 1.611 V (ss_hot_3v0, V_C = 2.2 V) to 1.933 V (tt_3v6), and at 1.617 V to 1.623 V at ff_hot_3v0, the crossing of case F8. The filter draws 1178 uA (ss_hot_3v0) to 1963 uA (ff_cold_3v6), within 3.3 % of eight times the integrator's supply bench (extracted) at every crossing.
 
