@@ -103,19 +103,19 @@ At tt and V_C = 1.8 V the edge is 137.83 kHz, 0.13 % below the prediction, and t
 
 At the seven corner crossings (doc/crossings.rst, the make crossings run of 2026-12-24, on the schematic) the ripple is at most 0.909 dB (ss_cold) and the group-delay spread at most 5.29 us (ss_hot_3v0), so both rows hold there too. The nodes sit at 1.611 V (ss_hot_3v0, V_C = 2.2 V) to 1.933 V (tt_3v6), and at 1.617 V to 1.623 V at ff_hot_3v0, the crossing of case F8. The filter draws 1178 uA (ss_hot_3v0) to 1963 uA (ff_cold_3v6), within 3.3 % of eight times the integrator's supply bench (extracted) at every crossing.
 
-A 10 mV seed on every node decays to 1 % in 12.6 us (ff_cold) to 32.8 us (ss_hot). The filter draws 1348 uA to 1730 uA, and its nodes sit at 1.727 V (fs) to 1.803 V (sf), each node at the common mode of a lone instance, because without mismatch the eight instances are equal.
+A 10 mV seed on every node decays to 1 % in 12.6 us (ff_cold) to 29.1 us (ss_hot). The filter draws 1348 uA to 1730 uA, and its nodes sit at 1.727 V (fs) to 1.803 V (sf), each node at the common mode of a lone instance, because without mismatch the eight instances are equal.
 
 The last table gives the edge in kHz at each V_C of the lpf_tune grid.
 
 Noise
 ~~~~~
 
-With the extracted integrator the input-referred noise at 100 kHz is 127.9 nV/rtHz at tt (132.9 nV/rtHz at 10 kHz), and the output carries 55.0 uVrms from 1 kHz to 1 MHz. The row filter_input_noise (at most 100 nV/rtHz) is met only at ff_cold (82.3 nV/rtHz) and missed at the other four corners, worst at ss_hot (231.9 nV/rtHz), where the edge lies at 93.6 kHz and 100 kHz is already past it. Each instance puts its noise current into its output node. At 100 kHz the four instances at n1 give 37.9 nV/rtHz each, x1l and x3l at node nl give 67.1 nV/rtHz each and the two at the output 28.3 nV/rtHz each, so the two instances that drive nl dominate. A hand calculation from one integrator's input noise at tt (78.8 nV/rtHz, sign-off run) and the node transfer functions of ``sizing/sfg.py`` gives 133.0 nV/rtHz, which ``tests/python/test_lpf.py`` holds within 15 % of the bench. The filter's noise is the integrator's times about 1.6, as design review case F2 predicted, and no change inside the filter lowers it without more g_m and MIM.
+In the ``make test`` run of 2026-12-24 before the pin change, with the extracted integrator, the input-referred noise at 100 kHz was 127.9 nV/rtHz at tt; after it, the first table above gives 130.1 nV/rtHz, and the rest of this paragraph gives the earlier run. It was 132.9 nV/rtHz at 10 kHz, and the output carried 55.0 uVrms from 1 kHz to 1 MHz. The row filter_input_noise (at most 100 nV/rtHz) is met only at ff_cold (82.8 nV/rtHz after the pin change) and missed at the other four corners, worst at ss_hot (240.2 nV/rtHz), where the edge lies at 93.6 kHz and 100 kHz is already past it. Each instance puts its noise current into its output node. At 100 kHz the four instances at n1 give 37.9 nV/rtHz each, x1l and x3l at node nl give 67.1 nV/rtHz each and the two at the output 28.3 nV/rtHz each, so the two instances that drive nl dominate. A hand calculation from one integrator's input noise at tt (78.8 nV/rtHz, sign-off run) and the node transfer functions of ``sizing/sfg.py`` gives 133.0 nV/rtHz, which ``tests/python/test_lpf.py`` holds within 15 % of the bench. The filter's noise is the integrator's times about 1.6, as design review case F2 predicted, and no change inside the filter lowers it without more g_m and MIM.
 
 Distortion and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The table below comes from ``make lpf-thd`` of 2026-12-24 on the filter's schematic. Each node's range is given with its floor in brackets.
+The table below comes from ``make lpf-thd`` of 2026-12-24 on the filter's schematic, run before the integrator's pins were brought to the block's edge and the node arrays were redrawn. Each node's range is given with its floor in brackets.
 
 .. include:: elliptic_lpf_thd.rst
 
@@ -124,7 +124,7 @@ At tt and V_C = 1.8 V the THD is 0.169 % at 0.8 Vpp and 0.040 % at 0.4 Vpp, 4.2 
 Mismatch
 ~~~~~~~~
 
-The table below comes from ``make lpf-mc`` of 2026-12-24, with the extracted integrator.
+The table below comes from ``make lpf-mc`` of 2026-12-24, with the extracted integrator as it was before its pins were brought to the block's edge.
 
 .. include:: elliptic_lpf_mc.rst
 
@@ -133,7 +133,7 @@ Over 40 samples the ripple spreads by 0.005 dB (sigma) and the edge by 0.18 kHz,
 Known weaknesses
 ----------------
 
-- cutoff_low is missed at ff_cold (126.65 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.03 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``. ``doc/filter_tuning.rst`` studies what would close both.
+- cutoff_low is missed at ff_cold (126.63 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.09 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``. ``doc/filter_tuning.rst`` studies what would close both.
 - The edge follows V_C only from about 1.3 V to 2.4 V. Below that range the integrator's g_m flattens, and above it g_m stops rising and the edge falls again (the lpf_tune grid in the last table).
 - The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
 - The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.

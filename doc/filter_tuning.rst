@@ -3,7 +3,7 @@ Tuning range of elliptic_lpf
 
 The passband edge of elliptic_lpf is set by the ratio of the integrator's g_m to the capacitance of the filter's nodes. V_C tunes g_m, and the CI corners move both g_m and the capacitance. Two stretch rows bound the tuning range: cutoff_low asks for an edge of at most 126 kHz at V_C = 1.4 V and cutoff_high for at least 164 kHz at V_C = 2.2 V, at every CI corner. The committed filter misses cutoff_low at ff_cold (126.65 kHz) and cutoff_high at ss_hot (134.03 kHz), with the extracted integrator in the ``make lpf-extracted`` run of 2026-12-24 (doc/elliptic_lpf.rst). This page splits the requirement into the integrator's tuning ratio and its corner spread, predicts changes to the filter's node capacitance with the signal-flow graph of ``sizing/sfg.py``, and checks the most promising change at the transistor level. Changes to the integrator itself are not studied here.
 
-Every predicted figure below comes from ``make tuning-study`` (``sizing/tuning_study.py``) on the committed ``sizing/filter_cell.toml``, ``sizing/elliptic_lpf.tables`` and ``sizing/moscap.toml``. Like ``make sfg``, it takes the integrator's figures measured on the extracted block, so its edges compare with ``make lpf-extracted``. Every transistor-level figure comes from the ``make tuning-check`` run of 2026-12-24, whose printed runs are kept in ``sizing/tuning_runs``, except the committed filter's edges with the extracted integrator, which are those of ``make lpf-extracted``.
+Every predicted figure below comes from ``make tuning-study`` (``sizing/tuning_study.py``) on the committed ``sizing/filter_cell.toml``, ``sizing/elliptic_lpf.tables`` and ``sizing/moscap.toml``. Like ``make sfg``, it takes the integrator's figures measured on the extracted block, so its edges compare with ``make lpf-extracted``. Every transistor-level figure comes from the ``make tuning-check`` run of 2026-12-24, whose printed runs are kept in ``sizing/tuning_runs``, except the committed filter's edges with the extracted integrator, which are those of ``make lpf-extracted``. The figures quoted in the text and the printed check runs were made before the integrator's pins were brought to the block's edge, which raised its input capacitance by 3 % and redrew the node arrays. The generated table of predictions below is from the current tables, and no figure in it differs from the text by more than 0.1 %.
 
 The requirement
 ---------------
