@@ -129,16 +129,16 @@ def decay_figures(folder):
 KIND_FUNCTIONS = {'ac': ac_figures, 'tune': tune_figures, 'decay': decay_figures}
 
 
-def main(argv):
-    kinds = KIND_FUNCTIONS
+def run(argv, script, kinds, growth):
+    """Print a bench's figures from its run folder; growth names what grows, for --fail-on-growth."""
     strict = '--fail-on-growth' in argv
     argv = [word for word in argv if word != '--fail-on-growth']
     if len(argv) not in (2, 3) or argv[1] not in kinds:
-        print('usage: lpf_figures.py ac|tune|decay [FOLDER] [--fail-on-growth]', file=sys.stderr)
+        print(f'usage: {script}.py {"|".join(kinds)} [FOLDER] [--fail-on-growth]', file=sys.stderr)
         return 2
     folder = Path(argv[2]) if len(argv) == 3 else Path(os.environ.get('SIGNOFF_DIR', ''))
     if not str(folder) or not folder.is_dir():
-        print(f'lpf_figures: no run folder {str(folder)!r} (give one, or set SIGNOFF_DIR)', file=sys.stderr)
+        print(f'{script}: no run folder {str(folder)!r} (give one, or set SIGNOFF_DIR)', file=sys.stderr)
         return 1
     try:
         figures = kinds[argv[1]](folder)
@@ -148,9 +148,13 @@ def main(argv):
     for name, value in figures:
         print(f'{name} = {value:.6g}')
     if strict and dict(figures).get('grows'):
-        print(f'lpf_figures: a node of the filter grows in {folder}', file=sys.stderr)
+        print(f'{script}: {growth} grows in {folder}', file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return run(argv, 'lpf_figures', KIND_FUNCTIONS, 'a node of the filter')
 
 
 if __name__ == '__main__':

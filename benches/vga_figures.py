@@ -3,14 +3,13 @@
 
     build/venv/bin/python benches/vga_figures.py gain|decay [FOLDER] [--fail-on-growth]
 """
-import os
 import sys
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lpf_figures import FiguresError, decay_of, response  # noqa: E402
+from lpf_figures import FiguresError, decay_of, response, run  # noqa: E402
 
 GRID = ('14', '16', '18', '20', '22')
 PAIRS = {'high': ('22', '14'), 'equal': ('18', '18'), 'low': ('14', '22')}
@@ -51,26 +50,7 @@ KIND_FUNCTIONS = {'gain': gain_figures, 'decay': decay_figures}
 
 
 def main(argv):
-    strict = '--fail-on-growth' in argv
-    argv = [word for word in argv if word != '--fail-on-growth']
-    if len(argv) not in (2, 3) or argv[1] not in KIND_FUNCTIONS:
-        print('usage: vga_figures.py gain|decay [FOLDER] [--fail-on-growth]', file=sys.stderr)
-        return 2
-    folder = Path(argv[2]) if len(argv) == 3 else Path(os.environ.get('SIGNOFF_DIR', ''))
-    if not str(folder) or not folder.is_dir():
-        print(f'vga_figures: no run folder {str(folder)!r} (give one, or set SIGNOFF_DIR)', file=sys.stderr)
-        return 1
-    try:
-        figures = KIND_FUNCTIONS[argv[1]](folder)
-    except FiguresError as error:
-        print(error, file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f'{name} = {value:.6g}')
-    if strict and dict(figures).get('grows'):
-        print(f'vga_figures: the output of the VGA grows in {folder}', file=sys.stderr)
-        return 1
-    return 0
+    return run(argv, 'vga_figures', KIND_FUNCTIONS, 'the output of the VGA')
 
 
 if __name__ == '__main__':
