@@ -187,7 +187,7 @@ device-params:
 # The build writes both into build/sizing, where the sign-off holds them equal
 # to the committed copies. make sizing copies them over after a design change.
 SIZING_CODE := $(filter-out sizing/ladder.py sizing/sfg.py sizing/filter_cell.py sizing/cmim.py sizing/passband.py \
-	sizing/moscap.py sizing/tuning_study.py sizing/tuning_extracted.py,$(wildcard sizing/*.py))
+	sizing/moscap.py sizing/tuning_study.py sizing/tuning_extracted.py sizing/nrl_study.py,$(wildcard sizing/*.py))
 SIZING := build/sizing/gmc_integrator.sizes build/sizing/sizing.rst
 
 $(SIZING) &: $(SIZING_CODE) sizing/design.toml sizing/device_params.txt | $(VENV_STAMP)
@@ -517,6 +517,26 @@ tuning-doc:
 	cp $(TUNING_FIGURES) doc/filter_tuning_figures.rst
 	cp $(TUNING_CHECK) doc/filter_tuning_check.rst
 	rm -rf sizing/tuning_runs && cp -r $(TUNING_RUNS) sizing/tuning_runs
+
+# NRL study (doc/nrl_study.rst), outside CI
+#
+# make nrl-study writes each design of sizing/nrl_study.toml as a variant of
+# the integrator's schematic netlist, runs the integrator's benches on it
+# through signoff sim and writes the study's tables. make nrl-study-doc copies
+# the printed runs and the tables over the committed ones, and a test holds
+# the tables equal to a fresh reading of the committed runs.
+NRL_STUDY := build/nrl_study
+NRL_FIGURES := build/doc/nrl_study_figures.rst
+.PHONY: nrl-study nrl-study-doc
+
+nrl-study: build/schematic/gmc_integrator.spice $(DECKS) build/benches/.spiceinit | $(VENV_STAMP)
+	@rm -rf $(NRL_STUDY) && mkdir -p $(NRL_STUDY) build/doc
+	@$(VENV)/bin/python sizing/nrl_study.py --run $(NRL_STUDY)/runs
+	@$(VENV)/bin/python sizing/nrl_study.py --runs $(NRL_STUDY)/runs --doc $(NRL_FIGURES)
+
+nrl-study-doc:
+	rm -rf sizing/nrl_runs && cp -r $(NRL_STUDY)/runs sizing/nrl_runs
+	cp $(NRL_FIGURES) doc/nrl_study_figures.rst
 
 # Monte Carlo at tt on the extracted layout, 500 fixed-seed mismatch samples, outside CI
 #

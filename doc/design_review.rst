@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who had only the requirements and the plan. Each finding below is a failing case that they showed, with the fix that the plan took. The last column says what in this repository covers the finding now. A finding marked open is not covered yet, and the area that will cover it is named.
+The architecture was reviewed before design work began, by reviewers who had only the requirements and the plan. Each finding below is a failing case that they showed, with the fix that the plan took. The last column says what in this repository covers the finding now. A finding marked open is not covered yet, and the area that will cover it is named. The rows V1 to V5 come from runs on the extracted integrator at the later review of its views and the ladder, which gave no severity.
 
 .. list-table::
    :header-rows: 1
@@ -203,3 +203,28 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - minor
      - The crossings also run the filter's ac bench.
      - open: ``make crossings`` runs lpf_ac and lpf_supply at the seven crossings on the filter's schematic (doc/crossings.rst, run of 2026-12-24). At ff_hot_3v0 the nodes sit at 1.617 V to 1.623 V over V_C, and the lowest at any crossing is 1.611 V (ss_hot_3v0, V_C = 2.2 V). Without mismatch every node sits at a lone instance's common mode, so the drop of the joined loops and the margin to V_C - V_T3 are not measured yet (``olive:filter:crossings``)
+   * - V1
+     - The node capacitances were scaled by area from one small cap_cmim unit, and the kit's model has a perimeter term, so every bank of large units is about 0.8 % below its table value and the filter's edge about 0.6 % high.
+     - not graded
+     - Each array is computed from the kit's model with its area and perimeter terms at each corner, and one bank is compared with ngspice.
+     - ``sizing/cmim.py``, used by ``sizing/sfg.py`` for every node array, and ``tests/python/test_lpf.py``, which holds the drawn c_n1 array against an ngspice run of the same units at tt within 0.5 %
+   * - V2
+     - The Monte Carlo DC-gain miss comes from the open-loop bench, not the block: the free-output gain falls below 30 dB once the sample's input offset passes about 5.5 mV.
+     - not graded
+     - The gain is also measured with the offset nulled, beside the free-output figure.
+     - the ac_nulled bench in ``make mc`` (doc/monte_carlo.rst), 500 samples at tt. The make mc run of 2026-12-24, before the pins were moved to the block's edge, gave a nulled gain of at least 43.96 dB
+   * - V3
+     - The LEF's input pins lay under the capacitor sheet, walled in by obstructions, so no router could reach them.
+     - not graded
+     - Every signal port is brought to the block's edge.
+     - every pin of ``lef/gmc_integrator.lef`` is a Metal4 track that ends on the macro's boundary, and ``tests/python/test_lef.py`` fails a pin one grid step short of the edge or walled in
+   * - V4
+     - In this topology a size in which the NRL carries the gain loses g_out over mismatch: short NRL channels give a g_ds that is flat over V_C, but devices that small spread g_out far beyond its mean at V_C = 1.4 V.
+     - not graded
+     - A study with three recorded attempts decides whether nrl_removed can be closed.
+     - doc/nrl_study.rst (``make nrl-study`` of 2026-12-25, schematic): short NRL channels give a g_out sigma of 211 nS at today's current and 175 nS with a 52 uA sink at each output, and a triode string across the outputs catches the fault with a sigma of 4.9 nS but misses dc_gain_vc_range. No design holds every row, so nrl_removed stays out of reach in ``signoff/pending``
+   * - V5
+     - The Verilog-A model holds V_C at the ends of its fitted range, and between its fit points its f_u differs by up to about 4.5 %.
+     - not graded
+     - The model is checked between its fit points and at sf and fs.
+     - ``make check-model`` in ``make test``, at V_C = 1.6 V and 2.0 V at tt and at sf and fs. Its THD at tt and 1.6 V is 0.537 times the block's, which is listed as ``olive:model:thd:tt:1.6``

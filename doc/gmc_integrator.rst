@@ -289,7 +289,7 @@ Faults
    * - nrl_removed
      - ``tests/faults/nrl_removed.patch``: MP2 drawn as wide as MP1 (Kp2 = Kp1) in the schematic and the size table
      - spec:dc_gain
-     - missed, as the plan expects: the block keeps 51.2 dB to 51.6 dB after extraction at the CI corners (the fault's run in ``signoff run``), above 30 dB. It stays in ``signoff/pending``.
+     - missed: the block keeps 51.2 dB to 51.6 dB after extraction at the CI corners (the fault's run in ``signoff run``), above 30 dB. The NRL study (doc/nrl_study.rst) found no size in which the NRL carries the gain while every row holds, so the fault stays in ``signoff/pending`` as out of reach.
    * - kp2_doubled
      - ``tests/faults/kp2_doubled.patch``: MP2 twice as wide
      - spec:gout_positive

@@ -78,6 +78,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make filter-cell` | measures the extracted integrator at its own output common mode at every CI corner and V_C, as the filter's instances see it, and writes `sizing/filter_cell.toml` |
 | `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
 | `make moscap`, `make tuning-study`, `make tuning-check` | the tuning study of the filter's rows cutoff_low and cutoff_high (`doc/filter_tuning.rst`): the sg13_hv_nmos gate capacitance over its channel bias at every CI corner (`sizing/moscap.toml`), the predicted attempts, and the transistor-level runs of the most promising one; outside CI, `make tuning-check` about 14 minutes on 2 cores, and `make tuning-doc` copies the tables and runs over the committed ones |
+| `make nrl-study` | the NRL study (`doc/nrl_study.rst`): writes each design of `sizing/nrl_study.toml` as a variant of the integrator's schematic netlist, runs the integrator's benches on it through `signoff sim` with the bench `benches/nrl_parts.sp`, and writes the study's tables; outside CI, about 4 minutes on 6 cores, and `make nrl-study-doc` copies the printed runs into `sizing/nrl_runs` and the tables over the committed ones |
 | `make vga-figures` | runs the VGA's four benches at every CI corner on its schematic and writes the figures and the gain picture of `doc/gm_vga.rst`; part of `make test`, and `make vga-doc` copies them over the committed ones |
 | `make check-lpf-decay`, `make check-vga-decay` | run the seeded decay bench of the filter or the VGA on its schematic at tt in plain ngspice, and fail when a node grows; part of `make test` |
 | `make lpf-thd`, `make lpf-mc` | run the filter's THD bench at every CI corner and three V_C on its schematic, and 40 mismatch samples of lpf_ac with the extracted integrator, and write `doc/elliptic_lpf_thd.rst` and `doc/elliptic_lpf_mc.rst`; outside CI (`make lpf-thd-tt` runs the THD at tt in `make test`) |
@@ -110,7 +111,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | lef | the integrator's LEF abstract, written by `make lef` and held equal to the build's by the sign-off |
 | models | the integrator's Verilog-A model, its fit script and the fitted parameters |
-| sizing | device extraction, design equations, sizing model and second opinion, the elliptic ladder, its signal-flow graph and the filter's tables, the filter's tuning study, with their inputs and outputs |
+| sizing | device extraction, design equations, sizing model and second opinion, the NRL study, the elliptic ladder, its signal-flow graph and the filter's tables, the filter's tuning study, with their inputs and outputs |
 | xschem | the schematics, symbols and testbenches of the integrator, the filter and the VGA, the filter schematic's writer, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
 | cace | the CACE source of the integrator's datasheet, its testbench templates (generated from the xschem testbenches by `cace/templates.py`, with the conditions taken from CACE) and their generator, the corner sections, the offset sigma script and the datasheet writer |
