@@ -16,6 +16,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rst_tables import list_table
 from sim_output import NUMBER
 
 CONFIG = 'signoff/crossings.toml'
@@ -283,14 +284,6 @@ def limit_text(row):
     return f'at least {row["min"]:g}' if 'min' in row else f'at most {row["max"]:g}'
 
 
-def table(header, lines):
-    out = ['.. list-table::', '   :header-rows: 1', '']
-    for cells in [header] + lines:
-        out.append(f'   * - {cells[0]}')
-        out += [f'     - {cell}' for cell in cells[1:]]
-    return out + ['']
-
-
 def render(command, run_name, root, corners, ci_corners, crossings, rows, runs, values, devices, verdicts, misses,
            listed):
     """The text of doc/crossings.rst."""
@@ -304,7 +297,7 @@ def render(command, run_name, root, corners, ci_corners, crossings, rows, runs, 
              'layout. The filter\'s lpf_ac and lpf_supply benches run on the filter\'s schematic with the '
              'integrator\'s schematic in every instance, as in the sign-off, because the filter has no layout. '
              f'The figures on this page come from {run_name}.', '']
-    lines += table(['crossing', 'MOS', 'resistors and capacitors', 'vdd (V)', 'temperature (C)'],
+    lines += list_table(['crossing', 'MOS', 'resistors and capacitors', 'vdd (V)', 'temperature (C)'],
                    crossing_rows(crossings, root))
     lines += ['Rows', '----', '',
               'signoff sim judges each row at every crossing and CI corner. The gout, ac, thd, supply, devvolt and '
@@ -325,7 +318,7 @@ def render(command, run_name, root, corners, ci_corners, crossings, rows, runs, 
         ci = f'{number(worst_ci[1])} ({place(*worst_ci[0])})' if worst_ci else ''
         body.append([row['name'], limit_text(row), row.get('unit', ''), f'{number(value)} ({place(corner, vc)})',
                      ci, status])
-    lines += table(['row', 'limit', 'unit', 'worst crossing', 'worst CI corner', 'status'], body)
+    lines += list_table(['row', 'limit', 'unit', 'worst crossing', 'worst CI corner', 'status'], body)
     if misses:
         lines += ['The rows missed at the crossings, with the reason given in ``signoff/pending``:', '']
         for name, corner in dict.fromkeys((name, corner) for name, corner, _, _ in misses):
@@ -356,7 +349,7 @@ def render(command, run_name, root, corners, ci_corners, crossings, rows, runs, 
                     cells.append(text)
                 cells.append(ci_cell(bench, name, vc, rows, runs, values, ci_corners))
                 body.append(cells)
-        lines += table(['figure'] + crossings + ['CI corners'], body)
+        lines += list_table(['figure'] + crossings + ['CI corners'], body)
     lines += devices_section(crossings, ci_corners, devices, runs)
     return '\n'.join(lines).rstrip() + '\n'
 
@@ -379,7 +372,7 @@ def filter_section(crossings, ci_corners, runs):
              'greatest value of each figure over the crossings, and the range over the CI corners. Without '
              'mismatch the eight instances are equal, and the common modes of n1, nl and the output differ by at '
              f'most {spread * 1e3:.1f} mV at any crossing and V_C, to the 0.1 mV that the bench prints.', '']
-    lines += table(['figure', 'unit', 'least at a crossing', 'greatest at a crossing', 'CI corners'], body)
+    lines += list_table(['figure', 'unit', 'least at a crossing', 'greatest at a crossing', 'CI corners'], body)
     lines += [f'Design review case F8 asks for the node common modes at ff, 85 C and 3.0 V, which is {F8_CORNER}. '
               'There the lpf_supply bench gives:', '']
     body = []
@@ -388,7 +381,7 @@ def filter_section(crossings, ci_corners, runs):
         if not isinstance(figures, dict):
             raise ReportError(f'crossings: lpf_supply has no figures at {place(F8_CORNER, vc)}')
         body.append([vc] + [number(figures.get(name)) for name in NODES + ('idd_ua',)])
-    lines += table(['V_C (V)', 'n1 (V)', 'nl (V)', 'output (V)', 'supply current (uA)'], body)
+    lines += list_table(['V_C (V)', 'n1 (V)', 'nl (V)', 'output (V)', 'supply current (uA)'], body)
     return lines
 
 
@@ -433,7 +426,7 @@ def device_table(crossings, ci_corners, devices):
             cells.append(f'{record["value_v"]:.3f} V, {record["schematic"]} ({record["device"]}), '
                          f'{where}{record["condition"]}, vc={key[1]}')
         body.append(cells)
-    return table(['corner', 'drain-source', 'gate-source', 'gate-drain', 'bulk-source'], body)
+    return list_table(['corner', 'drain-source', 'gate-source', 'gate-drain', 'bulk-source'], body)
 
 
 def devices_section(crossings, ci_corners, devices, runs):

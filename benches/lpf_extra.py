@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / 'benches'))
 sys.path.insert(0, str(ROOT / 'sizing'))
-from sfg import rst_table  # noqa: E402
+from rst_tables import list_table  # noqa: E402
 from sim_output import NUMBER  # noqa: E402
 
 CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
@@ -83,7 +83,7 @@ def thd_doc(runs, command):
                         + [f'{figures[f"{node}_min_v"]:.3f} to {figures[f"{node}_max_v"]:.3f} '
                            f'({figures[f"{node}_floor_v"]:.3f})' for node, _ in NODES]
                         + [f'{figures["headroom_mv"]:.0f}'])
-    lines += rst_table(['corner', 'V_C (V)', 'THD at 0.8 Vpp (%)', 'THD at 0.4 Vpp (%)', 'ratio', 'output (Vpp)',
+    lines += list_table(['corner', 'V_C (V)', 'THD at 0.8 Vpp (%)', 'THD at 0.4 Vpp (%)', 'ratio', 'output (Vpp)',
                         'n1 (V), floor', 'nl (V), floor', 'output (V), floor', 'least headroom (mV)'], rows)
     margin, node, corner, control = least_headroom(runs)
     lines.append(f'The least headroom is {margin:.0f} mV, on node {node} at {corner} and V_C = {control} V.')
@@ -120,7 +120,7 @@ def mc_doc(samples, command):
         far = max(range(len(values)), key=lambda k: abs(values[k] - mean))
         rows.append([label, f'{mean:.4g}', f'{sigma:.3g}', f'{min(values):.4g}', f'{max(values):.4g}',
                      f'{values[far]:.4g} (sample {far + 1})'])
-    lines += rst_table(['figure', 'mean', 'sigma', 'least', 'greatest', 'furthest from the mean'], rows)
+    lines += list_table(['figure', 'mean', 'sigma', 'least', 'greatest', 'furthest from the mean'], rows)
     lines.append(f'{len(samples)} fixed-seed mismatch samples at tt and V_C = 1.8 V.')
     return '\n'.join(lines) + '\n'
 

@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / 'benches'))
 sys.path.insert(0, str(ROOT / 'sizing'))
-from sfg import rst_table  # noqa: E402
+import lpf_tables  # noqa: E402
+from rst_tables import list_table  # noqa: E402
 from sim_output import NUMBER  # noqa: E402
 
 CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
@@ -76,19 +77,12 @@ def read_rows():
 
 def read_predicted(path=TABLES):
     """{(corner, V_C): (edge kHz, ripple dB, stopband dB, group-delay spread us)} of the tables."""
-    found = {}
-    for line in read_text(path).splitlines():
-        fields = line.split()
-        if len(fields) == 6 and fields[0] in CORNERS:
-            try:
-                found[(fields[0], fields[1])] = tuple(float(field) for field in fields[2:])
-            except ValueError:
-                raise ReportError(f'lpf_report: {path}: cannot read {line!r}') from None
-    missing = [f'{corner} {control}' for corner in CORNERS for control in ('1.4', '1.8', '2.2')
-               if (corner, control) not in found]
-    if missing:
-        raise ReportError(f'lpf_report: {path} predicts nothing at {", ".join(missing)}')
-    return found
+    try:
+        tables = lpf_tables.read(path)
+    except lpf_tables.TablesError as error:
+        raise ReportError(f'lpf_report: {error}') from None
+    return {key: (point['edge_khz'], point['ripple_db'], point['stopband_db'], point['gdd_us'])
+            for key, point in tables['predicted'].items()}
 
 
 def read_schematic(path):
@@ -153,7 +147,7 @@ def doc(measured, predicted, schematic, command):
                      f'{tune["vc_138_v"]:.3f}' if 'vc_138_v' in tune else 'not in 1.2 V to 2.6 V',
                      f'{ac["dc_gain_db"]:.3f}',
                      'n/a' if ripple_schematic is None else f'{ripple_schematic:.3f}'])
-    lines += rst_table(['corner', 'edge at V_C = 1.8 V (kHz)', 'ripple (dB)', 'stopband (dB)',
+    lines += list_table(['corner', 'edge at V_C = 1.8 V (kHz)', 'ripple (dB)', 'stopband (dB)',
                         'group-delay spread (us)', 'edge at 1.4 V (kHz)', 'edge at 2.2 V (kHz)',
                         'V_C for 138 kHz (V)', 'DC gain (dB)', 'ripple on the schematic (dB)'], rows)
     rows = []
@@ -162,7 +156,7 @@ def doc(measured, predicted, schematic, command):
         rows.append([corner, f'{decay["decay_us"]:.2f}', 'yes' if decay['grows'] else 'no', f'{supply["idd_ua"]:.1f}',
                      f'{supply["vcm_in_v"]:.4f}', f'{supply["vcm_n1_v"]:.4f}', f'{supply["vcm_nl_v"]:.4f}',
                      f'{supply["vcm_out_v"]:.4f}'])
-    lines += rst_table(['corner', 'decay to 1 % (us)', 'grows', 'supply current (uA)', 'input common mode (V)',
+    lines += list_table(['corner', 'decay to 1 % (us)', 'grows', 'supply current (uA)', 'input common mode (V)',
                         'n1 common mode (V)', 'nl common mode (V)', 'output common mode (V)'], rows)
     rows = []
     for corner in CORNERS:
@@ -170,18 +164,18 @@ def doc(measured, predicted, schematic, command):
         largest = max(INSTANCES, key=lambda name: noise.get(f'vn_{name}_nv', 0.0))
         rows.append([corner, f'{noise["vn_10k_nv"]:.1f}', f'{noise["vn_nv"]:.1f}', f'{noise["vout_uv"]:.1f}',
                      f'{largest} ({noise[f"vn_{largest}_nv"]:.1f})', f'{ac["vout_off_mv"]:.3f}'])
-    lines += rst_table(['corner', 'input noise at 10 kHz (nV/rtHz)', 'input noise at 100 kHz (nV/rtHz)',
+    lines += list_table(['corner', 'input noise at 10 kHz (nV/rtHz)', 'input noise at 100 kHz (nV/rtHz)',
                         'output noise 1 kHz to 1 MHz (uVrms)', 'largest instance at 100 kHz (nV/rtHz)',
                         'output offset (mV)'], rows)
     noise = measured['lpf_noise']['tt']
-    lines += rst_table(['instance at tt'] + list(INSTANCES),
+    lines += list_table(['instance at tt'] + list(INSTANCES),
                        [['input-referred at 100 kHz (nV/rtHz)'] + [f'{noise[f"vn_{name}_nv"]:.1f}' for name in INSTANCES]])
     rows = []
     for corner in CORNERS:
         tune = measured['lpf_tune'][corner]
         rows.append([corner] + [f'{tune[name]:.2f}' for name in sorted(tune) if re.fullmatch(r'fc_\dv\d_khz', name)])
     grid = sorted(name for name in measured['lpf_tune']['tt'] if re.fullmatch(r'fc_\dv\d_khz', name))
-    lines += rst_table(['corner'] + [f'{name[3]}.{name[5]} V' for name in grid], rows)
+    lines += list_table(['corner'] + [f'{name[3]}.{name[5]} V' for name in grid], rows)
     return '\n'.join(lines)
 
 

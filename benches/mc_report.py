@@ -15,6 +15,7 @@ from pathlib import Path
 from scipy import stats
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rst_tables import ListTableError, list_table, read_list_tables  # noqa: E402
 from sim_output import NUMBER  # noqa: E402
 
 CONFIG = 'signoff/olive_ladder.toml'
@@ -172,24 +173,6 @@ def failure_bound(failures, count, confidence=CONFIDENCE):
     return float(stats.beta.ppf(confidence, failures + 1, count - failures))
 
 
-def list_tables(text):
-    """The list-tables of an RST text, each as a list of rows of cell strings."""
-    tables, rows = [], None
-    for line in text.splitlines():
-        if line.startswith('.. list-table::'):
-            rows = []
-            tables.append(rows)
-        elif rows is None:
-            continue
-        elif match := re.fullmatch(r'   \* -(.*)', line):
-            rows.append([match.group(1).strip()])
-        elif (match := re.fullmatch(r'     -(.*)', line)) and rows:
-            rows[-1].append(match.group(1).strip())
-        elif line and not line.startswith(' '):
-            rows = None
-    return tables
-
-
 def leading_number(text, source):
     match = re.match(NUMBER, text)
     if not match:
@@ -197,9 +180,16 @@ def leading_number(text, source):
     return float(match.group(0))
 
 
+def tables_of(path):
+    try:
+        return read_list_tables(read_text(path))
+    except ListTableError as error:
+        raise ReportError(f'{path}: {error}') from None
+
+
 def sizing_offset(path):
     """The sizing code's offset sigma, from the total line of the noise and offset table."""
-    for rows in list_tables(read_text(path)):
+    for rows in tables_of(path):
         if rows and 'offset sigma (mV)' in rows[0]:
             index = rows[0].index('offset sigma (mV)')
             for row in rows[1:]:
@@ -210,7 +200,7 @@ def sizing_offset(path):
 
 def figures_offset(path):
     """Offset sigma after extraction (tt) and on the schematic, with the sample count, from the figures guide."""
-    for rows in list_tables(read_text(path)):
+    for rows in tables_of(path):
         if not rows or 'tt' not in rows[0] or 'schematic, worst' not in rows[0]:
             continue
         for row in rows[1:]:
@@ -384,14 +374,6 @@ def analyse(data, samples, sizing, guide, limits):
     }
 
 
-def table(header, rows):
-    lines = ['.. list-table::', '   :header-rows: 1', '']
-    for row in [header] + rows:
-        lines.append(f'   * - {row[0]}')
-        lines += [f'     - {cell}' for cell in row[1:]]
-    return lines + ['']
-
-
 def number(value, digits=4):
     return f'{value:#.{digits}g}'.rstrip('.')
 
@@ -416,7 +398,7 @@ def write_doc(path, result, outs, command, sizing, guide, limits, check):
         'You run it with ``make mc``, which runs the benches one after the other:',
         '',
     ]
-    lines += table(['bench', 'command', 'runs'], [
+    lines += list_table(['bench', 'command', 'runs'], [
         [bench, f'``{commands[bench]}``', f'{samples * len(PLACES[bench])}'] for bench in PLACES])
     lines += [
         'Sigma is the sample standard deviation, with n - 1 in the denominator. '
@@ -436,7 +418,7 @@ def write_doc(path, result, outs, command, sizing, guide, limits, check):
         rows.append([control, str(row['count']), number(row['mean']), number(row['sigma'], 3),
                      number(row['worst']), str(row['sample']), number(row['margin'], 3),
                      str(row['failures'])])
-    lines += table(['V_C (V)', 'samples', 'mean (nS)', 'sigma (nS)', 'smallest (nS)', 'sample',
+    lines += list_table(['V_C (V)', 'samples', 'mean (nS)', 'sigma (nS)', 'smallest (nS)', 'sample',
                     'mean - 3 sigma (nS)', 'samples at or below 0'], rows)
     failed = result['failed']
     if failed:
@@ -466,7 +448,7 @@ def write_doc(path, result, outs, command, sizing, guide, limits, check):
     offset, earlier = result['offset'], result['earlier']
     low, high = offset['interval']
     count = earlier['count']
-    lines += table(['source', 'samples', 'sigma (mV)', '95 % interval (mV)', 'mean (mV)'], [
+    lines += list_table(['source', 'samples', 'sigma (mV)', '95 % interval (mV)', 'mean (mV)'], [
         [f'extracted layout, ``{commands["offset"]}``', str(offset['count']), number(offset['sigma'], 3),
          f'{number(low, 3)} to {number(high, 3)}', number(offset['mean'], 3)],
         [f'extracted layout, ``signoff run {CONFIG}`` (tt column of {guide})', str(count),
@@ -489,7 +471,7 @@ def write_doc(path, result, outs, command, sizing, guide, limits, check):
         'tune_down_pct of the tune bench.',
         '',
     ]
-    lines += table(['figure', 'unit', 'samples', 'mean', 'sigma', 'smallest', 'sample', 'limit', 'samples below'], [
+    lines += list_table(['figure', 'unit', 'samples', 'mean', 'sigma', 'smallest', 'sample', 'limit', 'samples below'], [
         [name, row['unit'], str(row['count']), number(row['mean']), number(row['sigma'], 3),
          number(row['worst']), str(row['sample']), f'at least {row["limit"]:g}', str(row['below'])]
         for name, row in result['others'].items()])
@@ -515,7 +497,7 @@ def write_doc(path, result, outs, command, sizing, guide, limits, check):
         '',
     ]
     nulled, free = result['nulled'], result['others']['dc_gain_db']
-    lines += table(['outputs', 'bench', 'samples', 'mean (dB)', 'sigma (dB)', 'smallest (dB)', 'sample', 'limit',
+    lines += list_table(['outputs', 'bench', 'samples', 'mean (dB)', 'sigma (dB)', 'smallest (dB)', 'sample', 'limit',
                     'samples below'], [
         [label, bench, str(row['count']), number(row['mean']), number(row['sigma'], 3), number(row['worst']),
          str(row['sample']), f'at least {row["limit"]:g} dB', str(row['below'])]

@@ -13,34 +13,46 @@ class SimOutputError(Exception):
     pass
 
 
-def runs(text, bench, source='the input'):
-    """The figures of every run of one bench, as {where: {name: value}} in the order printed.
+def bodies(text, bench, source, summary=False):
+    """{where: body} of the run lines of one bench, or of its mismatch summaries where summary is set.
 
-    A line that names the bench but cannot be read, a run that printed an error
-    or a non-number, a mismatch summary (which gives ranges, not figures), a
-    run printed twice or no run at all raises SimOutputError.
+    A line of the bench that cannot be read, a point printed twice or no line
+    at all raises SimOutputError. Run lines are passed over when summaries are
+    read, but a summary among run lines cannot be read as one.
     """
+    kind = 'mismatch summary' if summary else 'run'
+    pattern = re.escape(bench) + r' (\S+(?: \S+=\S+)*)' + (' mismatch' if summary else '') + ': (.*)'
     found = {}
     for line in text.splitlines():
-        if not line.startswith(bench + ' '):
+        if not line.startswith(bench + ' ') or summary and ' mismatch: ' not in line:
             continue
-        match = re.fullmatch(re.escape(bench) + r' (\S+(?: \S+=\S+)*): (.*)', line.strip())
+        match = re.fullmatch(pattern, line.strip())
         if not match:
             raise SimOutputError(f'unreadable line {line!r} in {source}')
         where, body = match.groups()
-        if 'mismatch' in where:
-            raise SimOutputError(f'{bench} ran mismatch samples, whose ranges are not read here: {line!r}')
+        if where in found:
+            raise SimOutputError(f'{kind} {where} of {bench} is printed twice in {source}')
+        found[where] = body
+    if not found:
+        raise SimOutputError(f'no {kind} of the {bench} bench in {source}')
+    return found
+
+
+def runs(text, bench, source='the input'):
+    """The figures of every run of one bench, as {where: {name: value}} in the order printed.
+
+    A run that printed an error or a non-number, and a mismatch summary (which
+    gives ranges, not figures), raise SimOutputError, as bodies() does.
+    """
+    found = {}
+    for where, body in bodies(text, bench, source).items():
         figures = {}
         for item in body.split(', '):
             pair = re.fullmatch(r'(\w+)=(' + NUMBER + ')', item)
             if not pair:
                 raise SimOutputError(f'run {where} of {bench} printed {item!r}, not a figure')
             figures[pair.group(1)] = float(pair.group(2))
-        if where in found:
-            raise SimOutputError(f'run {where} of {bench} is printed twice in {source}')
         found[where] = figures
-    if not found:
-        raise SimOutputError(f'no run of the {bench} bench in {source}')
     return found
 
 
@@ -48,28 +60,17 @@ def mismatch_runs(text, bench, source='the input'):
     """The mismatch summaries of one bench, as {where: {name: (least, greatest, sigma)}}.
 
     signoff sim prints 'BENCH WHERE mismatch: name=LOW..HIGH(sigma S), ...' for
-    each point run with samples. An unreadable summary, a point printed twice
-    or no summary at all raises SimOutputError.
+    each point run with samples. An unreadable summary raises SimOutputError.
     """
     found = {}
-    for line in text.splitlines():
-        if not line.startswith(bench + ' ') or ' mismatch: ' not in line:
-            continue
-        match = re.fullmatch(re.escape(bench) + r' (\S+(?: \S+=\S+)*) mismatch: (.*)', line.strip())
-        if not match:
-            raise SimOutputError(f'unreadable mismatch line {line!r} in {source}')
-        where, body = match.groups()
+    for where, body in bodies(text, bench, source, summary=True).items():
         figures = {}
         for item in body.split(', '):
             triple = re.fullmatch(rf'(\w+)=({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)', item)
             if not triple:
                 raise SimOutputError(f'mismatch run {where} of {bench} printed {item!r}, not a range and sigma')
             figures[triple.group(1)] = tuple(float(triple.group(index)) for index in (2, 3, 4))
-        if where in found:
-            raise SimOutputError(f'mismatch run {where} of {bench} is printed twice in {source}')
         found[where] = figures
-    if not found:
-        raise SimOutputError(f'no mismatch summary of the {bench} bench in {source}')
     return found
 
 

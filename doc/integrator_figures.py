@@ -22,6 +22,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / 'benches'))
+from rst_tables import list_table  # noqa: E402
 from sim_output import NUMBER, SimOutputError, runs  # noqa: E402
 from ugf_vs_gm import CheckError, predicted  # noqa: E402
 from wiring import WiringError, wiring  # noqa: E402
@@ -46,14 +47,6 @@ def number(value):
         mantissa, exponent = text.split('e')
         return f'{mantissa}e{int(exponent)}'
     return text
-
-
-def table(header, rows):
-    lines = ['.. list-table::', '   :header-rows: 1', '']
-    for row in [header] + rows:
-        lines.append(f'   * - {row[0]}')
-        lines += [f'     - {cell}' for cell in row[1:]]
-    return lines + ['']
 
 
 def section(title, text):
@@ -186,9 +179,9 @@ def render(values_path, ac_path, schematic_dir, sizing_path, netlist_path):
                     'statistic over 40 fixed-seed mismatch samples at tt. The last column is the worst figure of the same '
                     'row on the schematic and where it falls, from ``signoff sim signoff/olive_ladder.toml BENCH '
                     '--schematic``. The sign-off judges each row.')]
-    out += table(header, binding)
+    out += list_table(header, binding)
     out += section('Stretch rows after extraction', 'From the same runs. Stretch rows are printed and gate nothing.')
-    out += table(header, stretch)
+    out += list_table(header, stretch)
     out += section('Open-loop figures of the ac bench',
                    'From ``signoff sim signoff/olive_ladder.toml ac`` on the extracted netlist, the run that '
                    '``make check-ugf`` reads. g_m is taken at 1 Hz with the outputs free, C is the capacitance of one '
@@ -203,7 +196,7 @@ def render(values_path, ac_path, schematic_dir, sizing_path, netlist_path):
             ratio = f['ugf_hz'] / predicted(f['gm_us'], f['cnode_pf'])
             rows.append([corner, vc, number(f['dc_gain_db']), number(f['gm_us']), number(f['ugf_hz'] / 1e6),
                          number(f['phase_deg']), number(f['cnode_pf']), number(f['cmim_pf']), f'{ratio:.3f}'])
-    out += table(['corner', 'V_C (V)', 'DC gain (dB)', 'g_m (uS)', 'f_u (MHz)', 'phase at f_u (deg)',
+    out += list_table(['corner', 'V_C (V)', 'DC gain (dB)', 'g_m (uS)', 'f_u (MHz)', 'phase at f_u (deg)',
                   'C per output (pF)', 'MIM per output (pF)', 'f_u / (g_m / 2 pi C)'], rows)
     if 'tt' not in schematic_ac:
         raise FigureError(f'integrator figures: no schematic ac run at tt in {schematic_dir}')
@@ -212,7 +205,7 @@ def render(values_path, ac_path, schematic_dir, sizing_path, netlist_path):
                    'Every capacitor that the extraction adds on each output, to ground and to other nets, summed by '
                    '``benches/wiring.py`` from the extracted netlist. Beside it, the growth of C per output at tt from the '
                    'schematic to the extracted netlist in the ac bench, which also holds the drawn junctions.')
-    out += table(['output', 'wiring (fF)', 'C per output, schematic to extracted, tt (fF)'],
+    out += list_table(['output', 'wiring (fF)', 'C per output, schematic to extracted, tt (fF)'],
                  [[net, number(wires[net]), number(grown * 1e3)] for net in ('outp', 'outn')])
     out += section('Noise by device group',
                    'Input-referred density at 100 kHz, tt, V_C = 1.8 V: the noise bench with benches/noise_groups.py, '
@@ -230,7 +223,7 @@ def render(values_path, ac_path, schematic_dir, sizing_path, netlist_path):
     for name in sorted(others):
         rows.append([name[3:-3], number(noise['tt'][name]), 'not budgeted'])
     rows.append(['total', number(noise['tt']['vn_nv']), number(plan['total'])])
-    out += table(['group', 'noise bench (nV/rtHz)', 'sizing budget (nV/rtHz)'], rows)
+    out += list_table(['group', 'noise bench (nV/rtHz)', 'sizing budget (nV/rtHz)'], rows)
     return '\n'.join(out)
 
 

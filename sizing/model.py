@@ -8,6 +8,8 @@ from scipy.optimize import brentq
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
+CI_CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
+
 # Frequency at which the flicker coefficient kv is given
 FLICKER_HZ = 100.0
 

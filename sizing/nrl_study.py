@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / 'sizing'), str(ROOT / 'benches')]
-from sfg import rst_table  # noqa: E402
+from rst_tables import list_table  # noqa: E402
 from sim_output import SimOutputError, mismatch_runs, rows, runs  # noqa: E402
 from sizing import params as device_params  # noqa: E402
 from sizing.size import GRID, INSTANCES, snap  # noqa: E402
@@ -674,7 +674,7 @@ def study_text(study, designs, found, texts, command):
     summaries = {d['name']: summary(found[d['name']], study, texts[d['name']], texts['today'], drawn) for d in full}
 
     # Summary
-    lines += rst_table(
+    lines += list_table(
         ['design', 'Kp2/Kp1', 'window, every V_C', 'window, gain at 1.8 V', 'least gain (dB)',
          'gain at Kp2 = Kp1, 1.8 V (dB)', 'nrl_removed caught', 'g_out (nS)', 'g_out over mismatch (nS)',
          'noise at ss_hot (nV/rtHz)', 'offset sigma (mV)', 'largest supply (uA)', 'estimated area (um2)',
@@ -705,10 +705,10 @@ def study_text(study, designs, found, texts, command):
                              number(figure(item['supply'], key, 'idd_ua', 'supply')),
                              number(figure(item['supply'], key, 'vocm_v', 'supply'), 3)])
         lines += [f'{design["title"]}:', '']
-        lines += rst_table(['corner, V_C', 'gain (dB)', 'gain at Kp2 = Kp1 (dB)', 'g_out (nS)',
+        lines += list_table(['corner, V_C', 'gain (dB)', 'gain at Kp2 = Kp1 (dB)', 'g_out (nS)',
                             'g_out at Kp2 = Kp1 (nS)', 'g_out at own common mode (nS)', 'THD (%)', 'supply (uA)',
                             'output common mode (V)'], rows_out)
-        lines += rst_table(['corner', 'tune up (%)', 'tune down (%)', 'noise (nV/rtHz)', 'start-up (us)'],
+        lines += list_table(['corner', 'tune up (%)', 'tune down (%)', 'noise (nV/rtHz)', 'start-up (us)'],
                            [[corner, number(figure(item['tune'], (corner, NOMINAL_VC), 'tune_up_pct', 'tune')),
                              number(figure(item['tune'], (corner, NOMINAL_VC), 'tune_down_pct', 'tune')),
                              number(figure(item['noise'], (corner, NOMINAL_VC), 'vn_nv', 'noise')),
@@ -724,13 +724,13 @@ def study_text(study, designs, found, texts, command):
         worst = extreme({key: abs(guess[key] - figure(item['gout'], key, 'gout_ns', 'gout')) for key in every()}, max)
         check.append([design['name'], f'{item["mp2"] / item["mp1"]:.4f}', number(guess[worst[1]]),
                       number(figure(item['gout'], worst[1], 'gout_ns', 'gout')), where(worst[1])])
-    lines += rst_table(['design', 'Kp2/Kp1', 'predicted (nS)', 'simulated (nS)', 'largest difference at'], check)
+    lines += list_table(['design', 'Kp2/Kp1', 'predicted (nS)', 'simulated (nS)', 'largest difference at'], check)
 
     # Mismatch by hand
     avt = device_params.load(DEVICE_PARAMS)['mismatch']['pmos']['avt'] * 1e3
     lines += [f'g_out sigma from the NRL threshold mismatch by hand (avt {avt:.2f} mV um) beside the '
               f'{study["samples"]} samples, at tt and V_C = {study["mismatch_vc"]} V:', '']
-    lines += rst_table(['design', 'MP1 gate area (um2)', 'g_m of MP1 (uS)', 'MP1 current (uA)',
+    lines += list_table(['design', 'MP1 gate area (um2)', 'g_m of MP1 (uS)', 'MP1 current (uA)',
                         'by hand, strong inversion (nS)', 'by hand, weak inversion (nS)', 'samples (nS)'],
                        [[name, number(area, 2), number(gm, 2), number(current, 2), number(strong), number(weak),
                          number(samples)]
@@ -741,7 +741,7 @@ def study_text(study, designs, found, texts, command):
     kp = params['devices']['tt']['pmos_l10']['kp']
     lines += [f'The NRL\'s own g_ds bringing g_out at Kp2 = Kp1 to the gain limit at tt and 1.8 V, from each '
               f'design\'s lambda at tt, with kp {kp * 1e6:.1f} uA/V2 and an overdrive of {LEAST_OVERDRIVE} V:', '']
-    lines += rst_table(['design', 'NRL length (um)', 'lambda (1/V)', 'current per NRL device (uA)',
+    lines += list_table(['design', 'NRL length (um)', 'lambda (1/V)', 'current per NRL device (uA)',
                         'supply at tt (uA)', 'least g_out sigma (nS)'],
                        [[name, number(l, 2), f'{lam:.4f}', number(needed), number(supply), number(sigma)]
                         for name, l, lam, needed, supply, sigma in
@@ -760,12 +760,12 @@ def study_text(study, designs, found, texts, command):
                                number(figure(parts, key, 'g_nrl_gm_ns', 'parts')), number(total),
                                number(figure(parts, key, 'gm_mp1_us', 'parts'), 2),
                                number(figure(parts, key, 'id_mp1_ua', 'parts'), 2)])
-    lines += rst_table(['design', 'corner, V_C', 'M1', 'M3', 'MI', 'other', 'NRL g_ds', 'NRL g_m difference',
+    lines += list_table(['design', 'corner, V_C', 'M1', 'M3', 'MI', 'other', 'NRL g_ds', 'NRL g_m difference',
                         'g_out', 'g_m of MP1 (uS)', 'MP1 current (uA)'], parts_rows)
 
     # Slope of every design
     lines += ['Change of g_out per percent of Kp2/Kp1, from the Kp2 = Kp1 and slope runs:', '']
-    lines += rst_table(['design'] + [where(key) for key in every((NOMINAL_VC,))],
+    lines += list_table(['design'] + [where(key) for key in every((NOMINAL_VC,))],
                        [[d['name']] + [number(linear(found[d['name']], study)[key][1] / 100, 2)
                                        for key in every((NOMINAL_VC,))] for d in full])
 
@@ -773,7 +773,7 @@ def study_text(study, designs, found, texts, command):
     for design in (d for d in designs if d.get('noise_only')):
         item = found[design['name']]
         lines += [f'{design["title"]}, beside today\'s:', '']
-        lines += rst_table(['corner', 'noise (nV/rtHz)', 'today (nV/rtHz)', 'g_out at 2.2 V (nS)',
+        lines += list_table(['corner', 'noise (nV/rtHz)', 'today (nV/rtHz)', 'g_out at 2.2 V (nS)',
                             'today at 2.2 V (nS)', 'tune up (%)', 'supply (uA)'],
                            [[corner, number(figure(item['noise'], (corner, NOMINAL_VC), 'vn_nv', 'noise')),
                              number(figure(today['noise'], (corner, NOMINAL_VC), 'vn_nv', 'noise')),

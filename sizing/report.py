@@ -5,8 +5,9 @@ import math
 import sympy as sp
 
 from . import equations as eq
-from .model import gate_area
-from .size import CI_CORNERS
+from benches.rst_tables import list_table
+
+from .model import CI_CORNERS, gate_area
 
 
 def db(value):
@@ -98,18 +99,6 @@ def headroom(sizer):
     return rows
 
 
-def rst_table(header, rows, widths=None):
-    lines = ['.. list-table::', '   :header-rows: 1']
-    if widths:
-        lines.append('   :widths: ' + ' '.join(str(w) for w in widths))
-    lines.append('')
-    for row in [header] + rows:
-        lines.append('   * - ' + str(row[0]))
-        for cell in row[1:]:
-            lines.append('     - ' + str(cell))
-    return '\n'.join(lines) + '\n'
-
-
 def render(sizer, data, source):
     target = sizer.target
     groups = sizer.groups
@@ -169,7 +158,7 @@ def render(sizer, data, source):
                      f"{p['gamma_th']:.2f}", f"{p['kv']:.2e}"])
     add('The parameters at tt are listed below. Every corner has its own set in sizing/device_params.txt.')
     add('')
-    add(rst_table(header, rows))
+    lines += list_table(header, rows)
 
     add('Device sizes')
     add('------------')
@@ -184,7 +173,7 @@ def render(sizer, data, source):
     res = groups['RREF']
     rows.append(['RREF', 'rppd', f'{res.finger_w:.3f}', f'{res.l:.2f}', 1, f'{len(res.instances)} segments in series'])
     rows.append(['CA, CB', 'cap_cmim', '9.08', '9.08', 1, 'four units from each output to vss'])
-    add(rst_table(['group', 'model', 'w (um)', 'l (um)', 'ng', 'instances'], rows))
+    lines += list_table(['group', 'model', 'w (um)', 'l (um)', 'ng', 'instances'], rows)
 
     add('Transconductor')
     add('--------------')
@@ -199,8 +188,8 @@ def render(sizer, data, source):
         rows.append([corner] + [f"{row['gm'][v] * 1e6:.2f}" for v in vcs] +
                     [f"{row['tune_up'] * 100:.1f}", f"{row['tune_down'] * 100:.1f}", f"{row['k_t']:.3f}",
                      f"{row['bias']['ib'] * 1e6:.1f}", f"{row['bias']['ib5'] * 1e6:.1f}"])
-    add(rst_table(['corner'] + [f'g_m at {v} V (uS)' for v in vcs] +
-                  ['tune up (%)', 'tune down (%)', 'K_T', 'I_B (uA)', 'I_B5 (uA)'], rows))
+    lines += list_table(['corner'] + [f'g_m at {v} V (uS)' for v in vcs] +
+                  ['tune up (%)', 'tune down (%)', 'K_T', 'I_B (uA)', 'I_B5 (uA)'], rows)
     tt = data['transconductor']['tt']
     slopes = ', '.join(f'{tt["slope"][v] * 100:+.1f} %/V at {v} V' for v in vcs)
     add(f'The relative change of g_m with the input common mode at tt is {slopes}.')
@@ -226,8 +215,8 @@ def render(sizer, data, source):
         rows.append([key.replace(' ', ', V_C = ') + ' V', f"{row['gm'] * 1e6:.2f}", f"{row['gout'] * 1e9:.1f}",
                      f"{row['sigma'] * 1e9:.2f}", rn, f"{row['cancelled'] * 100:.1f}", f"{row['gain_db']:.1f}",
                      f"{row['gout_equal'] * 1e9:.1f}", f"{row['gain_equal_db']:.1f}", f"{row['vocm']:.3f}"])
-    add(rst_table(['corner', 'g_m (uS)', 'g_out (nS)', 'sigma (nS)', 'R_N (MOhm)', 'cancelled (%)', 'gain (dB)',
-                   'g_out at Kp2 = Kp1 (nS)', 'gain at Kp2 = Kp1 (dB)', 'output CM (V)'], rows))
+    lines += list_table(['corner', 'g_m (uS)', 'g_out (nS)', 'sigma (nS)', 'R_N (MOhm)', 'cancelled (%)', 'gain (dB)',
+                   'g_out at Kp2 = Kp1 (nS)', 'gain at Kp2 = Kp1 (dB)', 'output CM (V)'], rows)
 
     add('Budgets')
     add('-------')
@@ -238,14 +227,14 @@ def render(sizer, data, source):
     rows = [[name, f'{data["noise"][name] * 1e9:.1f}', f'{data["offset"][name] * 1e3:.2f}'] for name in data['noise']]
     rows.append(['total', f'{data["noise_total"] * 1e9:.1f}', f'{data["offset_total"] * 1e3:.2f}'])
     rows.append(['target', f'{target["noise_nv"]:.0f}', f'{target["offset_mv"]:.1f}'])
-    add(rst_table(['group', f'noise at {target["noise_hz"] / 1e3:g} kHz (nV/rtHz)', 'offset sigma (mV)'], rows))
+    lines += list_table(['group', f'noise at {target["noise_hz"] / 1e3:g} kHz (nV/rtHz)', 'offset sigma (mV)'], rows)
     rows = [[leg, f'{value * 1e6:.1f}'] for leg, value in data['supply'].items()]
     rows.append(['total', f'{data["supply_total"] * 1e6:.1f}'])
     rows.append(['target', f'{target["supply_ua"]:.0f}'])
     add('Every bias leg draws from vdd as listed. The load and injection currents end in the sinks and the series composites, '
         'so they are counted there.')
     add('')
-    add(rst_table(['supply leg', 'current (uA)'], rows))
+    lines += list_table(['supply leg', 'current (uA)'], rows)
     add(f'The gate area of all MOS devices is {data["gate_area"]:.0f} um2. It is part of the layout area, whose '
         f'target is {target["area_um2"]:.0f} um2 with the capacitors and wiring.')
     add('')
@@ -261,7 +250,7 @@ def render(sizer, data, source):
     for corner, row in data['headroom'].items():
         rows.append([corner, f"{row['m1_margin']:.3f}", f"{row['m3_margin']:.3f}", f"{row['i4_least'] * 1e6:.1f}",
                      f"{row['ib'] * 1e6:.1f}", f"{row['vocm_high']:.3f}", f"{row['m3_edge_high']:.3f}"])
-    add(rst_table(['corner', f'M1 margin at {min(vcs)} V (V)', f'M3 margin at {min(vcs)} V (V)',
+    lines += list_table(['corner', f'M1 margin at {min(vcs)} V (V)', f'M3 margin at {min(vcs)} V (V)',
                    f'least I_4 at {max(vcs)} V (uA)', 'I_B (uA)', f'output CM at {max(vcs)} V (V)',
-                   f'V_C - V_T3 at {max(vcs)} V (V)'], rows))
+                   f'V_C - V_T3 at {max(vcs)} V (V)'], rows)
     return '\n'.join(lines).rstrip() + '\n'

@@ -13,7 +13,6 @@ from .model import Group, Integrator
 GRID = 0.005
 FINGER_MIN = 0.30
 FINGER_MAX = 10.0
-CI_CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
 
 INSTANCES = {
     'M1': ['M1A1', 'M1A2', 'M1B1', 'M1B2'],

@@ -18,10 +18,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / 'sizing'))
 import cmim  # noqa: E402
 import ladder  # noqa: E402
+import lpf_tables  # noqa: E402
 import moscap  # noqa: E402
 import sfg  # noqa: E402
 
 sys.path.insert(0, str(ROOT / 'benches'))
+from rst_tables import ListTableError, list_table, read_list_tables  # noqa: E402
 from sim_output import SimOutputError, runs  # noqa: E402
 
 LIMITS = ROOT / 'signoff' / 'olive_ladder.limits.toml'
@@ -56,33 +58,15 @@ def read_limits(path=LIMITS):
 def read_tables(path):
     """Drawn arrays, drawn rppd and predicted figures of the filter tables."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f'tuning_study: cannot read {path}: {error.strerror}') from None
-    arrays, resistors, predicted = {}, {}, {}
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields or line.startswith('#') or fields[0].startswith('x'):
-            continue
-        try:
-            if fields[0].startswith('c_') and len(fields) in (6, 8):
-                arrays[fields[0][2:]] = (float(fields[-3]), int(fields[-2]))
-            elif fields[0].startswith('r_') and len(fields) == 7:
-                resistors[fields[1]] = (int(fields[4]), float(fields[5]), float(fields[6]))
-            elif fields[0] in sfg.CORNERS and len(fields) == 6 and fields[1] in sfg.CONTROLS:
-                predicted[(fields[0], fields[1])] = {
-                    'edge_hz': float(fields[2]) * 1e3, 'ripple_db': float(fields[3]),
-                    'stopband_db': float(fields[4]), 'gdd_us': float(fields[5])}
-            else:
-                raise ValueError
-        except ValueError:
-            raise StudyError(f'tuning_study: {path}:{number}: cannot read {line!r}') from None
-    if set(arrays) != set(sfg.NODES) | {'c2'} or set(resistors) != set(sfg.NODES):
-        raise StudyError(f'tuning_study: {path} lacks a capacitor or resistor of n1, nl, n3 or c2')
-    if len(predicted) != len(sfg.CORNERS) * len(sfg.CONTROLS):
-        raise StudyError(f'tuning_study: {path} gives {len(predicted)} predicted points, not '
-                         f'{len(sfg.CORNERS) * len(sfg.CONTROLS)}')
-    return {'arrays': arrays, 'resistors': resistors, 'predicted': predicted}
+        tables = lpf_tables.read(path)
+    except lpf_tables.TablesError as error:
+        raise StudyError(f'tuning_study: {error}') from None
+    return {'arrays': {node: (array['side_um'], array['units']) for node, array in tables['capacitors'].items()},
+            'resistors': {node: (string['segments'], string['length_um'], string['drawn_ohm'])
+                          for node, string in tables['resistors'].items()},
+            'predicted': {key: {'edge_hz': point['edge_khz'] * 1e3, 'ripple_db': point['ripple_db'],
+                                'stopband_db': point['stopband_db'], 'gdd_us': point['gdd_us']}
+                          for key, point in tables['predicted'].items()}}
 
 
 class Gate:
@@ -396,28 +380,14 @@ def read_check(folder):
     return found
 
 
-def list_tables(text):
-    """Rows of cells of every list-table in a reStructuredText file."""
-    tables, rows = [], None
-    for line in text.splitlines():
-        if line.startswith('.. list-table::'):
-            rows = []
-            tables.append(rows)
-        elif rows is not None and line.startswith('   * - '):
-            rows.append([line[7:].strip()])
-        elif rows is not None and line.startswith('     - '):
-            if not rows:
-                raise StudyError(f'tuning_study: a cell before the first row: {line!r}')
-            rows[-1].append(line[7:].strip())
-    return tables
-
-
 def read_extracted_grid(path=EXTRACTED_FIGURES):
     """{corner: {V_C: edge in kHz}} of the lpf_tune grid of make lpf-extracted."""
     try:
-        tables = list_tables(Path(path).read_text())
+        tables = read_list_tables(Path(path).read_text())
     except OSError as error:
         raise StudyError(f'tuning_study: cannot read {path}: {error.strerror}') from None
+    except ListTableError as error:
+        raise StudyError(f'tuning_study: {path}: {error}') from None
     for rows in tables:
         if rows and rows[0][:2] == ['corner', '1.2 V']:
             header = [cell.removesuffix(' V') for cell in rows[0][1:]]
@@ -456,10 +426,10 @@ def study_text(study, result, command):
         rows.append([row['corner'], *(f'{row["gm"][control] * 1e6:.3f}' for control in sfg.CONTROLS),
                      f'{row["gm_ratio"]:.3f}', f'{row["edge_ratio"]:.3f}', f'{row["gm_spread"]:.3f}',
                      f'{row["edge_spread"]:.3f}', f'{row["mim_factor"]:.4f}', f'{row["gate_factor"]:.4f}'])
-    lines += sfg.rst_table(['corner', 'g_m at 1.4 V (uS)', 'g_m at 1.8 V (uS)', 'g_m at 2.2 V (uS)',
+    lines += list_table(['corner', 'g_m at 1.4 V (uS)', 'g_m at 1.8 V (uS)', 'g_m at 2.2 V (uS)',
                         'g_m ratio 2.2 V / 1.4 V', 'edge ratio 2.2 V / 1.4 V', 'g_m at 1.8 V over tt',
                         'edge at 1.8 V over tt', 'MIM over tt', 'gate capacitance over tt'], rows)
-    lines += sfg.rst_table(['quantity', 'value'], [
+    lines += list_table(['quantity', 'value'], [
         ['needed: edge(ss_hot, 2.2 V) / edge(ff_cold, 1.4 V)', f'{need["need"]:.4f}'],
         ['committed design', f'{need["now"]:.4f}'],
         ['edge tuning ratio at ss_hot, 2.2 V / 1.4 V', f'{need["tuning"]:.4f}'],
@@ -472,7 +442,7 @@ def study_text(study, result, command):
     ])
 
     lines += ['Attempts at a glance', '^^^^^^^^^^^^^^^^^^^^', '']
-    lines += sfg.rst_table(['attempt', 'node scale', 'ff_cold edge at 1.4 V (kHz)', 'ss_hot edge at 2.2 V (kHz)',
+    lines += list_table(['attempt', 'node scale', 'ff_cold edge at 1.4 V (kHz)', 'ss_hot edge at 2.2 V (kHz)',
                         'cutoff_low margin', 'cutoff_high margin', 'closes both',
                         'inband_ripple and group_delay_distortion met', 'tt edge at 1.8 V (kHz)',
                         'worst ripple at 1.8 V (dB)', 'worst group-delay spread at 1.8 V (us)',
@@ -480,7 +450,7 @@ def study_text(study, result, command):
                        [summary_row(found, found['scale']) for found in result['attempts']])
 
     lines += ['Share of gate capacitance in inversion', '^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^', '']
-    lines += sfg.rst_table(['share', 'node scale', 'balanced margin'],
+    lines += list_table(['share', 'node scale', 'balanced margin'],
                        [[f'{share:.2f}', f'{scale:.4f}', f'{margin:.4f}']
                         for share, scale, margin in result['inversion_sweep']]
                        + [[f'{result["inversion_least"]:.3f}', '', '1.0000']])
@@ -488,7 +458,7 @@ def study_text(study, result, command):
     lines += ['Share and divider of tracking gate capacitance', '^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^', '']
     for rest, sweep in result['tracking_sweeps'].items():
         header = [f'tracking share, rest {rest}'] + [f'k = {divider:.2f}' for divider in DIVIDERS]
-        lines += sfg.rst_table(header, [[f'{share:.1f}'] + [f'{sweep[(share, divider)]:.4f}' for divider in DIVIDERS]
+        lines += list_table(header, [[f'{share:.1f}'] + [f'{sweep[(share, divider)]:.4f}' for divider in DIVIDERS]
                                     for share in TRACKING_SHARES])
 
     drawn = result['drawn']
@@ -500,9 +470,9 @@ def study_text(study, result, command):
                  f'{cmim.array(side, count, study["kit"]["model"]) * 1e12:.3f}'])
     rows += [[f'r_{node}', node, f'{segments} rppd of 2 um by {length:.3f} um', f'{value:.1f} ohm']
              for node, (segments, length, value) in drawn['strings'].items()]
-    lines += sfg.rst_table(['element', 'node', 'drawn per side', 'value at tt (pF)'], rows)
+    lines += list_table(['element', 'node', 'drawn per side', 'value at tt (pF)'], rows)
     points = result['drawn_found']['points']
-    lines += sfg.rst_table(['corner', 'edge at 1.4 V (kHz)', 'edge at 1.8 V (kHz)', 'edge at 2.2 V (kHz)',
+    lines += list_table(['corner', 'edge at 1.4 V (kHz)', 'edge at 1.8 V (kHz)', 'edge at 2.2 V (kHz)',
                         'ripple at 1.8 V (dB)', 'stopband at 1.8 V (dB)', 'group-delay spread at 1.8 V (us)'],
                        [[corner, *(khz(points[(corner, control)]['edge_hz']) for control in sfg.CONTROLS),
                          f'{points[(corner, MIDDLE)]["ripple_db"]:.3f}', f'{points[(corner, MIDDLE)]["stopband_db"]:.2f}',
@@ -537,9 +507,9 @@ def check_text(study, result, check, grid, command):
         found = [edge('inversion', view, corner, control) / edge('committed', view, corner, control)
                  for view in ('schematic', 'extracted')]
         ratios.append([corner, f'{control} V', f'{found[0]:.4f}', f'{found[1]:.4f}', f'{expected:.4f}'])
-    lines += sfg.rst_table(['design', 'integrator', 'corner', 'V_C', 'edge (kHz)', 'predicted (kHz)',
+    lines += list_table(['design', 'integrator', 'corner', 'V_C', 'edge (kHz)', 'predicted (kHz)',
                             'difference (%)'], rows)
-    lines += sfg.rst_table(['corner', 'V_C', 'inversion over committed, schematic',
+    lines += list_table(['corner', 'V_C', 'inversion over committed, schematic',
                             'inversion over committed, extracted', 'predicted'], ratios)
 
     rows = []
@@ -548,7 +518,7 @@ def check_text(study, result, check, grid, command):
         for name, form in (('fc_khz', '.2f'), ('ripple_db', '.3f'), ('stopband_db', '.2f'), ('gdd_us', '.2f')):
             cells += [f'{check[run][corner][name]:{form}}' for run in ('committed_lpf_ac.txt', 'inversion_lpf_ac.txt')]
         rows.append(cells)
-    lines += sfg.rst_table(['corner', 'edge, committed (kHz)', 'edge, inversion (kHz)', 'ripple, committed (dB)',
+    lines += list_table(['corner', 'edge, committed (kHz)', 'edge, inversion (kHz)', 'ripple, committed (dB)',
                             'ripple, inversion (dB)', 'stopband, committed (dB)', 'stopband, inversion (dB)',
                             'group-delay spread, committed (us)', 'group-delay spread, inversion (us)'], rows)
 
@@ -559,7 +529,7 @@ def check_text(study, result, check, grid, command):
         decay = check['inversion_lpf_decay.txt'][corner]
         rows.append([corner, *('not reached' if value is None else f'{value:.3f}' for value in tune),
                      f'{decay["decay_us"]:.2f}', 'yes' if decay['grows'] else 'no'])
-    lines += sfg.rst_table(['corner', 'V_C for 138 kHz, committed (V)', 'V_C for 138 kHz, inversion (V)',
+    lines += list_table(['corner', 'V_C for 138 kHz, committed (V)', 'V_C for 138 kHz, inversion (V)',
                             'decay to 1 %, inversion (us)', 'grows, inversion'], rows)
     return '\n'.join(lines)
 

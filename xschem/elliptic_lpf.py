@@ -6,59 +6,22 @@
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'sizing'))
+import lpf_tables  # noqa: E402
+from lpf_tables import TablesError  # noqa: E402
+
 NODE_NETS = {'in': ('inp', 'inn'), 'n1': ('n1p', 'n1n'), 'nl': ('nlp', 'nln'), 'n3': ('outp', 'outn')}
 PORTS = (('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'outp'), ('opin', 'outn'), ('ipin', 'vc'),
          ('iopin', 'vdd'), ('iopin', 'vss'))
 
 
-class TablesError(Exception):
-    pass
-
-
 def read_tables(path):
     """Instances, capacitor arrays and rppd strings of the tables file."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise TablesError(f'elliptic_lpf: cannot read {path}: {error.strerror}') from None
-    instances, capacitors, resistors = [], [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields or line.startswith('#'):
-            continue
-        where = f'{path}:{number}'
-        try:
-            if fields[0].startswith('x') and len(fields) == 5:
-                name, source, target, wiring, control = fields
-                if source not in NODE_NETS or target not in NODE_NETS or target == 'in':
-                    raise TablesError(f'elliptic_lpf: {where}: unknown node in {line!r}')
-                if wiring not in ('straight', 'crosswise') or control != 'vc':
-                    raise TablesError(f'elliptic_lpf: {where}: unknown wiring or control in {line!r}')
-                instances.append((name, source, target, wiring))
-            elif fields[0].startswith('c_'):
-                node = fields[0][2:]
-                side, count = float(fields[-3]), int(fields[-2])
-                if node != 'c2' and node not in NODE_NETS or side <= 0 or count < 1:
-                    raise TablesError(f'elliptic_lpf: {where}: bad capacitor {line!r}')
-                capacitors.append((node, side, count))
-            elif fields[0].startswith('r_') and len(fields) == 7:
-                node = fields[1]
-                width, segments, length = float(fields[3]), int(fields[4]), float(fields[5])
-                if node not in NODE_NETS or width <= 0 or length <= 0 or segments < 1:
-                    raise TablesError(f'elliptic_lpf: {where}: bad resistor {line!r}')
-                resistors.append((node, width, segments, length))
-            elif fields[0] in ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs'):
-                continue
-            else:
-                raise TablesError(f'elliptic_lpf: {where}: cannot read {line!r}')
-        except (ValueError, IndexError):
-            raise TablesError(f'elliptic_lpf: {where}: cannot read {line!r}') from None
-    if len(instances) != 8:
-        raise TablesError(f'elliptic_lpf: {path} gives {len(instances)} instances, not 8')
-    nodes = {node for node, _, _ in capacitors}
-    if nodes != {'n1', 'nl', 'n3', 'c2'} or {node for node, *_ in resistors} != {'n1', 'nl', 'n3'}:
-        raise TablesError(f'elliptic_lpf: {path} lacks a capacitor or resistor of n1, nl, n3 or c2')
-    return instances, capacitors, resistors
+    tables = lpf_tables.read(path)
+    capacitors = [(node, array['side_um'], array['units']) for node, array in tables['capacitors'].items()]
+    resistors = [(node, string['width_um'], string['segments'], string['length_um'])
+                 for node, string in tables['resistors'].items()]
+    return tables['instances'], capacitors, resistors
 
 
 class Sheet:

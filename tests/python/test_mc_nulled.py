@@ -173,7 +173,7 @@ def test_committed_hand_check():
     assert abs(hand_db - nulled_db) <= mc.HAND_TOLERANCE_DB
 
     # Check that it is the sample of the table's least nulled gain
-    rows = next(rows for rows in mc.list_tables(text) if rows and rows[0][0] == 'outputs')
+    rows = next(rows for rows in mc.read_list_tables(text) if rows and rows[0][0] == 'outputs')
     header, nulled = rows[0], next(row for row in rows if row[0] == 'offset nulled')
     assert int(nulled[header.index('sample')]) == sample
     assert float(nulled[header.index('smallest (dB)')]) == pytest.approx(nulled_db, abs=0.01)

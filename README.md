@@ -42,6 +42,7 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/noise_groups.py` | run by the sign-off after each noise run; sums the device noise by group and refers it to the input |
 | `benches/ugf_vs_gm.py` | the own check ugf_vs_gm: f_u of the ac bench against g_m/(2 pi C) from the same run, within 10 % |
 | `benches/sim_output.py` | reads the figures that `signoff sim` prints for each run, for the two scripts above and below |
+| `benches/rst_tables.py` | writes and reads the reStructuredText list-tables of every generated report |
 | `benches/device_voltages.py` | the devvolt bench of `signoff/crossings.toml`: the largest drain-source, gate-source, gate-drain and bulk-source voltage on any MOS device, with the device's name |
 | `benches/mc_report.py` | writes `doc/monte_carlo.rst` from the runs of `make mc` and runs one sample again alone |
 | `benches/ports.sp` | the ports bench of `signoff/model.toml`: input capacitance, common-mode conductance and large-signal output current, for the model's fit |
@@ -111,7 +112,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | lef | the integrator's LEF abstract, written by `make lef` and held equal to the build's by the sign-off |
 | models | the integrator's Verilog-A model, its fit script and the fitted parameters |
-| sizing | device extraction, design equations, sizing model and second opinion, the NRL study, the elliptic ladder, its signal-flow graph and the filter's tables, the filter's tuning study, with their inputs and outputs |
+| sizing | device extraction, design equations, sizing model and second opinion, the NRL study, the elliptic ladder, its signal-flow graph, the filter's tables and their reader (`sizing/lpf_tables.py`), the filter's tuning study, with their inputs and outputs |
 | xschem | the schematics, symbols and testbenches of the integrator, the filter and the VGA, the filter schematic's writer, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
 | cace | the CACE source of the integrator's datasheet, its testbench templates (generated from the xschem testbenches by `cace/templates.py`, with the conditions taken from CACE) and their generator, the corner sections, the offset sigma script and the datasheet writer |
