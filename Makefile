@@ -187,10 +187,10 @@ device-params:
 # The build writes both into build/sizing, where the sign-off holds them equal
 # to the committed copies. make sizing copies them over after a design change.
 SIZING_CODE := $(filter-out sizing/ladder.py sizing/sfg.py sizing/filter_cell.py sizing/cmim.py sizing/passband.py \
-	sizing/moscap.py sizing/tuning_study.py sizing/tuning_extracted.py sizing/nrl_study.py,$(wildcard sizing/*.py))
+	sizing/moscap.py sizing/tuning_study.py sizing/tuning_extracted.py sizing/nrl_study.py sizing/lpf_tables.py,$(wildcard sizing/*.py))
 SIZING := build/sizing/gmc_integrator.sizes build/sizing/sizing.rst
 
-$(SIZING) &: $(SIZING_CODE) sizing/design.toml sizing/device_params.txt | $(VENV_STAMP)
+$(SIZING) &: $(SIZING_CODE) benches/rst_tables.py sizing/design.toml sizing/device_params.txt | $(VENV_STAMP)
 	@$(VENV)/bin/python -m sizing.size build/sizing
 
 sizing: $(SIZING)
@@ -203,7 +203,7 @@ sizing: $(SIZING)
 # the Python tests then report. A crash or a missing figure stops the build.
 SECOND_OPINION := build/sizing/second_opinion.json build/sizing/second_opinion.rst
 
-$(SECOND_OPINION) &: $(SIZING_CODE) sizing/design.toml sizing/device_params.txt sizing/gmc_integrator.sizes \
+$(SECOND_OPINION) &: $(SIZING_CODE) benches/rst_tables.py sizing/design.toml sizing/device_params.txt sizing/gmc_integrator.sizes \
 		build/schematic/gmc_integrator.spice | $(VENV_STAMP)
 	@$(VENV)/bin/python -m sizing.second_opinion build/schematic/gmc_integrator.spice build/sizing
 
@@ -351,7 +351,7 @@ SFG := build/sizing/elliptic_lpf.tables
 
 SFG_DOC := build/doc/elliptic_lpf_figures.rst
 
-$(SFG): sizing/sfg.py sizing/ladder.py sizing/passband.py sizing/cmim.py sizing/filter_cell.toml | $(VENV_STAMP)
+$(SFG): sizing/sfg.py sizing/ladder.py sizing/passband.py sizing/cmim.py benches/rst_tables.py sizing/filter_cell.toml | $(VENV_STAMP)
 	@mkdir -p build/sizing build/doc
 	@$(VENV)/bin/python sizing/sfg.py --cell sizing/filter_cell.toml --tables $@ --doc $(SFG_DOC) >build/sizing/sfg.txt \
 		|| { cat build/sizing/sfg.txt; rm -f $@; exit 1; }
