@@ -35,7 +35,7 @@ def drop(prefix):
     return lambda text: '\n'.join(line for line in text.splitlines() if not line.startswith(prefix)) + '\n'
 
 
-@pytest.mark.parametrize('name, change, message', [
+DAMAGES = [
     ('no resistor of nl', drop('r_nl '), 'lacks resistors nl'),
     ('no array of c2', drop('c_c2 '), 'lacks capacitors c2'),
     ('no prediction at fs', drop('fs  2.2 '), "lacks predicted \\('fs', '2.2'\\)"),
@@ -47,7 +47,10 @@ def drop(prefix):
     ('unknown line', lambda text: text + 'q_n1  n1  1\n', 'cannot read'),
     ('unknown node', lambda text: text.replace('xt3  n3  n3', 'xt3  n3  n4', 1), 'unknown node'),
     ('twice', lambda text: text + 'r_n1  n1  449.5  2.00  1  3.205  449.2\n', 'twice'),
-])
+]
+
+
+@pytest.mark.parametrize('name, change, message', DAMAGES, ids=[damage[0].replace(' ', '_') for damage in DAMAGES])
 def test_damaged_tables_fail(tmp_path, name, change, message):
     path = damaged(tmp_path, change)
     with pytest.raises(lpf_tables.TablesError, match=message) as error:

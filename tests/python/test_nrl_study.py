@@ -143,7 +143,7 @@ def test_committed_designs_read():
     (STUDY_TABLE + '[[design]]\nname = "a"\ntitle = "A"\ngroups = {MP1 = {finger = 0, l = 1, ng = 1}}\n', 'positive'),
     (STUDY_TABLE + '[[design]]\nname = "a"\ntitle = "A"\n[[design]]\nname = "a"\ntitle = "B"\n', 'twice'),
     (STUDY_TABLE + '[[design]\nname = "a"\n', 'not TOML'),
-])
+], ids=['no_study', 'no_design', 'unknown_key', 'mp2_sized', 'zero_finger', 'twice', 'garbled'])
 def test_bad_designs_fail(tmp_path, text, message):
     with pytest.raises(StudyError, match=message):
         nrl_study.read_designs(write(tmp_path, text))
@@ -358,7 +358,7 @@ def test_mismatch_summary_reads():
     'gout tt vc=1.4 mismatch: gout_ns=1..2(sigma nan)\n',
     'gout tt mismatch: gout_ns=1..2(sigma 1)\ngout tt mismatch: gout_ns=1..2(sigma 1)\n',
     'gout tt vc=1.4: gout_ns=1\n',
-])
+], ids=['no_sigma', 'nan_sigma', 'twice', 'no_summary'])
 def test_garbled_or_missing_mismatch_summary_fails(text):
     with pytest.raises(SimOutputError):
         mismatch_runs(text, 'gout')
