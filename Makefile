@@ -351,7 +351,8 @@ SFG := build/sizing/elliptic_lpf.tables
 
 SFG_DOC := build/doc/elliptic_lpf_figures.rst
 
-$(SFG): sizing/sfg.py sizing/ladder.py sizing/passband.py sizing/cmim.py benches/rst_tables.py sizing/filter_cell.toml | $(VENV_STAMP)
+$(SFG): sizing/sfg.py sizing/ladder.py sizing/passband.py sizing/cmim.py sizing/moscap.py sizing/params.py \
+		benches/rst_tables.py sizing/filter_cell.toml | $(VENV_STAMP)
 	@mkdir -p build/sizing build/doc
 	@$(VENV)/bin/python sizing/sfg.py --cell sizing/filter_cell.toml --tables $@ --doc $(SFG_DOC) >build/sizing/sfg.txt \
 		|| { cat build/sizing/sfg.txt; rm -f $@; exit 1; }
@@ -362,6 +363,7 @@ sfg:
 	@$(MAKE) --no-print-directory $(SFG)
 	cp $(SFG) sizing/elliptic_lpf.tables
 	cp $(SFG_DOC) doc/elliptic_lpf_figures.rst
+	$(VENV)/bin/python xschem/elliptic_lpf.py sizing/elliptic_lpf.tables xschem/elliptic_lpf.sch
 
 # The filter's benches with the extracted integrator in every instance, which
 # the sign-off cannot run (signoff/lpf.toml says why), at every CI corner. The
@@ -517,6 +519,62 @@ tuning-doc:
 	cp $(TUNING_FIGURES) doc/filter_tuning_figures.rst
 	cp $(TUNING_CHECK) doc/filter_tuning_check.rst
 	rm -rf sizing/tuning_runs && cp -r $(TUNING_RUNS) sizing/tuning_runs
+
+# The filter on gate-capacitance nodes (doc/filter_tuning.rst, attempt 5), outside CI
+#
+# make gate-check fits the filter with every grounded node on sg13_hv_nmos
+# units (sizing/sfg.py --nodes gate), types its schematic out, and runs
+# lpf_ac, lpf_tune, lpf_decay, lpf_supply and lpf_noise with the extracted
+# integrator and lpf_thd on the schematic, as the committed filter's figures
+# are made. make gate-doc
+# copies the tables, the printed runs and the check's table over the
+# committed ones, and a test holds the table equal to a fresh reading of the runs.
+.PHONY: gate-check gate-doc
+GATE := build/gate
+GATE_RUNS := $(GATE)/runs
+GATE_SCHEMATIC_CONFIG := $(GATE)/olive_ladder_gate.toml
+GATE_EXTRACTED_CONFIG := $(GATE)/lpf_gate.toml
+comma := ,
+GATE_CONTROLS := vc=1.4$(comma)1.8$(comma)2.2
+
+# Each run's printed output is kept with a header line naming its command
+define gate_sim
+	@echo "gate-check: signoff sim $(2)"
+	@{ echo "# Printed by signoff sim $(2) in make gate-check"; \
+		$(SIGNOFF) sim $(2) 2>&1; } >$(GATE_RUNS)/$(1).tmp \
+		|| { cat $(GATE_RUNS)/$(1).tmp; echo "gate-check: signoff sim $(2) failed"; exit 1; }
+	@mv $(GATE_RUNS)/$(1).tmp $(GATE_RUNS)/$(1)
+endef
+
+gate-check: build/gds/gmc_integrator.gds $(LPF_DECKS) $(LPF_THD) build/benches/.spiceinit | $(VENV_STAMP)
+	@rm -rf $(GATE) && mkdir -p $(GATE_RUNS)
+	@$(VENV)/bin/python sizing/sfg.py --cell sizing/filter_cell.toml --nodes gate --moscap sizing/moscap.toml \
+		--tables $(GATE)/elliptic_lpf.tables --doc $(GATE)/figures.rst >$(GATE)/sfg.txt \
+		|| { cat $(GATE)/sfg.txt; exit 1; }
+	@$(VENV)/bin/python xschem/elliptic_lpf.py $(GATE)/elliptic_lpf.tables $(GATE)/elliptic_lpf.sch
+	@cp xschem/elliptic_lpf.sym $(GATE)/
+	@xschem/netlist.sh $(GATE)/elliptic_lpf.sch $(GATE)/elliptic_lpf.spice subckt
+	@sed 's#^schematic = "build/schematic/elliptic_lpf.spice"$$#schematic = "$(GATE)/elliptic_lpf.spice"#' \
+		$(CONFIG) | sed '1i name = "gate_schematic"' >$(GATE_SCHEMATIC_CONFIG)
+	@grep -q '^schematic = "$(GATE)/elliptic_lpf.spice"$$' $(GATE_SCHEMATIC_CONFIG) \
+		|| { echo "gate-check: no elliptic_lpf schematic line in $(CONFIG)"; exit 1; }
+	@{ printf '%s\n' 'include = "$(CONFIG)"' 'name = "gate_extracted"'; \
+		for bench in lpf_ac lpf_tune lpf_decay lpf_supply lpf_noise; do printf '%s\n' '' '[[bench]]' "name = \"$${bench}_x\"" \
+			"command = \"$(VENV)/bin/python sizing/tuning_extracted.py $$bench $(GATE)/elliptic_lpf.spice\"" \
+			'cell = "gmc_integrator"'; done; } >$(GATE_EXTRACTED_CONFIG)
+	$(call gate_sim,lpf_ac_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_ac_x --samples 0 --at $(GATE_CONTROLS))
+	$(call gate_sim,lpf_tune_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_tune_x --samples 0)
+	$(call gate_sim,lpf_decay_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_decay_x --samples 0)
+	$(call gate_sim,lpf_supply_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_supply_x --samples 0)
+	$(call gate_sim,lpf_noise_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_noise_x --samples 0)
+	$(call gate_sim,lpf_thd.txt,$(GATE_SCHEMATIC_CONFIG) lpf_thd --samples 0 --at $(GATE_CONTROLS))
+	@$(VENV)/bin/python sizing/gate_check.py $(GATE)/elliptic_lpf.tables $(GATE_RUNS) $(GATE)/check.rst
+
+gate-doc:
+	rm -rf sizing/gate_runs && cp -r $(GATE_RUNS) sizing/gate_runs
+	cp $(GATE)/elliptic_lpf.tables sizing/gate_runs/elliptic_lpf.tables
+	cp $(GATE)/figures.rst doc/filter_gate_figures.rst
+	cp $(GATE)/check.rst doc/filter_gate_check.rst
 
 # NRL study (doc/nrl_study.rst), outside CI
 #

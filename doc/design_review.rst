@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, by reviewers who had only the requirements and the plan. Each finding below is a failing case that they showed, with the fix that the plan took. The last column says what in this repository covers the finding now. A finding marked open is not covered yet, and the area that will cover it is named. The rows V1 to V5 come from runs on the extracted integrator at the later review of its views and the ladder, which gave no severity.
+The architecture was reviewed before design work began, by reviewers who had only the requirements and the plan. Each finding below is a failing case that they showed, with the fix that the plan took. The last column says what in this repository covers the finding now. A finding marked open is not covered yet, and the area that will cover it is named. The rows V1 to V5 come from runs on the extracted integrator at the later review of its views and the ladder, which gave no severity. The rows N1 to N7 come from the review of the node capacitance, the layouts of the filter and VGA, the 1.2 V primitives and V_C tuning.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +228,38 @@ The plan's composite was changed after a feasibility run, and one more reviewer 
      - not graded
      - The model is checked between its fit points and at sf and fs.
      - ``make check-model`` in ``make test``, at V_C = 1.6 V and 2.0 V at tt and at sf and fs. Its THD at tt and 1.6 V is 0.537 times the block's, which is listed as ``olive:model:thd:tt:1.6``
+   * - N1
+     - Taken from the plan's early tune table, gate-oxide nodes left both tuning rows about 17 % short. With the measured g_m ratio the project's own study predicts both rows met, but by only 1.2 %, and the filter's own wiring takes part of that.
+     - serious
+     - The measured tune table replaced the early one. The filter's wiring is counted as fixed capacitance at each node, and the node scale is placed where cutoff_low and cutoff_high have equal margins.
+     - ``sizing/sfg.py --nodes gate`` with 60 fF of estimated wiring per node side, and ``make gate-check`` (attempt 5 of doc/filter_tuning.rst): both rows are met with the extracted integrator, with about 1 % of margin each. The gate design was not adopted, because its THD passes the MIM design's 0.5 % at ff_cold and V_C = 1.4 V
+   * - N2
+     - A V_C-tracking share breaks the headroom rule: with its channel at 0.41 V_C a unit's threshold sits near 1.7 V, and over a cycle of node nl its capacitance swings between 0.098 pF and 0.42 pF.
+     - serious
+     - Every node unit has its channel on vss, and no tracking share is drawn.
+     - ``sizing/sfg.py --nodes gate`` draws every unit with drain, source and bulk on vss (``xschem/elliptic_lpf.py``). The gate units' margin over their threshold is not measured per unit, because the gate design was not adopted (doc/filter_tuning.rst, attempt 5)
+   * - N3
+     - The V_C loop at ss_hot would need V_C near 2.34 V with the early g_m, where M3 enters triode, and with the clock absent the loop runs V_C to a rail.
+     - serious
+     - The loop's output is clamped to 1.4 V to 2.2 V and held at 1.8 V on clock loss, with rows for lock, ripple, settling, edge error and clock loss.
+     - open: on-chip V_C tuning is a later release (``olive:later:vc_tuning``)
+   * - N4
+     - From the plan's early table the VGA's gain would span only about +4.5 dB.
+     - refuted
+     - None. The measured VGA gives +7.61 dB to +8.29 dB and -7.83 dB to -8.53 dB over the CI corners.
+     - vga_gain at every CI corner on the VGA's schematic in ``signoff run``, and the extracted VGA once it is laid out
+   * - N5
+     - A size check against the oxide's 4.65 fF/um2 rejects the 10 um unit (4.34 fF/um2) and every sg13_lv_nmos unit.
+     - minor
+     - The check bounds the unit's side from 5 um to 20 um, where the model's density stays within 2 % of the 10 um unit's, and takes its reference from the model.
+     - the check of ``layout/primitives/moscap_array.tcl`` with its Tcl tests of sides just inside and outside both bounds, and ``make check-moscap``, which measures the extracted unit against ``sizing/moscap.toml`` and the oxide. The sg13_lv_nmos reference comes with the 1.2 V primitives, a later release
+   * - N6
+     - The filter's gate area was understated: 176.6 pF of grounded MIM needs about 41,400 um2 of gate at the model's density at the lowest node voltage, not 37,000 um2.
+     - minor
+     - The gate area is taken from the model's density at the node's common mode and the drawn unit count.
+     - the gate design's tables (``sizing/gate_runs/elliptic_lpf.tables``) state 36,600 um2 of gate for 366 units of 10 um by 10 um, because the extracted integrator's own output and input capacitance and the wiring are taken off the node capacitance first, and ``tests/python/test_lpf.py`` holds the stated area equal to the units that the schematic writer draws
+   * - N7
+     - The filter's noise is 1.6 times one integrator's, so the row needs about 61 nV/rtHz per integrator at today's g_m, and removing MI's share still leaves about 67 nV/rtHz.
+     - minor
+     - The plan no longer expects degeneration to close the row. The filter's noise study weighs about 1.7 times the g_m and capacitance per node against supply current and area.
+     - open: the filter's noise study is not done. ``make lpf-extracted`` measures filter_input_noise at the CI corners, and doc/nrl_study.rst names the change that would close the integrator's own input_noise row at ss_hot

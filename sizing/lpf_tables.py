@@ -24,13 +24,16 @@ def instance(fields):
 
 def capacitor(fields):
     node = fields[0][2:]
+    device = 'cap_cmim'
+    if node in GROUNDED and len(fields) == 7 and fields[3] == 'sg13_hv_nmos':
+        device, fields = fields[3], fields[:3] + fields[4:]
     place = fields[1:4] == ['n1', 'to', 'n3'] if node == 'c2' else fields[1:2] == [node]
     if node not in GROUNDED + ('c2',) or not place or len(fields) != (8 if node == 'c2' else 6):
         raise ValueError('unknown capacitor')
     per_side, side, units, drawn = float(fields[-4]), float(fields[-3]), int(fields[-2]), float(fields[-1])
     if side <= 0 or units < 1:
         raise ValueError('no units')
-    return node, {'per_side_pf': per_side, 'side_um': side, 'units': units, 'drawn_pf': drawn}
+    return node, {'per_side_pf': per_side, 'side_um': side, 'units': units, 'drawn_pf': drawn, 'device': device}
 
 
 def resistor(fields):

@@ -150,6 +150,26 @@ def read(path):
     return table
 
 
+def read_unit(path):
+    """One unit with its channel on vss at every corner: {'w_um', 'l_um', corner: {'c_f', 'rs_ohm', 'gate_v'}}."""
+    table = read(path)
+    with open(path, 'rb') as handle:
+        data = tomllib.load(handle)
+    try:
+        if table['tt'][0][0] != 0.0:
+            raise MoscapError(f'moscap: the vb_v of {path} does not start at 0 V')
+        found = {'w_um': float(data['width_um']), 'l_um': float(data['length_um'])}
+        for corner in CORNERS:
+            series = float(data[corner]['rs_ohm'][0])
+            gate = float(data[corner]['gate_v'])
+            if not series > 0 or not gate > 0:
+                raise MoscapError(f'moscap: {path} has no usable rs_ohm or gate_v at {corner}')
+            found[corner] = {'c_f': table[corner][1][0], 'rs_ohm': series, 'gate_v': gate}
+    except (KeyError, TypeError, ValueError, IndexError) as error:
+        raise MoscapError(f'moscap: {path} lacks {error}') from None
+    return found
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description='sg13_hv_nmos gate capacitance over the channel bias')
     parser.add_argument('--cell', required=True)

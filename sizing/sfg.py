@@ -9,6 +9,7 @@
 #     python3 sizing/sfg.py --cell sizing/filter_cell.toml --tables sizing/elliptic_lpf.tables --doc FILE
 
 import argparse
+import itertools
 import math
 import sys
 import tomllib
@@ -21,6 +22,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / 'benches'))
 import cmim  # noqa: E402
 import ladder  # noqa: E402
+import moscap  # noqa: E402
+import params  # noqa: E402
 import passband as _passband  # noqa: E402
 from rst_tables import list_table  # noqa: E402
 
@@ -32,6 +35,8 @@ CORNERS = ('tt', 'ss_hot', 'ff_cold', 'sf', 'fs')
 CONTROLS = ('1.4', '1.8', '2.2')
 CELL_FIGURES = ('gm_us', 'gout_ns', 'cout_pf', 'cin_pf', 'delay_ns', 'vcm_v', 'idd_ua', 'cmim_pf', 'rppd_ohm')
 VDD = 3.3
+LIMITS = Path(__file__).resolve().parent.parent / 'signoff' / 'olive_ladder.limits.toml'
+DEVICE_PARAMS = Path(__file__).resolve().parent / 'device_params.txt'
 
 # Instances: name, input node, output node, sign of the current into the output node
 INSTANCES = (
@@ -54,6 +59,17 @@ RPPD_END = 35.0
 RPPD_WIDTH_UM = 2.0
 RPPD_LENGTH_UM = (1.0, 40.0)
 
+# Grounded node capacitance: cap_cmim arrays, or sg13_hv_nmos units in inversion with the channel on vss
+NODE_KINDS = ('mim', 'gate')
+
+# Filter wiring on each side of a node, an estimate until the filter's layout gives it: about 600 um of
+# Metal3 or Metal4 track in the routing channel and its stubs, at 0.1 fF/um to ground and to the other half.
+# The committed MIM design was fitted before this estimate, so it counts no wiring.
+WIRING_F = 60e-15
+
+# A gate unit's channel is contacted at both ends, so its distributed resistance adds a twelfth of the on-resistance
+CHANNEL_SHARE = 1 / 12
+
 
 class SfgError(Exception):
     pass
@@ -65,6 +81,50 @@ def read_kit():
         return {'model': cmim.read_kit(), 'corners': cmim.read_corners()}
     except cmim.CmimError as error:
         raise SfgError(f'sfg: {error}') from None
+
+
+def read_limits(path=LIMITS):
+    """Bounds of the filter rows that the design is held to."""
+    try:
+        with open(path, 'rb') as handle:
+            rows = {row['name']: row for row in tomllib.load(handle)['spec']}
+        return {'cutoff_low': float(rows['cutoff_low']['max']), 'cutoff_high': float(rows['cutoff_high']['min']),
+                'inband_ripple': float(rows['inband_ripple']['max']),
+                'group_delay_distortion': float(rows['group_delay_distortion']['max'])}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SfgError(f'sfg: cannot read the filter rows of {path}: {error}') from None
+
+
+def read_unit(path, params):
+    """The gate unit of sizing/moscap.toml at every corner, with its series resistance at tt.
+
+    The resistance is the model's gate resistance and CHANNEL_SHARE of the
+    channel's on-resistance, which the kit's quasi-static model leaves out
+    and is taken by hand from the square law with the fitted kp and vt0.
+    """
+    try:
+        unit = moscap.read_unit(path)
+    except moscap.MoscapError as error:
+        raise SfgError(f'sfg: {error}') from None
+    unit['on_ohm'] = on_resistance(params, unit['w_um'], unit['l_um'], unit['tt']['gate_v'])
+    unit['series_ohm'] = unit['tt']['rs_ohm'] + CHANNEL_SHARE * unit['on_ohm']
+    return unit
+
+
+def read_nmos(path=DEVICE_PARAMS):
+    """Fitted sg13_hv_nmos parameters of a 10 um channel at tt."""
+    try:
+        return params.load(path)['devices']['tt']['nmos_l10']
+    except (OSError, ValueError, KeyError) as error:
+        raise SfgError(f'sfg: no nmos_l10 parameters at tt in {path}: {error}') from None
+
+
+def on_resistance(params, width, length, gate):
+    """Square-law on-resistance of an sg13_hv_nmos channel at tt, source, drain and bulk on vss."""
+    overdrive = gate - params['vt0']
+    if not overdrive > 0:
+        raise SfgError(f'sfg: the gate at {gate} V is not above the threshold of {params["vt0"]} V')
+    return 1 / (params['kp'] * width / length * overdrive)
 
 
 def read_cell(path):
@@ -146,9 +206,10 @@ def system(frequencies, design, figures):
             matrix[:, index[source], index[source]] += s * figures['cin']
         matrix[:, index[target], index[target]] += 2 * figures['gout'] + s * figures['cout']
     for node in NODES:
-        capacitance = node_capacitance(design, node, figures)
-        resistance = design['rppd'][node] * figures['rppd_ratio']
-        matrix[:, index[node], index[node]] += s * capacitance / (1 + s * resistance * capacitance)
+        added = node_capacitance(design, node, figures) - design.get('wiring', 0.0)
+        resistance = design['rppd'][node] * figures['rppd_ratio'] + design.get('unit_ohm', {}).get(node, 0.0)
+        matrix[:, index[node], index[node]] += s * added / (1 + s * resistance * added)
+        matrix[:, index[node], index[node]] += s * design.get('wiring', 0.0)
     floating = s * node_capacitance(design, 'c2', figures)
     for first, second in (('n1', 'n3'), ('n3', 'n1')):
         matrix[:, index[first], index[first]] += floating
@@ -157,12 +218,24 @@ def system(frequencies, design, figures):
 
 
 def node_capacitance(design, node, figures):
-    """MIM of a node at the figures' corner: the drawn array from the kit model, or the fit's value scaled."""
-    if 'arrays' in design and 'corner' in figures:
+    """Added capacitance of a node at the figures' corner, with the filter's wiring.
+
+    A drawn cap_cmim array comes from the kit model and drawn gate units from
+    their table at the corner. A fitted value is scaled by the corner's MIM or
+    gate ratio.
+    """
+    wiring = design.get('wiring', 0.0) if node in NODES else 0.0
+    corner = figures.get('corner')
+    if node in NODES and design.get('nodes') == 'gate':
+        unit = design['unit']
+        if 'units' in design and corner:
+            return design['units'][node] * unit[corner]['c_f'] + wiring
+        return design['mim'][node] * (unit[corner]['c_f'] / unit['tt']['c_f'] if corner else 1.0) + wiring
+    if 'arrays' in design and corner:
         side, count = design['arrays'][node]
-        cap, temp = design['kit']['corners'][figures['corner']]
-        return cmim.array(side, count, design['kit']['model'], cap, temp)
-    return design['mim'][node] * figures['cmim_ratio']
+        cap, temp = design['kit']['corners'][corner]
+        return cmim.array(side, count, design['kit']['model'], cap, temp) + wiring
+    return design['mim'][node] * figures['cmim_ratio'] + wiring
 
 
 def ideal_figures(gm):
@@ -200,20 +273,32 @@ def measures(design, figures, values):
             'peak_db': peak}
 
 
-def build_design(multipliers, values, cell):
-    """MIM and rppd of each node for multipliers on the prototype's capacitances."""
+def build_design(multipliers, values, cell, nodes='mim', unit=None):
+    """Added capacitance and series resistance of each node for multipliers on the prototype's capacitances.
+
+    The added capacitance is the prototype's less the instances' own and the
+    wiring, and each node's series resistance gives it an RC equal to the
+    integrator's excess delay at tt.
+    """
+    if nodes not in NODE_KINDS or (nodes == 'gate') != (unit is not None):
+        raise SfgError(f'sfg: node kind {nodes!r} needs a gate unit exactly when it is gate')
     nominal = cell[('tt', '1.8')]
     gm = nominal['gm_us']
     proto = prototype_capacitances(values, gm)
     parasitic = node_parasitics({'cout': nominal['cout_pf'], 'cin': nominal['cin_pf']})
+    wiring = WIRING_F if nodes == 'gate' else 0.0
     mim, rppd = {}, {}
     for node, factor in zip(('n1', 'nl', 'n3', 'c2'), multipliers):
-        mim[node] = factor * proto[node] - parasitic.get(node, 0.0)
+        mim[node] = factor * proto[node] - parasitic.get(node, 0.0) - (wiring if node in NODES else 0.0)
         if mim[node] <= 0:
             raise SfgError(f'sfg: the parasitics at {node} exceed its capacitance')
     for node in NODES:
         rppd[node] = nominal['delay_ns'] / mim[node]
-    return {'gm': gm, 'mim': mim, 'rppd': rppd, 'multipliers': list(multipliers)}
+    design = {'gm': gm, 'mim': mim, 'rppd': rppd, 'multipliers': list(multipliers), 'nodes': nodes,
+              'wiring': wiring}
+    if unit is not None:
+        design['unit'] = unit
+    return design
 
 
 def predict(design, values, cell):
@@ -222,32 +307,57 @@ def predict(design, values, cell):
             for corner in CORNERS for control in CONTROLS}
 
 
-def fit(values, cell, target=RIPPLE_TARGET_DB):
-    """Predistort the node capacitances; a corner that cannot reach the target fails by name."""
+def row_margins(design, values, cell, limits):
+    """Margins of cutoff_low and cutoff_high, 1 or more where the row is met: limit over edge, edge over limit."""
+    low = measures(design, figures_of(cell, 'ff_cold', '1.4'), values)['edge_hz']
+    high = measures(design, figures_of(cell, 'ss_hot', '2.2'), values)['edge_hz']
+    return limits['cutoff_low'] * 1e3 / low, high / (limits['cutoff_high'] * 1e3)
+
+
+def fit(values, cell, target=RIPPLE_TARGET_DB, nodes='mim', unit=None, limits=None):
+    """Predistort the node capacitances; a corner that cannot reach the target fails by name.
+
+    MIM nodes put the edge at tt and V_C = 1.8 V on EDGE_HZ. Gate nodes place
+    it where cutoff_low and cutoff_high have equal margins instead, and the
+    V_C for EDGE_HZ is found by the filter's tuning bench.
+    """
+    if nodes == 'gate' and limits is None:
+        raise SfgError('sfg: gate nodes are placed by the cutoff rows, which were not given')
+
     def cost(multipliers):
         try:
-            design = build_design(multipliers, values, cell)
+            design = build_design(multipliers, values, cell, nodes, unit)
         except SfgError:
             return 1e6
         total = 0.0
         for corner in CORNERS:
             found = measures(design, figures_of(cell, corner, '1.8'), values)
             total += max(0.0, found['ripple_db'] - (target - 0.03)) ** 2 * 100
-            if corner == 'tt':
+            if corner == 'tt' and nodes == 'mim':
                 total += (found['edge_hz'] / EDGE_HZ - 1) ** 2 * 1e4
-        return total + 1e-3 * sum((factor - 1) ** 2 for factor in multipliers)
+        if nodes == 'mim':
+            return total + 1e-3 * sum((factor - 1) ** 2 for factor in multipliers)
+
+        # Scale every capacitor together to balance the rows, and keep the shape near the prototype's
+        low, high = row_margins(design, values, cell, limits)
+        scale = math.prod(multipliers) ** (1 / len(multipliers))
+        return total + math.log(low / high) ** 2 * 1e4 + 1e-3 * sum((factor / scale - 1) ** 2 for factor in multipliers)
 
     start = [1.0, 1.0, 1.0, 1.0]
     result = minimize(cost, start, method='Nelder-Mead', options={'xatol': 1e-5, 'fatol': 1e-9, 'maxiter': 4000})
-    design = build_design(result.x, values, cell)
+    design = build_design(result.x, values, cell, nodes, unit)
     failing = []
     for corner in CORNERS:
         found = measures(design, figures_of(cell, corner, '1.8'), values)
         if found['ripple_db'] > target:
             failing.append(f'{corner} ({found["ripple_db"]:.3f} dB)')
     tt = measures(design, figures_of(cell, 'tt', '1.8'), values)
-    if abs(tt['edge_hz'] / EDGE_HZ - 1) > EDGE_TOLERANCE:
+    if nodes == 'mim' and abs(tt['edge_hz'] / EDGE_HZ - 1) > EDGE_TOLERANCE:
         failing.append(f'tt edge ({tt["edge_hz"] / 1e3:.2f} kHz)')
+    if nodes == 'gate':
+        low, high = row_margins(design, values, cell, limits)
+        if abs(math.log(low / high)) > 1e-3:
+            failing.append(f'equal cutoff margins ({low:.4f} and {high:.4f})')
     if failing:
         raise SfgError(f'sfg: the fit reaches no {target} dB of ripple at ' + ', '.join(failing))
     return design
@@ -265,21 +375,51 @@ def cmim_array(capacitance, model):
     return side, count, cmim.array(side, count, model)
 
 
-def draw(design, kit):
-    """The design as drawn: each node's MIM as an array of units and each rppd as a string, at tt.
+def draw(design, kit, balance=None):
+    """The design as drawn: each node as an array of units and each rppd as a string, at tt.
 
     The drawn values replace the fitted ones, which stay under fit_mim and
     fit_rppd, and the prediction takes each array's capacitance at each corner
-    from the kit model.
+    from the kit model or the gate unit's table. A string of gate units gives
+    the node's series resistance less the units' own. Gate units are whole, so
+    with balance = (values, cell, limits) each node's count is rounded up or
+    down, whichever leaves the larger least margin of the two cutoff rows.
     """
+    if design.get('nodes') != 'gate':
+        return drawn_with(design, kit, None)
+    unit = design['unit']
+    exact = {node: design['mim'][node] / unit['tt']['c_f'] for node in NODES}
+    choices = [{node: max(1, round(exact[node])) for node in NODES}]
+    if balance is not None:
+        choices = [dict(zip(NODES, counts)) for counts in itertools.product(
+            *[sorted({max(1, math.floor(exact[node])), max(1, math.ceil(exact[node]))}) for node in NODES])]
+    best = None
+    for counts in choices:
+        drawn = drawn_with(design, kit, counts)
+        score = min(row_margins(drawn, *balance)) if balance is not None else 0.0
+        if best is None or score > best[0]:
+            best = (score, drawn)
+    return best[1]
+
+
+def drawn_with(design, kit, counts):
+    """The drawn design with counts gate units on each grounded node, or MIM arrays where counts is None."""
     drawn = dict(design, fit_mim=dict(design['mim']), fit_rppd=dict(design['rppd']), kit=kit, arrays={}, strings={})
     drawn['mim'], drawn['rppd'] = {}, {}
+    if counts is not None:
+        unit = design['unit']
+        drawn['units'] = dict(counts)
+        drawn['unit_ohm'] = {node: unit['series_ohm'] / count for node, count in counts.items()}
+        for node, count in counts.items():
+            drawn['mim'][node] = count * unit['tt']['c_f']
     for node in NODES + ('c2',):
+        if node in drawn['mim']:
+            continue
         side, count, value = cmim_array(design['mim'][node], kit['model'])
         drawn['arrays'][node] = (side, count)
         drawn['mim'][node] = value
     for node in NODES:
-        count, length, value = rppd_string(design['rppd'][node])
+        count, length, value = rppd_string(design['rppd'][node] - drawn.get('unit_ohm', {}).get(node, 0.0))
         drawn['strings'][node] = (count, length)
         drawn['rppd'][node] = value
     return drawn
@@ -304,13 +444,13 @@ def tables(design, predicted, cell, command):
     for name, source, target, sign in INSTANCES:
         wiring = 'straight' if sign > 0 else 'crosswise'
         lines.append(f'{name}  {source}  {target}  {wiring}  vc')
-    lines += ['', '# capacitor  node  per side (pF)  cap_cmim side (um)  units  drawn (pF)']
-    area = 0.0
+    lines += ['', '# capacitor  node  per side (pF)  sg13_hv_nmos  unit side (um)  units  drawn (pF)' if 'units' in design
+              else '# capacitor  node  per side (pF)  cap_cmim side (um)  units  drawn (pF)']
     for node in NODES + ('c2',):
-        side, count = design['arrays'][node]
-        area += 2 * count * side * side
+        device, side, count = unit_of(design, node)
         where = 'n1 to n3' if node == 'c2' else node
-        lines.append(f'c_{node}  {where}  {design["fit_mim"][node] * 1e12:.4f}  {side:.3f}  {count}  '
+        kind = '  sg13_hv_nmos' if device == 'sg13_hv_nmos' else ''
+        lines.append(f'c_{node}  {where}  {design["fit_mim"][node] * 1e12:.4f}{kind}  {side:.3f}  {count}  '
                      f'{design["mim"][node] * 1e12:.4f}')
     lines += ['', '# resistor  node  per side (ohm)  rppd width (um)  segments  segment length (um)  drawn (ohm)']
     for node in NODES:
@@ -318,13 +458,32 @@ def tables(design, predicted, cell, command):
         lines.append(f'r_{node}  {node}  {design["fit_rppd"][node]:.1f}  {RPPD_WIDTH_UM:.2f}  {count}  {length:.3f}  '
                      f'{design["rppd"][node]:.1f}')
     idd = cell[('tt', '1.8')]['idd_ua']
-    lines += ['', f'# MIM area of both sides: {area:.0f} um2',
+    gate, mim = areas(design)
+    lines += [''] + ([f'# gate area of both sides: {gate:.0f} um2'] if gate else []) + [
+              f'# MIM area of both sides: {mim:.0f} um2',
               f'# supply current of the eight instances at tt: {8 * idd * 1e6:.0f} uA, {8 * idd * VDD * 1e3:.2f} mW',
               '', '# corner  V_C  edge (kHz)  ripple (dB)  stopband (dB)  group-delay spread (us)']
     for (corner, control), found in predicted.items():
         lines.append(f'{corner}  {control}  {found["edge_hz"] / 1e3:.2f}  {found["ripple_db"]:.3f}  '
                      f'{found["stopband_db"]:.2f}  {found["gdd_us"]:.2f}')
     return '\n'.join(lines) + '\n'
+
+
+def unit_of(design, node):
+    """Device, unit side in um and count of a node's drawn capacitor."""
+    if node in design.get('units', {}):
+        return 'sg13_hv_nmos', design['unit']['w_um'], design['units'][node]
+    side, count = design['arrays'][node]
+    return 'cap_cmim', side, count
+
+
+def areas(design):
+    """Drawn gate area (None for MIM nodes) and MIM area of both sides, in um2."""
+    mim = sum(2 * count * side * side for side, count in design['arrays'].values())
+    if 'units' not in design:
+        return None, mim
+    unit = design['unit']
+    return 2 * sum(design['units'].values()) * unit['w_um'] * unit['l_um'], mim
 
 
 def rst(values, design, predicted, cell, command):
@@ -340,11 +499,13 @@ def rst(values, design, predicted, cell, command):
                         for name, source, target, sign in INSTANCES])
     rows = []
     for node in NODES + ('c2',):
-        side, count = design['arrays'][node]
-        rows.append([f'c_{node}', 'n1 to n3' if node == 'c2' else node, f'{design["fit_mim"][node] * 1e12:.3f}',
-                     f'{side:.3f}', str(count), f'{design["mim"][node] * 1e12:.3f}'])
-    lines += list_table(['capacitor', 'node', 'per side (pF)', 'cap_cmim unit side (um)', 'units per side',
-                        'drawn per side (pF)'], rows)
+        device, side, count = unit_of(design, node)
+        rows.append([f'c_{node}', 'n1 to n3' if node == 'c2' else node] + ([device] if 'units' in design else [])
+                    + [f'{design["fit_mim"][node] * 1e12:.3f}', f'{side:.3f}', str(count),
+                       f'{design["mim"][node] * 1e12:.3f}'])
+    header = ['capacitor', 'node', 'device', 'per side (pF)', 'unit side (um)'] if 'units' in design else \
+        ['capacitor', 'node', 'per side (pF)', 'cap_cmim unit side (um)']
+    lines += list_table(header + ['units per side', 'drawn per side (pF)'], rows)
     rows = []
     for node in NODES:
         count, length = design['strings'][node]
@@ -352,9 +513,10 @@ def rst(values, design, predicted, cell, command):
                      f'{length:.3f}', f'{design["rppd"][node]:.1f}'])
     lines += list_table(['resistor', 'node', 'per side (ohm)', 'rppd width (um)', 'segments',
                         'segment length (um)', 'drawn per side (ohm)'], rows)
-    area = sum(2 * count * side * side for side, count in design['arrays'].values())
     idd = cell[('tt', '1.8')]['idd_ua']
-    lines += [f'The MIM takes {area:.0f} um2 for both sides. The eight instances draw {8 * idd * 1e6:.0f} uA at tt, '
+    gate, mim = areas(design)
+    where = f'The gate units take {gate:.0f} um2 and C2 {mim:.0f} um2 of MIM' if gate else f'The MIM takes {mim:.0f} um2'
+    lines += [f'{where} for both sides. The eight instances draw {8 * idd * 1e6:.0f} uA at tt, '
               f'{8 * idd * VDD * 1e3:.2f} mW at 3.3 V. The node capacitances are the prototype\'s times '
               + ', '.join(f'{factor:.4f}' for factor in design['multipliers']) + ' (C1, L2, C3, C2).', '']
     rows = []
@@ -412,7 +574,11 @@ def main(argv):
     parser.add_argument('--cell', required=True)
     parser.add_argument('--tables', required=True)
     parser.add_argument('--doc', help='reStructuredText tables to write')
+    parser.add_argument('--nodes', choices=NODE_KINDS, default='mim', help='capacitance of the grounded nodes')
+    parser.add_argument('--moscap', help='gate unit table (sizing/moscap.toml), for --nodes gate')
     args = parser.parse_args(argv[1:])
+    if (args.nodes == 'gate') != bool(args.moscap):
+        parser.error('--moscap goes with --nodes gate, and only with it')
     command = 'make sfg (python3 sizing/sfg.py ' + ' '.join(argv[1:]) + ')'
     if not hasattr(ladder, 'synthesise'):
         print('sfg: sizing/ladder.py has no synthesise()', file=sys.stderr)
@@ -421,8 +587,13 @@ def main(argv):
         values = ladder.synthesise(order=3, ripple_db=1.0, attenuation_db=40.0)
         cell = read_cell(args.cell)
         kit = read_kit()
-        print('sfg: fitting the node capacitances', flush=True)
-        design = draw(fit(values, cell), kit)
+        unit, limits = None, None
+        if args.nodes == 'gate':
+            unit = read_unit(args.moscap, read_nmos())
+            limits = read_limits()
+        print(f'sfg: fitting the node capacitances ({args.nodes})', flush=True)
+        design = draw(fit(values, cell, nodes=args.nodes, unit=unit, limits=limits), kit,
+                      (values, cell, limits) if args.nodes == 'gate' else None)
         predicted = predict(design, values, cell)
         text = tables(design, predicted, cell, command)
         doc = rst(values, design, predicted, cell, command)

@@ -24,6 +24,7 @@ import passband  # noqa: E402
 import sfg  # noqa: E402
 
 TABLES = ROOT / 'sizing' / 'elliptic_lpf.tables'
+GATE_TABLES = ROOT / 'sizing' / 'gate_runs' / 'elliptic_lpf.tables'
 CASES = ROOT / 'tests' / 'cases' / 'lpf'
 VALUES = ladder.synthesise(order=3, ripple_db=1.0, attenuation_db=40.0)
 
@@ -67,7 +68,15 @@ def test_netlist_follows_the_tables():
         assert found[name] == [positive, negative, *nets[target], 'vc', 'vdd', 'vss', 'gmc_integrator'], name
     assert len(found) == 8
     units = [words for words in lines if words[3:4] == ['cap_cmim'] or words[2:3] == ['cap_cmim']]
-    for node, side, count in capacitors:
+    gates = [words for words in lines if words[5:6] == ['sg13_hv_nmos']]
+    for node, side, count, device in capacitors:
+        if device == 'sg13_hv_nmos':
+            here = [words for words in gates if words[2] in {f'm{node}p', f'm{node}n'}]
+            assert len(here) == 2 * count, node
+            for words in here:
+                assert words[1] == words[3] == words[4] == 'vss', words
+                assert f'w={side:g}u' in words and f'l={side:g}u' in words and 'ng=1' in words and 'm=1' in words
+            continue
         if node == 'c2':
             tops = {'n1p', 'n1n'}
         else:
@@ -81,6 +90,20 @@ def test_netlist_follows_the_tables():
     assert all('m=1' in words and 'b=0' in words for words in strings)
 
 
+# The gate area that the gate design's tables state is the area of the units that its schematic holds
+# (design review case N6)
+def test_gate_tables_area_is_the_drawn_units():
+    stated = next(float(line.split(':')[1].split()[0]) for line in GATE_TABLES.read_text().splitlines()
+                  if line.startswith('# gate area of both sides:'))
+    text = elliptic_lpf.schematic(*elliptic_lpf.read_tables(GATE_TABLES), 'TABLES')
+    drawn = 0.0
+    for block in text.split('{sg13g2_pr/sg13_hv_nmos.sym}')[1:]:
+        size = dict(line.split('=') for line in block.split('}')[0].split('\n') if line.startswith(('w=', 'l=')))
+        drawn += float(size['w'].rstrip('u')) * float(size['l'].rstrip('u'))
+    print(f'lpf: gate area {stated:.0f} um2 in the tables, {drawn:.0f} um2 in the schematic')
+    assert drawn == pytest.approx(stated, abs=1.0) and drawn > 0
+
+
 @pytest.mark.parametrize('damage', ['missing', 'unknown_node', 'seven_instances', 'garbled_side', 'no_resistor'])
 def test_tables_that_cannot_be_read_fail(tmp_path, damage):
     text = TABLES.read_text()
@@ -90,7 +113,7 @@ def test_tables_that_cannot_be_read_fail(tmp_path, damage):
     elif damage == 'seven_instances':
         text = text.replace('xin2  in  n1  straight  vc\n', '', 1)
     elif damage == 'garbled_side':
-        text = re.sub(r'^(c_nl\s+nl\s+\S+\s+\d)\d', r'\1x', text, count=1, flags=re.M)
+        text = re.sub(r'^(c_nl\s+nl\s+\S+\s+(?:sg13_hv_nmos\s+)?\d)\d', r'\1x', text, count=1, flags=re.M)
     elif damage == 'no_resistor':
         text = '\n'.join(line for line in text.splitlines() if not line.startswith('r_nl'))
     if damage != 'missing':
@@ -127,13 +150,13 @@ def test_cmim_array_by_hand():
     assert per_area * 26 * 29.59 ** 2 / hand - 1 == pytest.approx(0.0080, abs=0.0005)
 
 
-# A second simulation of one drawn array: c_n1 as the schematic draws it, at tt, in ngspice
+# A second simulation of one drawn array: c2 as the schematic draws it, at tt, in ngspice
 def test_drawn_array_agrees_with_ngspice(tmp_path):
     _, capacitors, _ = elliptic_lpf.read_tables(TABLES)
-    side, count = next((side, count) for node, side, count in capacitors if node == 'n1')
+    side, count = next((side, count) for node, side, count, _ in capacitors if node == 'c2')
     units = '\n'.join(f'xc{k} top 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1' for k in range(count))
     (tmp_path / 'deck.sp').write_text(
-        '* c_n1 array of the filter\n.lib cornerCAP.lib cap_typ\n'
+        '* c2 array of the filter\n.lib cornerCAP.lib cap_typ\n'
         f'vx top 0 dc 0 ac 1\n{units}\n.control\nset num_threads=1\nac lin 1 138k 138k\n'
         'let c_pf = imag(-i(vx)) / (2 * pi * 138e3) * 1e12\nprint c_pf\n.endc\n.end\n')
     shutil.copy(BENCHES / '.spiceinit', tmp_path / '.spiceinit')
@@ -142,8 +165,30 @@ def test_drawn_array_agrees_with_ngspice(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     value = float(next(line for line in result.stdout.splitlines() if line.startswith('c_pf')).split('=')[1])
     predicted = cmim.array(side, count, cmim.read_kit()) * 1e12
-    print(f'cmim: c_n1 ngspice {value:.5f} pF, kit formula {predicted:.5f} pF')
+    print(f'cmim: c2 ngspice {value:.5f} pF, kit formula {predicted:.5f} pF')
     assert value == pytest.approx(predicted, rel=1e-3)
+
+
+# A second simulation of one drawn gate array: nl's units as the gate design draws them, at tt, against
+# the unit table that the prediction uses
+def test_drawn_gate_array_agrees_with_ngspice(tmp_path):
+    _, capacitors, _ = elliptic_lpf.read_tables(GATE_TABLES)
+    side, count = next((side, count) for node, side, count, device in capacitors
+                       if node == 'nl' and device == 'sg13_hv_nmos')
+    gate = sfg.read_unit(ROOT / 'sizing' / 'moscap.toml', sfg.read_nmos())['tt']
+    units = '\n'.join(f'xm{k} 0 top 0 0 sg13_hv_nmos w={side:g}u l={side:g}u ng=1 m=1' for k in range(count))
+    (tmp_path / 'deck.sp').write_text(
+        '* nl gate array of the filter\n.lib cornerMOShv.lib mos_tt\n.temp 27\n'
+        f'vx top 0 dc {gate["gate_v"]:.4f} ac 1\n{units}\n.control\nset num_threads=1\nac lin 1 138k 138k\n'
+        'let c_pf = imag(-i(vx)) / (2 * pi * 138e3) * 1e12\nprint c_pf\n.endc\n.end\n')
+    shutil.copy(BENCHES / '.spiceinit', tmp_path / '.spiceinit')
+    result = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120, env=environment())
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    value = float(next(line for line in result.stdout.splitlines() if line.startswith('c_pf')).split('=')[1])
+    predicted = count * gate['c_f'] * 1e12
+    print(f'moscap: nl {count} units, ngspice {value:.4f} pF, table {predicted:.4f} pF')
+    assert value == pytest.approx(predicted, rel=5e-3)
 
 
 def test_a_missing_kit_fails(tmp_path):
@@ -515,7 +560,8 @@ import lpf_extra  # noqa: E402
 
 THD_LOG = {'thd_pct': 0.17, 'thd_half_pct': 0.04, 'out_pp_v': 0.74, 'headroom_mv': 400, 'n1_min_v': 1.6,
            'n1_max_v': 1.9, 'nl_min_v': 1.48, 'nl_max_v': 2.15, 'out_min_v': 1.52, 'out_max_v': 1.89,
-           'n1_floor_v': 1.0, 'nl_floor_v': 1.0, 'out_floor_v': 1.0}
+           'n1_floor_v': 1.0, 'nl_floor_v': 1.0, 'out_floor_v': 1.0, 'n1_vth_v': 0.6, 'nl_vth_v': 0.6,
+           'out_vth_v': 0.6, 'gate_margin_mv': 880}
 
 
 def write_thd_run(folder, name, figures):
@@ -541,6 +587,16 @@ def test_least_headroom_in_both_orders(tmp_path, low):
     margin, node, corner, control = lpf_extra.least_headroom(lpf_extra.thd_runs(tmp_path))
     assert (round(margin), corner, control) == (50, 'ss_hot', '2.2')
     assert node == {'n1': 'n1', 'out': 'output'}[low]
+
+
+# The least gate margin of the node units, whichever node and run holds it
+@pytest.mark.parametrize('low', ['nl', 'out'])
+def test_least_gate_margin_in_both_orders(tmp_path, low):
+    write_thd_run(tmp_path, 'tt_vc_1.8', THD_LOG)
+    write_thd_run(tmp_path, 'ff_cold_vc_1.4', dict(THD_LOG, **{f'{low}_vth_v': 0.9}))
+    margin, node, corner, control = lpf_extra.least_headroom(lpf_extra.thd_runs(tmp_path), 'vth')
+    assert (round(margin), corner, control) == ({'nl': 580, 'out': 620}[low], 'ff_cold', '1.4')
+    assert node == {'nl': 'nl', 'out': 'output'}[low]
 
 
 @pytest.mark.parametrize('damage', ['missing_figure', 'unknown_folder', 'none'])

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / 'sizing'))
 import lpf_tables  # noqa: E402
 
 TABLES = ROOT / 'sizing' / 'elliptic_lpf.tables'
+GATE_TABLES = ROOT / 'sizing' / 'gate_runs' / 'elliptic_lpf.tables'
 
 
 def test_committed_tables_read_whole():
@@ -20,10 +21,17 @@ def test_committed_tables_read_whole():
     assert list(tables['resistors']) == ['n1', 'nl', 'n3']
     assert len(tables['predicted']) == 15
     assert tables['instances'][0] == ('xin1', 'in', 'n1', 'straight')
+    assert {array['device'] for array in tables['capacitors'].values()} == {'cap_cmim'}
 
 
-def damaged(tmp_path, change):
-    text = TABLES.read_text()
+def test_gate_tables_read_with_their_units():
+    tables = lpf_tables.read(GATE_TABLES)
+    assert [array['device'] for array in tables['capacitors'].values()] == ['sg13_hv_nmos'] * 3 + ['cap_cmim']
+    assert all(tables['capacitors'][node]['side_um'] == 10.0 for node in ('n1', 'nl', 'n3'))
+
+
+def damaged(tmp_path, change, source=TABLES):
+    text = source.read_text()
     changed = change(text)
     assert changed != text, 'the damage left the tables as they were'
     path = tmp_path / 'elliptic_lpf.tables'
@@ -42,6 +50,8 @@ DAMAGES = [
     ('seven instances', drop('xt3 '), '7 instances'),
     ('garbled side', lambda text: re.sub(r'^(c_nl\s+nl\s+\S+\s+)\d', r'\1x', text, count=1, flags=re.M),
      'cannot read'),
+    ('gate units on c2', lambda text: re.sub(r'^(c_c2\s+n1 to n3\s+\S+)', r'\1  sg13_hv_nmos', text, count=1,
+                                              flags=re.M), 'cannot read'),
     ('garbled edge', lambda text: re.sub(r'^(tt\s+1\.8\s+)\d+\.\d+', r'\g<1>138,01', text, count=1, flags=re.M),
      'cannot read'),
     ('unknown line', lambda text: text + 'q_n1  n1  1\n', 'cannot read'),
@@ -57,6 +67,22 @@ def test_damaged_tables_fail(tmp_path, name, change, message):
         lpf_tables.read(path)
     print(f'lpf_tables: {name}: {error.value}')
     assert str(path) in str(error.value)
+
+
+GATE_DAMAGES = [
+    ('garbled unit side', lambda text: re.sub(r'^(c_nl\s+nl\s+\S+\s+sg13_hv_nmos\s+)\d', r'\1x', text, count=1,
+                                               flags=re.M), 'cannot read'),
+    ('unknown device', lambda text: text.replace('  sg13_hv_nmos  ', '  sg13_hv_pmos  ', 1), 'cannot read'),
+]
+
+
+@pytest.mark.parametrize('name, change, message', GATE_DAMAGES,
+                         ids=[damage[0].replace(' ', '_') for damage in GATE_DAMAGES])
+def test_damaged_gate_tables_fail(tmp_path, name, change, message):
+    path = damaged(tmp_path, change, GATE_TABLES)
+    with pytest.raises(lpf_tables.TablesError, match=message) as error:
+        lpf_tables.read(path)
+    print(f'lpf_tables: {name}: {error.value}')
 
 
 def test_missing_tables_fail(tmp_path):

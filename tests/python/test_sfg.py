@@ -167,3 +167,106 @@ def test_committed_tables_equal_the_build(committed, built):
     if not (ROOT / built).is_file():
         raise AssertionError(f'no {built}: run make {built}')
     assert (ROOT / committed).read_text() == (ROOT / built).read_text(), f'{committed} is stale: run make sfg'
+
+
+# Gate-capacitance nodes --------------------------------------------------------------------
+
+MOSCAP = ROOT / 'sizing' / 'moscap.toml'
+GATE_TABLES = ROOT / 'sizing' / 'gate_runs' / 'elliptic_lpf.tables'
+
+
+def gate_unit():
+    return sfg.read_unit(MOSCAP, sfg.read_nmos())
+
+
+# By hand: kp 85.4 uA/V2 and vt0 0.556 V at tt, gate at 1.7658 V, a 10 um by 10 um channel:
+# 1 / (85.4e-6 x 1.2098) = 9679 ohm, a twelfth of it 806.6 ohm beside the model's 37.0 ohm of gate
+def test_unit_series_resistance_by_hand():
+    unit = gate_unit()
+    params = sfg.read_nmos()
+    assert params['kp'] == pytest.approx(85.4e-6, rel=2e-3) and params['vt0'] == pytest.approx(0.556, abs=1e-3)
+    hand = 1 / (params['kp'] * (1.7658 - params['vt0']))
+    assert unit['on_ohm'] == pytest.approx(hand, rel=1e-9)
+    assert unit['on_ohm'] == pytest.approx(9679, rel=3e-3)
+    assert unit['series_ohm'] == pytest.approx(37.0 + hand / 12, rel=1e-9)
+
+
+def test_gate_below_threshold_fails():
+    with pytest.raises(sfg.SfgError, match='not above the threshold'):
+        sfg.on_resistance({'kp': 85e-6, 'vt0': 0.56}, 10, 10, 0.5)
+
+
+def test_gate_node_needs_its_unit_and_mim_none():
+    cell = sfg.read_cell(CELL)
+    with pytest.raises(sfg.SfgError):
+        sfg.build_design([1, 1, 1, 1], VALUES, cell, 'gate', None)
+    with pytest.raises(sfg.SfgError):
+        sfg.build_design([1, 1, 1, 1], VALUES, cell, 'mim', gate_unit())
+    with pytest.raises(sfg.SfgError, match='cutoff rows'):
+        sfg.fit(VALUES, cell, nodes='gate', unit=gate_unit(), limits=None)
+
+
+# A drawn gate node at a corner is its units at that corner's table value, plus the filter's wiring
+def test_drawn_gate_node_follows_the_unit_table():
+    unit = gate_unit()
+    design = {'nodes': 'gate', 'unit': unit, 'units': {'n1': 68, 'nl': 35, 'n3': 80}, 'wiring': sfg.WIRING_F,
+              'mim': {}, 'arrays': {}}
+    for corner in ('tt', 'ss_hot', 'ff_cold'):
+        found = sfg.node_capacitance(design, 'nl', {'corner': corner})
+        assert found == pytest.approx(35 * unit[corner]['c_f'] + 60e-15, rel=1e-12)
+    assert unit['ff_cold']['c_f'] > unit['tt']['c_f'] > unit['ss_hot']['c_f']
+
+
+def test_wiring_is_added_to_every_grounded_node_of_a_fitted_design():
+    design = {'mim': {'n1': 10e-12, 'c2': 3e-12}, 'wiring': sfg.WIRING_F}
+    assert sfg.node_capacitance(design, 'n1', {'cmim_ratio': 1.1}) == pytest.approx(11e-12 + 60e-15)
+    assert sfg.node_capacitance(design, 'c2', {'cmim_ratio': 1.1}) == pytest.approx(3.3e-12)
+
+
+@pytest.mark.parametrize('best', [(1, 0, 1), (0, 1, 0)])
+def test_unit_counts_take_the_larger_least_margin(monkeypatch, best):
+    # Each node may be rounded down (0) or up (1); the fake margins favour one pattern, in either order
+    unit = gate_unit()
+    exact = {'n1': 30.4, 'nl': 15.6, 'n3': 40.5}
+    design = {'nodes': 'gate', 'unit': unit, 'wiring': 0.0, 'multipliers': [1, 1, 1, 1],
+              'mim': dict({node: count * unit['tt']['c_f'] for node, count in exact.items()}, c2=3e-12),
+              'rppd': {'n1': 500.0, 'nl': 1000.0, 'n3': 450.0}}
+
+    def margins(drawn, values, cell, limits):
+        pattern = tuple(drawn['units'][node] - math.floor(exact[node]) for node in sfg.NODES)
+        score = 1.01 if pattern == best else 1.0 - 0.001 * sum(pattern)
+        return score, score + 0.5
+    monkeypatch.setattr(sfg, 'row_margins', margins)
+    drawn = sfg.draw(design, sfg.read_kit(), (None, None, None))
+    assert tuple(drawn['units'][node] - math.floor(exact[node]) for node in sfg.NODES) == best
+    assert drawn['rppd']['nl'] < 1000.0
+
+
+# The gate design places its edges where both cutoff rows have nearly the same margin
+def test_gate_tables_balance_the_cutoff_rows():
+    limits = sfg.read_limits()
+    predicted = {}
+    for line in GATE_TABLES.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 6 and fields[0] in sfg.CORNERS:
+            predicted[(fields[0], fields[1])] = float(fields[2])
+    low = limits['cutoff_low'] / predicted[('ff_cold', '1.4')]
+    high = predicted[('ss_hot', '2.2')] / limits['cutoff_high']
+    print(f'sfg: predicted margins {low:.4f} (cutoff_low) and {high:.4f} (cutoff_high)')
+    assert low > 1 and high > 1 and abs(low - high) < 0.005
+
+
+# Each drawn lead resistor is the node's series resistance less its gate units' own
+def test_lead_resistors_leave_out_the_units_own_resistance():
+    unit = gate_unit()
+    counts, leads = {}, {}
+    for line in GATE_TABLES.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] and fields[0].startswith('c_n') and 'sg13_hv_nmos' in fields:
+            counts[fields[1]] = int(fields[5])
+        if fields[:1] and fields[0].startswith('r_'):
+            leads[fields[1]] = (float(fields[2]), float(fields[6]))
+    for node, count in counts.items():
+        fitted, drawn = leads[node]
+        print(f'sfg: r_{node} {fitted:.1f} ohm fitted, {drawn:.1f} ohm drawn, {unit["series_ohm"] / count:.1f} ohm in the units')
+        assert drawn == pytest.approx(fitted - unit['series_ohm'] / count, abs=1.0)

@@ -79,6 +79,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make filter-cell` | measures the extracted integrator at its own output common mode at every CI corner and V_C, as the filter's instances see it, and writes `sizing/filter_cell.toml` |
 | `make sfg` | maps the elliptic ladder of `sizing/ladder.py` onto eight integrator instances and writes `sizing/elliptic_lpf.tables` and the tables of `doc/elliptic_lpf.rst` |
 | `make moscap`, `make tuning-study`, `make tuning-check` | the tuning study of the filter's rows cutoff_low and cutoff_high (`doc/filter_tuning.rst`): the sg13_hv_nmos gate capacitance over its channel bias at every CI corner (`sizing/moscap.toml`), the predicted attempts, and the transistor-level runs of the most promising one; outside CI, `make tuning-check` about 14 minutes on 2 cores, and `make tuning-doc` copies the tables and runs over the committed ones |
+| `make gate-check` | the filter with every grounded node on sg13_hv_nmos units in inversion (`sizing/sfg.py --nodes gate`, attempt 5 of `doc/filter_tuning.rst`): fits and draws it, runs lpf_ac, lpf_tune and lpf_decay with the extracted integrator and lpf_thd on its schematic at every CI corner, and judges it against the committed design's criteria (`sizing/gate_check.py`); outside CI, and `make gate-doc` copies its tables, printed runs and table over the committed ones |
 | `make nrl-study` | the NRL study (`doc/nrl_study.rst`): writes each design of `sizing/nrl_study.toml` as a variant of the integrator's schematic netlist, runs the integrator's benches on it through `signoff sim` with the bench `benches/nrl_parts.sp`, and writes the study's tables; outside CI, about 4 minutes on 6 cores, and `make nrl-study-doc` copies the printed runs into `sizing/nrl_runs` and the tables over the committed ones |
 | `make vga-figures` | runs the VGA's four benches at every CI corner on its schematic and writes the figures and the gain picture of `doc/gm_vga.rst`; part of `make test`, and `make vga-doc` copies them over the committed ones |
 | `make check-lpf-decay`, `make check-vga-decay` | run the seeded decay bench of the filter or the VGA on its schematic at tt in plain ngspice, and fail when a node grows; part of `make test` |
