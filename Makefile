@@ -154,7 +154,7 @@ refresh: netlists
 	cp $(NETLISTS) layout/samples/
 
 # Pictures of the guides, committed with their renderer, and the schematics as SVG from xschem
-PICTURES := mp_pmos_quad mirror_nmos_cascode mp_nmos_ring rs_typ cmim_pair gmc_integrator
+PICTURES := mp_pmos_quad mirror_nmos_cascode mp_nmos_ring rs_typ cmim_pair moscap_small gmc_integrator
 
 SCHEMATIC_PICTURES := gmc_integrator tb_ac
 
@@ -246,6 +246,18 @@ build/extracted/%.spice: build/gds/%.gds layout/samples/%.spice $(CONFIG)
 check-resistors: $(RESISTOR_CELLS:%=build/extracted/%.spice)
 	@test -n "$(RESISTOR_CELLS)" || { echo "check-resistors: no sample holds an rppd"; exit 1; }
 	@$(TCLSH) layout/check_resistors.tcl $(RESISTOR_CELLS)
+
+# Own check of the moscap_array units, from their extraction
+#
+# It runs plain ngspice on the extracted samples of 10 um units at tt, ss_hot
+# and ff_cold, and compares each unit's gate capacitance with sizing/moscap.toml,
+# and at tt with the oxide of the kit's model card.
+MOSCAP_CELLS := moscap_unit moscap_row
+.PHONY: check-moscap
+
+check-moscap: $(MOSCAP_CELLS:%=build/extracted/%.spice) build/benches/.spiceinit sizing/moscap.toml | $(VENV_STAMP)
+	@rm -rf build/moscap_check
+	@$(VENV)/bin/python benches/moscap_check.py --work build/moscap_check $(MOSCAP_CELLS:%=build/extracted/%.spice)
 
 # Own check: the unity-gain frequency against g_m/(2 pi C) at every CI corner
 #
@@ -659,11 +671,12 @@ cace-templates-update: cace-templates
 
 # Own tests; those that read the sign-off report wait for one run of it
 #
-# The resistor check runs after the sign-off run, so that the two never
-# extract at once.
+# The resistor and moscap checks run after the sign-off run, so that they
+# never extract at once with it.
 test: all $(SIGNOFF_OUT) $(FILTER_CELL) $(SFG)
 	@$(MAKE) --no-print-directory rules
 	@$(MAKE) --no-print-directory check-resistors
+	@$(MAKE) --no-print-directory check-moscap
 	@$(MAKE) --no-print-directory integrator-figures
 	@$(MAKE) --no-print-directory check-model
 	@$(MAKE) --no-print-directory check-lpf-decay

@@ -1,7 +1,7 @@
 Layout primitives
 =================
 
-The library has five layout primitives. Each is one Tcl file in ``layout/primitives/`` with the same four procedures:
+The library has six layout primitives. Each is one Tcl file in ``layout/primitives/`` with the same four procedures:
 
 .. list-table::
    :header-rows: 1
@@ -298,6 +298,83 @@ The tracks add wiring capacitance from each top plate to BOT. In one row the two
    The sample cmim_pair, the integrator's two 0.50 pF capacitors in one row ABBAABBA with a dummy ring.
 
 
+moscap_array
+------------
+
+The MOS capacitor array gives a grounded node its capacitance from sg13_hv_nmos gate oxide in strong inversion. Every unit is one sg13_hv_nmos device whose drain, source and bulk are tied to B, and whose gate is on G. With G at the node's common mode (about 1.76 V) and B on vss, the channel is inverted and the unit holds about 93 % of its oxide capacitance. The units stand in rows inside one ptap guard ring, which is B.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - range
+     - meaning
+   * - side
+     - 5 um to 20 um, on the 0.01 um grid up to 10 um and on the 0.02 um grid above
+     - side of a unit's square of gate
+   * - columns
+     - 1 to 128
+     - units in each row
+   * - rows
+     - 1 to 16, and no more than LU.b allows
+     - rows of units
+
+The defaults are one row of four 10 um units. The range of side keeps the model's gate capacitance per area within 2 % of the 10 um unit's, which ``make check-moscap`` verifies at both ends (see below). The valid range that the kit's hv model card states ends at 10 um of finger width and length. A unit of up to 10 um is therefore one square finger, with w and l equal to side. A larger unit is one device of four square fingers of half the side (ng = 4, w = 2 side, l = side / 2), so a 20 um unit is four fingers of 10 um by 10 um. A single finger of 20 um by 20 um would lie outside the model's range, and two fingers of 10 um by 20 um as well. Four square fingers keep the gate length between 5 um and 10 um, where the capacitance per area is that of the one-finger units. Each finger is drawn about its centre, so its side must lie on the 0.01 um grid, which is why a side above 10 um lies on the 0.02 um grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connects
+   * - G
+     - Metal2
+     - every gate, labelled on the lowest gate bus
+   * - B
+     - Metal1
+     - every drain, source and bulk, and the ptap ring, labelled on the ring's lower side
+
+Each unit is drawn once by ``sg13g2::sg13_hv_nmos_draw`` with its gate contacts on top and no vias or guard ring, and placed as an instance. Even rows stand upright and odd rows are placed upside down, so that each pair of rows faces one Metal2 gate bus, with their gate contacts 0.6 um apart. Every gate contact takes via1 cuts at about 1 um pitch up to its bus. The drain and source stripes of every unit run on Metal1 straight to the ring, or to a Metal1 rail between two pairs of rows that runs across to both sides of the ring. A Metal2 spine at the left end joins the gate buses when there are more than two rows.
+
+The rails carry no tie diffusion, so the ring is the only substrate tie. The check works out the farthest distance from any N+ Activ, channels included, to the ring, from the same geometry that ``draw`` uses, and refuses an array where it exceeds the 20 um of LU.b. In rows of four or more 10 um units this allows three rows (17.03 um) and refuses four (21.72 um). A narrower array allows more rows, because the ring's sides come closer, and three columns of 10 um units may have any number of rows. ``draw`` refuses to go on if the kit's generator draws a unit other than the check assumes, and a test holds the check's distance of every sample equal to the figure of the library's own LU.b rule ("Own layout rules", section "Latch-up LU.b").
+
+A unit's capacitance is measured by ``make check-moscap`` (``benches/moscap_check.py``). It extracts moscap_unit and moscap_row with ``signoff extract`` and runs each extracted netlist in plain ngspice at 138 kHz at tt, ss_hot and ff_cold, with G at the node's common mode of that corner (gate_v of ``sizing/moscap.toml``) and B on vss. Each unit is compared with the vb = 0 entry of ``sizing/moscap.toml``, which ``make moscap`` takes from the schematic device. The device part, the total less the wiring capacitance that the extraction puts on G, must lie within 1 % of the table and within 0.1 % of the table's device run again with pre_layout = 0, as Magic extracts it. The total must lie within 4 % of the table. At tt the device part is also compared with the oxide by hand, 3.9 x 8.854 pF/m over the 7.4256 nm of toxo in the kit's model card, times the 93 % that the model holds in inversion at tt ("Tuning range of elliptic_lpf", section "Gate capacitance"), which is 432.47 fF for a 10 um unit. It must lie within 5 % of it. The check then runs the model alone at tt for a unit of each side at the ends of the range and of each drawing (5 um, 10.02 um and 20 um) and holds its capacitance per area within 2 % of the 10 um unit's. The make check-moscap run of 2026-12-25 gave the figures below, each for one unit of moscap_unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - table (fF)
+     - device part (fF)
+     - wiring (fF)
+     - total (fF)
+     - total against the table
+   * - tt
+     - 434.22
+     - 430.89
+     - 12.82
+     - 443.71
+     - 1.0219
+   * - ss_hot
+     - 415.91
+     - 412.62
+     - 12.82
+     - 425.44
+     - 1.0229
+   * - ff_cold
+     - 454.61
+     - 451.24
+     - 12.82
+     - 464.06
+     - 1.0208
+
+Each unit of moscap_row gave the same device part and 12.74 fF of wiring. The device part at tt lies 0.36 % below the hand figure. It lies 0.77 % below the table at every corner, and equals the table's device with pre_layout = 0 to 0.01 %, because the extracted device carries pre_layout = 0, with which the model shortens the gate overlap by 10 nm. Most of the wiring is not wiring. The generated 10 um unit alone, extracted by hand in Magic with the kit's rules on 2026-12-25, already gave 10.60 fF from its gate to the substrate, because the kit's Magic extraction rules count the gate poly's area and perimeter capacitance to the substrate over the channel too, which the model holds already as gate capacitance. The total is kept as ``signoff extract`` gives it, because the sign-off simulates that netlist, so a node built from these units holds about 2 % more than the table at every corner. In the same run the model gave 4.4182 fF/um2 at a 5 um side, 4.3422 fF/um2 at 10 um, 4.3817 fF/um2 at 10.02 um (four fingers of 5.01 um) and 4.3241 fF/um2 at 20 um (four fingers of 10 um), within 1.8 % of the 10 um unit.
+
+.. figure:: pictures/moscap_small.png
+
+   The sample moscap_small, two rows of three 5 um units facing one gate bus, inside their ptap ring.
+
+
 Sample cells
 ------------
 
@@ -358,3 +435,13 @@ The samples are defined in one table per primitive under ``layout/samples/``. Th
      - the integrator's array, two 0.50 pF capacitors in one row ABBAABBA of 9.08 um units with a dummy ring
    * - cmim_min
      - two capacitors AB over BA at the smallest legal unit, 1.54 um by 1.54 um at a spacing of 1.74 um, with a dummy ring
+   * - moscap_unit
+     - one 10 um MOS capacitor unit, the unit of ``sizing/moscap.toml``
+   * - moscap_row
+     - one row of four 10 um units
+   * - moscap_small
+     - two rows of three units at the least side, 5 um, sharing one gate bus
+   * - moscap_wide
+     - one row of two units at the largest side, 20 um, each four fingers of 10 um
+   * - moscap_rows
+     - three rows of four 10 um units, the most rows that LU.b allows in this row length (17.03 um)

@@ -23,6 +23,11 @@ mirror_pmos_cascode     0          -           0.250  -      -      -      -    
 mirror_pmos_over        skipped    -           0.250  -      -      -      -      -
 mirror_nmos_over_ring   0          2.420       0.250  -      -      -      -      -
 mirror_nmos_short_dummy skipped    3.400       0.250  -      -      -      -      -
+moscap_unit             0          5.775       1.020  -      -      -      -      -
+moscap_row              0          5.775       1.020  -      -      -      -      -
+moscap_small            0          5.680       1.020  -      -      -      -      -
+moscap_wide             0          5.775       1.020  -      -      -      -      -
+moscap_rows             0          17.025      1.020  -      -      -      -      -
 rs_typ                  skipped    -           0.930  -      -      -      -      -
 rs_min                  skipped    -           -      -      -      -      -      -
 rs_wide                 skipped    -           0.930  -      -      -      -      -

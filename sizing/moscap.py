@@ -72,40 +72,52 @@ def deck(process, temperature, gate_v):
     return '\n'.join(lines + ['.endc', '.end']) + '\n'
 
 
-def run(corner, process, temperature, gate_v, work):
-    """[(vb, capacitance in F, series resistance in ohm)] of one unit at one corner."""
-    folder = Path(work) / corner
+def simulate(text, folder, label):
+    """ngspice's printed output of one deck, run in its own folder beside the kit's .spiceinit."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not SPICEINIT.is_file():
         raise MoscapError(f'moscap: no {SPICEINIT}: run make first')
     shutil.copy(SPICEINIT, folder / '.spiceinit')
-    (folder / 'cv.sp').write_text(deck(process, temperature, gate_v))
+    (folder / 'cv.sp').write_text(text)
     environment = dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=os.environ.get('PDK_ROOT', '/opt/pdk'))
     try:
         result = subprocess.run(['ngspice', '-b', 'cv.sp'], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT_S, env=environment)
     except subprocess.TimeoutExpired:
-        raise MoscapError(f'moscap: ngspice ran past {TIMEOUT_S} s at {corner}') from None
+        raise MoscapError(f'moscap: ngspice ran past {TIMEOUT_S} s at {label}') from None
     except OSError as error:
         raise MoscapError(f'moscap: cannot run ngspice: {error.strerror}') from None
     (folder / 'ngspice.log').write_text(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r'\s*Error\b', line)]
     if result.returncode != 0 or errors:
-        raise MoscapError(f'moscap: ngspice failed at {corner} (status {result.returncode}): '
+        raise MoscapError(f'moscap: ngspice failed at {label} (status {result.returncode}): '
                           + ('; '.join(errors[:3]) or f'see {folder}/ngspice.log'))
+    return result.stdout
+
+
+def admittance(output, label):
+    """[(vb, capacitance in F, series resistance in ohm)] of the cv lines that a deck printed."""
     points = []
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         found = POINT.match(line.strip())
         if not found:
             continue
         try:
             bias, real, imag = (float(value) for value in found.groups())
         except ValueError:
-            raise MoscapError(f'moscap: cannot read {line.strip()!r} at {corner}') from None
+            raise MoscapError(f'moscap: cannot read {line.strip()!r} at {label}') from None
         omega = 2 * math.pi * FREQUENCY_HZ
         if not imag > 0:
-            raise MoscapError(f'moscap: no capacitive gate current at {corner}, vb = {bias} V')
+            raise MoscapError(f'moscap: no capacitive gate current at {label}, vb = {bias} V')
         points.append((bias, imag / omega, real / (real * real + imag * imag)))
+    return points
+
+
+def run(corner, process, temperature, gate_v, work):
+    """[(vb, capacitance in F, series resistance in ohm)] of one unit at one corner."""
+    output = simulate(deck(process, temperature, gate_v), Path(work) / corner, corner)
+    points = admittance(output, corner)
     if [point[0] for point in points] != biases():
         raise MoscapError(f'moscap: the run at {corner} gave {len(points)} of {len(biases())} points')
     return points
@@ -148,6 +160,21 @@ def read(path):
     if any(second <= first for first, second in zip(bias, bias[1:])):
         raise MoscapError(f'moscap: vb_v of {path} does not rise')
     return table
+
+
+def read_gate(path):
+    """{corner: gate voltage in V} of a written table."""
+    try:
+        with open(path, 'rb') as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise MoscapError(f'moscap: cannot read {path}: {error.strerror}') from None
+    except tomllib.TOMLDecodeError as error:
+        raise MoscapError(f'moscap: {path} is not TOML: {error}') from None
+    try:
+        return {corner: float(data[corner]['gate_v']) for corner in CORNERS}
+    except (KeyError, TypeError, ValueError) as error:
+        raise MoscapError(f'moscap: {path} gives no gate_v ({error})') from None
 
 
 def main(argv):

@@ -17,7 +17,9 @@ namespace eval test_python {
     set seen 0
     set bad 0
     foreach line [split $output \n] {
-        if {[regexp {^(PASSED|FAILED|ERROR|SKIPPED|XFAIL|XPASS) (\S+)} $line -> verdict node]} {
+        if {[regexp {^(PASSED|FAILED|ERROR|SKIPPED|XFAIL|XPASS) (.+?)(?: - .*)?$} $line -> verdict node]} {
+            # Keep a parameter id whole, its spaces as underscores, so that two ids never share a name
+            set node [string map {{ } _} $node]
             if {![regexp {^(\S+?)\.py(?:::(\S+))?$} $node -> file test]} {
                 record python/unread 0 "pytest line '$line' names no test"
                 continue

@@ -26,11 +26,11 @@ namespace eval test_rules {
     }
     equals rules/cases_ran {list $status $seen} [list 0 $announced]
 
-    # Skip table: exactly the samples drawn without a ring of any kind
+    # Skip table: exactly the samples drawn without a ring of any kind (moscap_array always draws one)
     proc ringed {name} {
         set entry [olive::samples::entry $name]
         set params [olive::samples::params $name]
-        if {[dict exists $entry ring]} {
+        if {[dict exists $entry ring] || [dict get $entry primitive] eq "moscap_array"} {
             return 1
         }
         if {[dict exists $params ring] && [dict get $params ring] ne "none"} {

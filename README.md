@@ -6,7 +6,7 @@ The central block is a fully differential Gm-C integrator after "Design of a low
 
 ## What is built so far
 
-Five primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. CACE measures every row again on the same extracted netlist and writes the integrator's datasheet, `doc/gmc_integrator_datasheet.md`, which a test holds against the sign-off's figures. The elliptic filter is synthesised, mapped onto eight integrator instances and drawn as a schematic, and four benches measure it at the five CI corners, on its schematic in the sign-off and with the extracted integrator in every instance in `make lpf-extracted` (`doc/elliptic_lpf.rst`). Its layout is a later release. The Gm-ratio VGA is drawn as a schematic of two integrator instances and measured by four benches on its schematic at the five CI corners (`doc/gm_vga.rst`); its layout is a later release too. `signoff/pending` lists every part that is still open, with its reason.
+Six primitives are drawn and checked by the sign-off on sample cells, and three layout rules of the library's own (`rules/`) run on every layout. The integrator is sized, drawn as a schematic and laid out whole from the primitives by `layout/gmc_integrator.tcl`, and eight benches measure every row of its specification on the extracted layout at the five CI corners. Its LEF abstract is written by Magic from the layout, and a Verilog-A model, fitted to the extracted block, is compiled with OpenVAF. CACE measures every row again on the same extracted netlist and writes the integrator's datasheet, `doc/gmc_integrator_datasheet.md`, which a test holds against the sign-off's figures. The elliptic filter is synthesised, mapped onto eight integrator instances and drawn as a schematic, and four benches measure it at the five CI corners, on its schematic in the sign-off and with the extracted integrator in every instance in `make lpf-extracted` (`doc/elliptic_lpf.rst`). Its layout is a later release. The Gm-ratio VGA is drawn as a schematic of two integrator instances and measured by four benches on its schematic at the five CI corners (`doc/gm_vga.rst`); its layout is a later release too. `signoff/pending` lists every part that is still open, with its reason.
 
 | primitive | file | what it draws |
 |---|---|---|
@@ -15,6 +15,7 @@ Five primitives are drawn and checked by the sign-off on sample cells, and three
 | guard_ring | `layout/primitives/guard_ring.tcl` | a closed ptap ring around a PWell region, or an ntap ring around an NWell region, with contacts and Metal1 |
 | rppd_string | `layout/primitives/rppd_string.tcl` | straight rppd segments side by side, joined in Metal1 into one series string, with dummy segments at both ends and a substrate tie |
 | cmim_array | `layout/primitives/cmim_array.tcl` | a rows by columns array of cap_cmim units holding one capacitor, or two interleaved in common centroid, with an optional ring of dummy units |
+| moscap_array | `layout/primitives/moscap_array.tcl` | rows of sg13_hv_nmos units used as grounded gate capacitance, with drain, source and bulk on a ptap ring and every gate on one Metal2 bus, in as many rows as LU.b allows |
 
 Each primitive is drawn through the kit's Magic generators and checks its own parameters. The parameters, ports and drawing of each primitive and the sample cells are described in `doc/primitives.rst`.
 
@@ -49,6 +50,7 @@ The benches are xschem testbenches `xschem/tb_*.sch`, which `make` netlists into
 | `benches/model_check.py` | the own check check-model: the Verilog-A model against the extracted block |
 | `benches/filter_cell.sp` | the filter_cell bench of `signoff/model.toml`: the integrator's g_m, delay, output conductance and capacitances at its own output common mode, for the filter |
 | `benches/rc_compare.py` | compares the row figures of two sign-off runs, with and without wire resistance |
+| `benches/moscap_check.py` | the own check check-moscap: the gate capacitance of each drawn moscap_array unit from its extraction, against `sizing/moscap.toml` and the oxide |
 | `benches/crossings_report.py` | writes `doc/crossings.rst` from the runs of `make crossings` and holds every row miss at a crossing against `signoff/pending` |
 | `doc/integrator_figures.py` | writes the figures of the user guide from one `make test` run |
 | `benches/datasheet_compare.py` | holds every figure of the CACE datasheet against the same row, corner and V_C of the last sign-off run, each within its own tolerance |
@@ -71,6 +73,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make lef` | writes the integrator's LEF abstract with Magic from its GDS into `build/lef`, as `make` does, and copies it over `lef/gmc_integrator.lef`, after a layout change |
 | `make rules` | runs the library's own layout rules (guard ring, LU.b, space beside a wide line) on every GDS, described in `doc/rules.rst`; `make rules-doc` copies their figures into that guide |
 | `make check-resistors` | extracts every sample that holds rppd and compares its segment sizes with the reference netlist |
+| `make check-moscap` | extracts the moscap_array samples of 10 um units and measures each unit's gate capacitance at 138 kHz in plain ngspice at tt, ss_hot and ff_cold, against `sizing/moscap.toml` and at tt against the oxide by hand |
 | `make check-ugf` | runs the ac bench through `signoff sim` at every CI corner and compares f_u with g_m/(2 pi C) |
 | `make doc-figures` | writes the figures of `doc/gmc_integrator.rst` again from a fresh sign-off run, after a design change |
 | `make mc` | runs 500 fixed-seed mismatch samples of the gout, offset, ac, ac_nulled and tune benches at tt on the extracted layout and writes `doc/monte_carlo.rst` with its two histograms; it fails when g_out's mean less 3 sigma is not positive, or on a nulled DC gain below 30 dB that `signoff/pending` does not list. Outside CI, 43 minutes on 2 cores of a shared machine in the run of 2026-12-24 |
@@ -89,7 +92,7 @@ You need the machine's EDA set-up: Magic, KLayout, ngspice, Netgen, xschem, Open
 | `make datasheet` | runs CACE (`cace/gmc_integrator.yaml`) on the sign-off's extraction of the integrator at the five CI corners and writes `doc/gmc_integrator_datasheet.md` and its four plots in `doc/pictures`; outside CI, about 9 minutes on 2 cores (the datasheet gives the last run's time) |
 | `make datasheet-compare` | compares the committed datasheet with the last sign-off run, as `tests/python/test_datasheet_compare.py` does in `make test` |
 | `make cace-templates` | writes the CACE templates from the xschem testbenches into `build/cace/templates` (`cace/templates.py`); `make cace-templates-update` copies them over `cace/templates` after you change a testbench, and a test holds the committed ones equal to a fresh run |
-| `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-ugf`, the guide's figures, `make check-model`, the two decay checks, `make vga-figures` and `make lpf-extracted`, then the project's own tests, and ends with one line `N passed, N failed` |
+| `make test` | builds, waits for one sign-off run, runs `make rules`, `make check-resistors`, `make check-moscap`, `make check-ugf`, the guide's figures, `make check-model`, the two decay checks, `make vga-figures` and `make lpf-extracted`, then the project's own tests, and ends with one line `N passed, N failed` |
 
 A test that fails and is listed in `tests/misses.txt` with its reason is printed as a miss and does not fail `make test`; a listed test that passes does. The two commands `make signoff` and `make test` do all the set-up on a fresh machine. CI runs `.ci/run`, which installs the Debian packages that it calls, runs `make test`, prints `signoff/pending` and fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN.
 
