@@ -53,7 +53,8 @@ def test_device_tolerance(ratio, inside):
     assert passed == inside
 
 
-@pytest.mark.parametrize('ratio, inside', [(1.0399, True), (1.0401, False)])
+# The wiring of the low cases is negative, so that the device part stays on the table
+@pytest.mark.parametrize('ratio, inside', [(1.0399, True), (1.0401, False), (0.9601, True), (0.9599, False)])
 def test_total_tolerance(ratio, inside):
     lines, passed = moscap_check.judge(ratio * 2 * C_TT, (ratio - 1) * 2 * C_TT, 2, C_TT)
     print('\n'.join(lines))
@@ -125,6 +126,20 @@ def test_damaged_model_card_fails(tmp_path, damage):
 def test_failed_run_fails(tmp_path):
     with pytest.raises(MoscapError) as error:
         moscap_check.measure(UNIT, 'table_unit', 'tt', 'nokit', 27.0, 1.77, tmp_path)
+    print(f'moscap_check: {error.value}')
+
+
+def test_run_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv('PATH', str(tmp_path / 'nokit'))
+    with pytest.raises(MoscapError) as error:
+        moscap_check.measure(UNIT, 'table_unit', 'tt', 'tt', 27.0, 1.77, tmp_path)
+    print(f'moscap_check: {error.value}')
+
+
+def test_run_without_spiceinit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(moscap, 'SPICEINIT', tmp_path / 'nokit' / '.spiceinit')
+    with pytest.raises(MoscapError) as error:
+        moscap_check.measure(UNIT, 'table_unit', 'tt', 'tt', 27.0, 1.77, tmp_path)
     print(f'moscap_check: {error.value}')
 
 
