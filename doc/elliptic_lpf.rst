@@ -15,7 +15,7 @@ Each node of the ladder is a node of the filter, as a differential pair of wires
 
 The added MIM at a node is the prototype's capacitance there, scaled by g_m / (2 pi 138 kHz), less the output capacitance of every instance joined at the node and the input capacitance of every instance that reads it (design review case F3). Both are measured on the extracted block at its own output common mode, 1.73 V to 1.80 V over the corners, by the filter_cell bench (``make filter-cell``, ``sizing/filter_cell.toml``). At tt the block's output carries 1.147 pF and its input 0.720 pF at V_C = 1.8 V.
 
-The integrator's transconductance lags by 16.3 ns at 138 kHz at tt and V_C = 1.8 V (10 ns to 28 ns over V_C). Each node's MIM has an rppd resistor in series with R C equal to that delay, which gives phase lead (case F1). ``sizing/sfg.py`` then predistorts the four capacitances, one factor each, fitting the response built from the measured figures at every CI corner to at most 0.9 dB of ripple at V_C = 1.8 V and a passband edge within 1 % of 138 kHz at tt.
+The integrator's transconductance lags by 16.3 ns at 138 kHz at tt and V_C = 1.8 V (10 ns to 28 ns over V_C). Each node's MIM has an rppd resistor in series with R C equal to that delay, which gives phase lead (case F1). ``sizing/sfg.py`` then predistorts the four capacitances, one factor each, fitting the response built from the measured figures at every CI corner to at most 0.9 dB of ripple at V_C = 1.8 V and a passband edge within 1 % of 138 kHz at tt. With ``--nodes gate`` it draws the grounded nodes as sg13_hv_nmos units in inversion instead, for the study of doc/filter_tuning.rst (attempt 5), and places the edge where the two cutoff rows have equal margins.
 
 The response of the graph is solved node by node as a half circuit, with each instance's transconductance, delay, output conductance and both capacitances, and with each MIM array's capacitance taken from the kit's model at the corner's cap library and temperature, and the rppd scaled to the corner. The passband edge is the highest frequency below the transmission zero where the gain is 1 dB under the passband peak. The ripple is the peak less the lowest gain up to the last local maximum below the edge. ``sizing/passband.py`` holds these definitions, and the filter's benches take them from there. ``tests/python/test_sfg.py`` holds that the graph with ideal integrators is the ladder to 1e-6 at 200 frequencies, and that the graph agrees with an ngspice run of the same graph built from the integrator's Verilog-A model at tt and V_C = 1.8 V (edge within 1 %, ripple within 0.05 dB). That model has no excess delay, so that comparison checks the graph's equations, not the delay.
 
@@ -133,7 +133,7 @@ Over 40 samples the ripple spreads by 0.005 dB (sigma) and the edge by 0.18 kHz,
 Known weaknesses
 ----------------
 
-- cutoff_low is missed at ff_cold (126.63 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.09 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``. ``doc/filter_tuning.rst`` studies what would close both.
+- cutoff_low is missed at ff_cold (126.63 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.09 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``. ``doc/filter_tuning.rst`` studies what would close both. Its attempt 5, every grounded node on sg13_hv_nmos gate capacitance as ``sizing/sfg.py --nodes gate`` draws it, meets both rows with the extracted integrator (124.72 kHz and 166.34 kHz) and every other criterion but the THD, 0.524 % at ff_cold and V_C = 1.4 V against the 0.5 % that a replacement must keep, so it is not adopted.
 - The edge follows V_C only from about 1.3 V to 2.4 V. Below that range the integrator's g_m flattens, and above it g_m stops rising and the edge falls again (the lpf_tune grid in the last table).
 - The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
 - The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.

@@ -66,20 +66,43 @@ The table takes the committed filter's edges with the extracted integrator from 
 
 With the extracted integrator, attempt 2d gives 124.47 kHz at ff_cold and V_C = 1.4 V and 165.95 kHz at ss_hot and V_C = 2.2 V, so both rows are met, within 0.1 % of the prediction. On the schematic, which the sign-off judges, it gives 128.56 kHz and 170.51 kHz, so cutoff_low is still missed there by 2.0 %. The schematic runs 2.2 % to 3.3 % above the extracted integrator for both designs, and the change from the committed filter agrees with the prediction within 0.4 % in both views. No single node scale of attempt 2d closes both rows in both views, because 165.95 kHz / 128.56 kHz = 1.291 is below 1.3016. On the schematic the ripple at V_C = 1.8 V stays at or below 0.903 dB, the group-delay spread at or below 3.77 us and the stopband between 37.08 dB and 39.00 dB, and a seeded offset decays at every corner (12.4 us to 26.0 us).
 
+Attempt 5: gate nodes as the filter would be built
+-------------------------------------------------
+
+Attempt 5 builds attempt 2 as the filter's own design code would draw it, and measures it against every criterion that the committed filter meets. ``sizing/sfg.py --nodes gate`` fits the filter with each grounded node on whole sg13_hv_nmos units of 10 um by 10 um in inversion (channel, drain, source and bulk on vss, no unit biased from V_C, case N2 of the design review) and C2 on cap_cmim. Unlike attempt 2, which scaled the committed MIM design, it fits all four capacitors again:
+
+- Each node's capacitance at a corner is its unit count times the unit's capacitance of ``sizing/moscap.toml`` there, plus 60 fF per side of estimated filter wiring (about 600 um of Metal3 or Metal4 track at 0.1 fF/um), which does not move over the corners.
+- The node scale is placed where cutoff_low at ff_cold and cutoff_high at ss_hot have equal margins, and the four capacitors keep the prototype's shape up to the ripple predistortion of at most 0.9 dB at V_C = 1.8 V at every corner. The unit counts are rounded up or down, whichever leaves the larger least margin.
+- Each lead resistor is the node's RC for the integrator's excess delay less the units' own series resistance: 37.0 ohm of gate resistance from the model and a twelfth of the channel's on-resistance by hand (9.68 kohm at tt from the fitted kp and vt0), 843.6 ohm per unit.
+
+The design holds 68, 35 and 80 units per side on n1, nl and n3 (36,600 um2 of gate for both sides) and C2 as three 25.16 um cap_cmim units per side (3,798 um2 of MIM), against 123,706 um2 of MIM for the committed filter. ``make gate-check`` types its schematic out with ``xschem/elliptic_lpf.py`` and runs, through ``signoff sim``, lpf_ac at V_C = 1.4 V, 1.8 V and 2.2 V and lpf_tune, lpf_decay, lpf_supply and lpf_noise with the extracted integrator in every instance, and lpf_thd at every CI corner and V_C on the schematic, as ``make lpf-thd`` runs the committed filter. ``sizing/gate_check.py`` judges the runs. The tables below are from the ``make gate-check`` run of 2026-12-25, whose printed runs and tables are kept in ``sizing/gate_runs``.
+
+.. include:: filter_gate_figures.rst
+
+.. include:: filter_gate_check.rst
+
+With the extracted integrator, cutoff_low is 124.72 kHz at ff_cold and cutoff_high 166.34 kHz at ss_hot, so both rows are met, by 1.0 % and 1.4 %, within 0.2 % and 0.3 % of the prediction. The V_C that puts the edge at 138 kHz lies between 1.473 V (ff_cold) and 1.958 V (ss_hot), inside 1.4 V to 2.2 V at every corner. The ripple stays between 0.823 dB and 0.906 dB and the group-delay spread at most 10.31 us (ss_hot, V_C = 1.4 V) at every corner and V_C, every node decays from its seed (12.7 us to 26.7 us), and the eight instances draw 1348 uA to 1730 uA, as in the committed filter. The input noise at 100 kHz and tt is 121.5 nV/rtHz, against 130.1 nV/rtHz for the committed filter, because the edge at V_C = 1.8 V lies at 153 kHz instead of 138 kHz.
+
+The THD at 0.8 Vpp and 100 kHz reaches 0.524 % at ff_cold and V_C = 1.4 V. A design that replaces the committed filter must stay at or below 0.5 % at every corner and V_C, just above the committed filter's worst, 0.498 % at the same point. The edge at ff_cold and V_C = 1.4 V lies at 124.7 kHz instead of the committed filter's 126.6 kHz, so the tone at 100 kHz sits closer to the peaking of node nl below the edge. The gate capacitance's own share of the distortion was not separated from that. Moving the edge up towards the committed filter's would give up cutoff_low, whose margin is 1.0 %. Attempt 5 is therefore not adopted, and the committed filter stays on cap_cmim.
+
+The gate units stay in strong inversion over the signal. The lowest voltage of any node in lpf_thd is 1.411 V (fs, V_C = 1.4 V), and the least margin over the units' threshold is 872 mV (ff_cold, V_C = 1.4 V), against the 0.5 V that design review case N2 asks for. The threshold is the fitted vt0 of a 10 um sg13_hv_nmos channel at each corner in ``sizing/device_params.txt``, since a unit's source and bulk sit on vss, and not a figure that the THD run prints for each unit. Mismatch (``make lpf-mc``) and the corner crossings were not run on attempt 5.
+
+Note that a unit of moscap_array extracted by Magic holds about 2.2 % more than ``sizing/moscap.toml`` (the make check-moscap run of 2026-12-25, doc/primitives.rst), because the kit's extraction rules count the gate poly's capacitance to the substrate over the channel as wiring. A laid-out gate design would lose about that much of its edge margin, which is about the whole of cutoff_low's 1.0 %.
+
 Conclusion
 ----------
 
-The best figure of cutoff_low at ff_cold is 124.47 kHz and of cutoff_high at ss_hot 165.95 kHz, both from attempt 2d with the extracted integrator in the ``make tuning-check`` run of 2026-12-24, against 126.65 kHz and 134.03 kHz for the committed filter. On the schematic attempt 2d gives 128.56 kHz and 170.51 kHz. Attempt 4 predicts 103.80 kHz and 199.07 kHz but was not simulated at the transistor level.
+The best figure of cutoff_low at ff_cold is 124.47 kHz and of cutoff_high at ss_hot 165.95 kHz, both from attempt 2d with the extracted integrator in the ``make tuning-check`` run of 2026-12-24, against 126.65 kHz and 134.03 kHz for the committed filter. On the schematic attempt 2d gives 128.56 kHz and 170.51 kHz. Attempt 5, the gate design as the filter's design code draws it, gives 124.72 kHz and 166.34 kHz with the extracted integrator (``make gate-check`` of 2026-12-25) and meets every other criterion but the THD, 0.524 % at ff_cold and V_C = 1.4 V. Attempt 4 predicts 103.80 kHz and 199.07 kHz but was not simulated at the transistor level.
 
 With cap_cmim node capacitance the rows are out of reach for the filter alone: re-centring only trades one row against the other, and the best balance leaves both 9.8 % short. They are within reach for the filter alone with sg13_hv_nmos gate capacitance on its nodes. Gate capacitance in inversion closes both with the extracted integrator but has a margin of only 1.2 %, which does not cover the 3 % by which the schematic runs high at ff_cold. Tracking gate capacitance gives 12 % to 21 % of margin in the prediction, at the cost of an rppd divider that draws current from V_C, whose input draws none today, and of a capacitance that changes by about 7 % for 100 mV on the node.
 
-The committed design (``sizing/elliptic_lpf.tables``, ``xschem/elliptic_lpf.sch``) is not changed. Attempt 2d closes both rows with the extracted integrator, but on the schematic that the sign-off judges cutoff_low is still missed, so the change would not clear the sign-off's rows.
+The committed design (``sizing/elliptic_lpf.tables``, ``xschem/elliptic_lpf.sch``) is not changed. Attempt 2d closes both rows with the extracted integrator, but on the schematic that the sign-off judges cutoff_low is still missed, so the change would not clear the sign-off's rows. Attempt 5 closes both rows with the extracted integrator as well, but its THD passes 0.5 % at ff_cold and V_C = 1.4 V, and the edge that would bring it back is the one that cutoff_low needs.
 
 Known weaknesses
 ----------------
 
 - Attempts 3 and 4 are predicted only. Their divider is not drawn, and its current and the load that it puts on V_C are not known.
-- The distortion that the gate capacitance adds is not measured, because the filter's THD bench is not written yet (design review case F4). Noise, mismatch and the corner crossings of the variants are not run either.
+- The distortion of the gate capacitance is measured on attempt 5 only, and on the filter's schematic, as ``make lpf-thd`` measures the committed filter. Mismatch and the corner crossings of the variants are not run, and noise only on attempt 5.
 - The kit's hv MOS model runs quasi-static without rfmode (swnqs = 0), so the gate admittance holds the gate resistance (37 ohm per unit in inversion) but no channel resistance. The capacitance's voltage coefficient is taken from its slope against vb, not against the gate.
 - The gate table is taken at each corner's node common mode at V_C = 1.8 V. The node common mode moves by less than 1 mV over V_C.
 - At sf and fs the sg13_hv_nmos oxide is 2 % thicker or thinner, so the edge of attempt 2d at V_C = 1.8 V sits 2.0 % above and 2.0 % below tt there, where the committed filter's sits within 0.5 %.

@@ -9,12 +9,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / 'sizing'), str(ROOT / 'benches')]
 import lpf_tables  # noqa: E402
+import params  # noqa: E402
 import sfg  # noqa: E402
 from rst_tables import list_table  # noqa: E402
 from sim_output import SimOutputError, runs  # noqa: E402
 
 # The committed MIM design's worst THD at 0.8 Vpp, which the gate design must not pass
 THD_LIMIT_PCT = 0.5
+DEVICE_PARAMS = ROOT / 'sizing' / 'device_params.txt'
 
 # Printed runs of make gate-check: file, bench as printed, V_C of its points
 RUNS = (('lpf_ac_x.txt', 'lpf_ac_x', sfg.CONTROLS), ('lpf_tune_x.txt', 'lpf_tune_x', ('1.8',)),
@@ -61,9 +63,9 @@ def criteria(found, limits):
     """Each criterion of adoption: (name, worst figure, where, met)."""
     ac, tune, decay, thd = (found[name] for name, _, _ in RUNS[:4])
     result = []
-    low = worst({key: figures['fc_low_khz'] for key, figures in tune.items()}, max)
+    low = worst({(corner, '1.4'): figures['fc_low_khz'] for (corner, _), figures in tune.items()}, max)
     result.append(('cutoff_low (kHz)', low[0], low[1], low[0] <= limits['cutoff_low']))
-    high = worst({key: figures['fc_high_khz'] for key, figures in tune.items()}, min)
+    high = worst({(corner, '2.2'): figures['fc_high_khz'] for (corner, _), figures in tune.items()}, min)
     result.append(('cutoff_high (kHz)', high[0], high[1], high[0] >= limits['cutoff_high']))
     ripple = worst({key: figures['ripple_db'] for key, figures in ac.items()}, max)
     result.append(('inband_ripple (dB)', ripple[0], ripple[1], ripple[0] <= limits['inband_ripple']))
@@ -77,7 +79,13 @@ def criteria(found, limits):
     return result
 
 
-def check_text(tables, found, limits, command):
+def gate_margin(figures, threshold):
+    """Lowest node voltage of a THD run and its margin in mV over a gate unit's threshold."""
+    lowest = min(figures[f'{node}_min_v'] for node in ('n1', 'nl', 'out'))
+    return lowest, (lowest - threshold) * 1e3
+
+
+def check_text(tables, found, limits, command, thresholds):
     """The runs of the gate design beside its prediction, and each criterion of adoption."""
     predicted = tables['predicted']
     ac, tune, decay, thd, supply, noise = (found[name] for name, _, _ in RUNS)
@@ -89,10 +97,12 @@ def check_text(tables, found, limits, command):
             rows.append([corner, control, f'{predicted[key]["edge_khz"]:.2f}', f'{ac[key]["fc_khz"]:.2f}',
                          f'{ac[key]["ripple_db"]:.3f}', f'{ac[key]["gdd_us"]:.2f}', f'{ac[key]["stopband_db"]:.2f}',
                          f'{thd[key]["thd_pct"]:.3f}', f'{thd[key]["thd_half_pct"]:.4f}',
-                         f'{thd[key]["headroom_mv"]:.0f}'])
+                         f'{thd[key]["headroom_mv"]:.0f}',
+                         *(f'{value:{form}}' for value, form in zip(gate_margin(thd[key], thresholds[corner]),
+                                                                   ('.3f', '.0f')))])
     lines += list_table(['corner', 'V_C (V)', 'edge, predicted (kHz)', 'edge (kHz)', 'ripple (dB)',
                          'group-delay spread (us)', 'stopband (dB)', 'THD at 0.8 Vpp (%)', 'THD at 0.4 Vpp (%)',
-                         'least headroom (mV)'], rows)
+                         'least headroom (mV)', 'lowest node (V)', 'lowest node over vt0 (mV)'], rows)
     rows = []
     for corner in sfg.CORNERS:
         key = (corner, '1.8')
@@ -108,13 +118,23 @@ def check_text(tables, found, limits, command):
     return '\n'.join(lines)
 
 
+def thresholds(path=DEVICE_PARAMS):
+    """{corner: fitted vt0 of a 10 um sg13_hv_nmos channel}, the gate units' threshold at zero source-bulk voltage."""
+    try:
+        devices = params.load(path)['devices']
+        return {corner: devices[corner]['nmos_l10']['vt0'] for corner in sfg.CORNERS}
+    except (OSError, ValueError, KeyError) as error:
+        raise CheckError(f'gate_check: no nmos_l10 vt0 at every CI corner in {path}: {error}') from None
+
+
 def main(argv):
     if len(argv) != 4:
         print('usage: gate_check.py TABLES RUNS CHECK_RST', file=sys.stderr)
         return 2
     try:
         tables = lpf_tables.read(argv[1])
-        text = check_text(tables, read_runs(argv[2]), sfg.read_limits(), 'make gate-check (sizing/gate_check.py)')
+        text = check_text(tables, read_runs(argv[2]), sfg.read_limits(), 'make gate-check (sizing/gate_check.py)',
+                          thresholds())
     except (CheckError, lpf_tables.TablesError, sfg.SfgError) as error:
         print(error, file=sys.stderr)
         return 1

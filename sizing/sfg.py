@@ -579,7 +579,8 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     if (args.nodes == 'gate') != bool(args.moscap):
         parser.error('--moscap goes with --nodes gate, and only with it')
-    command = 'make sfg (python3 sizing/sfg.py ' + ' '.join(argv[1:]) + ')'
+    target = 'make gate-check' if args.nodes == 'gate' else 'make sfg'
+    command = f'{target} (python3 sizing/sfg.py ' + ' '.join(argv[1:]) + ')'
     if not hasattr(ladder, 'synthesise'):
         print('sfg: sizing/ladder.py has no synthesise()', file=sys.stderr)
         return 1

@@ -26,7 +26,8 @@ def write_runs(folder, thd=None, low=None):
             lines['lpf_ac_x.txt'].append(f'lpf_ac_x {corner} vc={control}: fc_khz=150, ripple_db=0.85, '
                                          'gdd_us=3, stopband_db=38')
             lines['lpf_thd.txt'].append(f'lpf_thd {corner} vc={control}: thd_pct={thd.get((corner, control), 0.2)}, '
-                                        'thd_half_pct=0.05, headroom_mv=300')
+                                        'thd_half_pct=0.05, headroom_mv=300, n1_min_v=1.6, nl_min_v=1.45, '
+                                        'out_min_v=1.5')
         lines['lpf_tune_x.txt'].append(f'lpf_tune_x {corner}: fc_low_khz={low.get(corner, 120)}, fc_high_khz=170, '
                                        'vc_138_v=1.8, vc_138_found=1')
         lines['lpf_decay_x.txt'].append(f'lpf_decay_x {corner}: decay_us=20, grows=0')
@@ -45,7 +46,7 @@ def judged(found):
 def test_committed_check_equals_a_fresh_reading():
     print('gate_check: the check table from the committed runs')
     text = gate_check.check_text(lpf_tables.read(RUNS / 'elliptic_lpf.tables'), gate_check.read_runs(RUNS),
-                                 sfg.read_limits(), 'make gate-check (sizing/gate_check.py)')
+                                 sfg.read_limits(), 'make gate-check (sizing/gate_check.py)', gate_check.thresholds())
     assert text == CHECK.read_text()
 
 
@@ -65,7 +66,7 @@ def test_thd_just_past_its_limit_fails(tmp_path, value, met):
 @pytest.mark.parametrize('value, met', [(126.0, True), (126.01, False)])
 def test_cutoff_low_just_past_its_limit_fails(tmp_path, value, met):
     found = gate_check.read_runs(write_runs(tmp_path, low={'ss_hot': value}))
-    assert judged(found)['cutoff_low (kHz)'] == (value, ('ss_hot', '1.8'), met)
+    assert judged(found)['cutoff_low (kHz)'] == (value, ('ss_hot', '1.4'), met)
 
 
 def test_missing_run_fails(tmp_path):
@@ -89,3 +90,14 @@ def test_garbled_run_fails(tmp_path):
     path.write_text(path.read_text().replace('grows=0', 'grows=no', 1))
     with pytest.raises(gate_check.CheckError):
         gate_check.read_runs(folder)
+
+
+# By hand: nl at 1.45 V is the lowest node, 0.89 V over a threshold of 0.56 V
+def test_gate_margin_by_hand():
+    assert gate_check.gate_margin({'n1_min_v': 1.6, 'nl_min_v': 1.45, 'out_min_v': 1.5}, 0.56) == \
+        pytest.approx((1.45, 890.0))
+
+
+def test_thresholds_of_every_corner():
+    found = gate_check.thresholds()
+    assert set(found) == set(sfg.CORNERS) and found['tt'] == pytest.approx(0.556, abs=1e-3)

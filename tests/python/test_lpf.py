@@ -113,7 +113,7 @@ def test_tables_that_cannot_be_read_fail(tmp_path, damage):
     elif damage == 'seven_instances':
         text = text.replace('xin2  in  n1  straight  vc\n', '', 1)
     elif damage == 'garbled_side':
-        text = re.sub(r'^(c_nl\s+nl\s+\S+\s+(?:sg13_hv_nmos\s+)?\d)\d', r'\1x', text, count=1, flags=re.M)
+        text = re.sub(r'^(c_nl\s+nl\s+\S+\s+\d)\d', r'\1x', text, count=1, flags=re.M)
     elif damage == 'no_resistor':
         text = '\n'.join(line for line in text.splitlines() if not line.startswith('r_nl'))
     if damage != 'missing':
@@ -150,13 +150,13 @@ def test_cmim_array_by_hand():
     assert per_area * 26 * 29.59 ** 2 / hand - 1 == pytest.approx(0.0080, abs=0.0005)
 
 
-# A second simulation of one drawn array: c2 as the schematic draws it, at tt, in ngspice
+# A second simulation of one drawn array: c_n1 as the schematic draws it, at tt, in ngspice
 def test_drawn_array_agrees_with_ngspice(tmp_path):
     _, capacitors, _ = elliptic_lpf.read_tables(TABLES)
-    side, count = next((side, count) for node, side, count, _ in capacitors if node == 'c2')
+    side, count = next((side, count) for node, side, count, _ in capacitors if node == 'n1')
     units = '\n'.join(f'xc{k} top 0 cap_cmim w={side:.3f}e-6 l={side:.3f}e-6 m=1' for k in range(count))
     (tmp_path / 'deck.sp').write_text(
-        '* c2 array of the filter\n.lib cornerCAP.lib cap_typ\n'
+        '* c_n1 array of the filter\n.lib cornerCAP.lib cap_typ\n'
         f'vx top 0 dc 0 ac 1\n{units}\n.control\nset num_threads=1\nac lin 1 138k 138k\n'
         'let c_pf = imag(-i(vx)) / (2 * pi * 138e3) * 1e12\nprint c_pf\n.endc\n.end\n')
     shutil.copy(BENCHES / '.spiceinit', tmp_path / '.spiceinit')
@@ -165,7 +165,7 @@ def test_drawn_array_agrees_with_ngspice(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     value = float(next(line for line in result.stdout.splitlines() if line.startswith('c_pf')).split('=')[1])
     predicted = cmim.array(side, count, cmim.read_kit()) * 1e12
-    print(f'cmim: c2 ngspice {value:.5f} pF, kit formula {predicted:.5f} pF')
+    print(f'cmim: c_n1 ngspice {value:.5f} pF, kit formula {predicted:.5f} pF')
     assert value == pytest.approx(predicted, rel=1e-3)
 
 
@@ -560,8 +560,7 @@ import lpf_extra  # noqa: E402
 
 THD_LOG = {'thd_pct': 0.17, 'thd_half_pct': 0.04, 'out_pp_v': 0.74, 'headroom_mv': 400, 'n1_min_v': 1.6,
            'n1_max_v': 1.9, 'nl_min_v': 1.48, 'nl_max_v': 2.15, 'out_min_v': 1.52, 'out_max_v': 1.89,
-           'n1_floor_v': 1.0, 'nl_floor_v': 1.0, 'out_floor_v': 1.0, 'n1_vth_v': 0.6, 'nl_vth_v': 0.6,
-           'out_vth_v': 0.6, 'gate_margin_mv': 880}
+           'n1_floor_v': 1.0, 'nl_floor_v': 1.0, 'out_floor_v': 1.0}
 
 
 def write_thd_run(folder, name, figures):
@@ -587,16 +586,6 @@ def test_least_headroom_in_both_orders(tmp_path, low):
     margin, node, corner, control = lpf_extra.least_headroom(lpf_extra.thd_runs(tmp_path))
     assert (round(margin), corner, control) == (50, 'ss_hot', '2.2')
     assert node == {'n1': 'n1', 'out': 'output'}[low]
-
-
-# The least gate margin of the node units, whichever node and run holds it
-@pytest.mark.parametrize('low', ['nl', 'out'])
-def test_least_gate_margin_in_both_orders(tmp_path, low):
-    write_thd_run(tmp_path, 'tt_vc_1.8', THD_LOG)
-    write_thd_run(tmp_path, 'ff_cold_vc_1.4', dict(THD_LOG, **{f'{low}_vth_v': 0.9}))
-    margin, node, corner, control = lpf_extra.least_headroom(lpf_extra.thd_runs(tmp_path), 'vth')
-    assert (round(margin), corner, control) == ({'nl': 580, 'out': 620}[low], 'ff_cold', '1.4')
-    assert node == {'nl': 'nl', 'out': 'output'}[low]
 
 
 @pytest.mark.parametrize('damage', ['missing_figure', 'unknown_folder', 'none'])

@@ -72,7 +72,8 @@ def test_damaged_tables_fail(tmp_path, name, change, message):
 GATE_DAMAGES = [
     ('garbled unit side', lambda text: re.sub(r'^(c_nl\s+nl\s+\S+\s+sg13_hv_nmos\s+)\d', r'\1x', text, count=1,
                                                flags=re.M), 'cannot read'),
-    ('unknown device', lambda text: text.replace('  sg13_hv_nmos  ', '  sg13_hv_pmos  ', 1), 'cannot read'),
+    ('unknown device', lambda text: re.sub(r'^(c_n1\s+n1\s+\S+\s+)sg13_hv_nmos', r'\1sg13_hv_pmos', text, count=1,
+                                            flags=re.M), 'cannot read'),
 ]
 
 

@@ -116,7 +116,7 @@ The sizing code imports numpy, scipy and sympy, the Monte Carlo report draws its
 | layout/samples | sample tables, one per primitive, and the generated LVS references of the sample cells |
 | lef | the integrator's LEF abstract, written by `make lef` and held equal to the build's by the sign-off |
 | models | the integrator's Verilog-A model, its fit script and the fitted parameters |
-| sizing | device extraction, design equations, sizing model and second opinion, the NRL study, the elliptic ladder, its signal-flow graph, the filter's tables and their reader (`sizing/lpf_tables.py`), the filter's tuning study, with their inputs and outputs |
+| sizing | device extraction, design equations, sizing model and second opinion, the NRL study, the elliptic ladder, its signal-flow graph, the filter's tables and their reader (`sizing/lpf_tables.py`), the filter's tuning study with the gate-capacitance design's runs (`sizing/gate_runs`), with their inputs and outputs |
 | xschem | the schematics, symbols and testbenches of the integrator, the filter and the VGA, the filter schematic's writer, the netlisting script and xschem set-up |
 | rules | the own layout rules in KLayout Python, their driver and the guard-ring skip table |
 | cace | the CACE source of the integrator's datasheet, its testbench templates (generated from the xschem testbenches by `cace/templates.py`, with the conditions taken from CACE) and their generator, the corner sections, the offset sigma script and the datasheet writer |
