@@ -75,7 +75,7 @@ Attempt 5 builds attempt 2 as the filter's own design code would draw it, and me
 - The node scale is placed where cutoff_low at ff_cold and cutoff_high at ss_hot have equal margins, and the four capacitors keep the prototype's shape up to the ripple predistortion of at most 0.9 dB at V_C = 1.8 V at every corner. The unit counts are rounded up or down, whichever leaves the larger least margin.
 - Each lead resistor is the node's RC for the integrator's excess delay less the units' own series resistance: 37.0 ohm of gate resistance from the model and a twelfth of the channel's on-resistance by hand (9.68 kohm at tt from the fitted kp and vt0), 843.6 ohm per unit.
 
-The design holds 68, 35 and 80 units per side on n1, nl and n3 (36,600 um2 of gate for both sides) and C2 as three 25.16 um cap_cmim units per side (3,798 um2 of MIM), against 123,706 um2 of MIM for the committed filter. ``make gate-check`` types its schematic out with ``xschem/elliptic_lpf.py`` and runs, through ``signoff sim``, lpf_ac at V_C = 1.4 V, 1.8 V and 2.2 V and lpf_tune, lpf_decay, lpf_supply and lpf_noise with the extracted integrator in every instance, and lpf_thd at every CI corner and V_C on the schematic, as ``make lpf-thd`` runs the committed filter. ``sizing/gate_check.py`` judges the runs. The tables below are from the ``make gate-check`` run of 2026-12-25, whose printed runs and tables are kept in ``sizing/gate_runs``.
+The design holds 68, 35 and 80 units per side on n1, nl and n3 (36,600 um2 of gate for both sides) and C2 as three 25.16 um cap_cmim units per side (3,798 um2 of MIM), against 123,706 um2 of MIM for the committed filter. Drawn as moscap_array rows of three units in a ptap ring, the gate takes about 1.40 times its area (the moscap_rows sample's bounding box, 1,678 um2 for 1,200 um2 of gate), about 51,000 um2, so with the eight instances of 14,516 um2 the filter would take about 171,000 um2 against about 240,000 um2 with the committed MIM, before its routing channel, which neither figure counts. ``make gate-check`` types its schematic out with ``xschem/elliptic_lpf.py`` and runs, through ``signoff sim``, lpf_ac at V_C = 1.4 V, 1.8 V and 2.2 V and lpf_tune, lpf_decay, lpf_supply and lpf_noise with the extracted integrator in every instance, and lpf_thd at every CI corner and V_C on the schematic, as ``make lpf-thd`` runs the committed filter. ``sizing/gate_check.py`` judges the runs. The tables below are from the ``make gate-check`` run of 2026-12-25, whose printed runs and tables are kept in ``sizing/gate_runs``.
 
 .. include:: filter_gate_figures.rst
 
