@@ -138,15 +138,20 @@ def toml_text(command, gate, curves):
     return '\n'.join(lines)
 
 
-def read(path):
-    """{corner: (vb list, capacitance list in F)} of a written table."""
+def load(path):
+    """The parsed TOML of a written table."""
     try:
         with open(path, 'rb') as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise MoscapError(f'moscap: cannot read {path}: {error.strerror}') from None
     except tomllib.TOMLDecodeError as error:
         raise MoscapError(f'moscap: {path} is not TOML: {error}') from None
+
+
+def read(path):
+    """{corner: (vb list, capacitance list in F)} of a written table."""
+    data = load(path)
     table = {}
     try:
         bias = [float(value) for value in data['vb_v']]
@@ -164,13 +169,7 @@ def read(path):
 
 def read_gate(path):
     """{corner: gate voltage in V} of a written table."""
-    try:
-        with open(path, 'rb') as handle:
-            data = tomllib.load(handle)
-    except OSError as error:
-        raise MoscapError(f'moscap: cannot read {path}: {error.strerror}') from None
-    except tomllib.TOMLDecodeError as error:
-        raise MoscapError(f'moscap: {path} is not TOML: {error}') from None
+    data = load(path)
     try:
         return {corner: float(data[corner]['gate_v']) for corner in CORNERS}
     except (KeyError, TypeError, ValueError) as error:
@@ -179,9 +178,7 @@ def read_gate(path):
 
 def read_unit(path):
     """One unit with its channel on vss at every corner: {'w_um', 'l_um', corner: {'c_f', 'rs_ohm', 'gate_v'}}."""
-    table, gate = read(path), read_gate(path)
-    with open(path, 'rb') as handle:
-        data = tomllib.load(handle)
+    table, gate, data = read(path), read_gate(path), load(path)
     try:
         if table['tt'][0][0] != 0.0:
             raise MoscapError(f'moscap: the vb_v of {path} does not start at 0 V')

@@ -8,7 +8,6 @@ import argparse
 import importlib.util
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy
@@ -46,13 +45,9 @@ class StudyError(Exception):
 def read_limits(path=LIMITS):
     """Bounds of the filter rows that the study predicts."""
     try:
-        with open(path, 'rb') as handle:
-            rows = {row['name']: row for row in tomllib.load(handle)['spec']}
-        return {'cutoff_low': float(rows['cutoff_low']['max']), 'cutoff_high': float(rows['cutoff_high']['min']),
-                'inband_ripple': float(rows['inband_ripple']['max']),
-                'group_delay_distortion': float(rows['group_delay_distortion']['max'])}
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise StudyError(f'tuning_study: cannot read the filter rows of {path}: {error}') from None
+        return sfg.read_limits(path)
+    except sfg.SfgError as error:
+        raise StudyError(f'tuning_study: {error}') from None
 
 
 def read_tables(path):

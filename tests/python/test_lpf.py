@@ -150,6 +150,15 @@ def test_cmim_array_by_hand():
     assert per_area * 26 * 29.59 ** 2 / hand - 1 == pytest.approx(0.0080, abs=0.0005)
 
 
+def capacitance_pf(folder):
+    """The c_pf that the deck in folder prints, run in ngspice beside the kit's .spiceinit."""
+    shutil.copy(BENCHES / '.spiceinit', folder / '.spiceinit')
+    result = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, capture_output=True, text=True,
+                            timeout=120, env=environment())
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return float(next(line for line in result.stdout.splitlines() if line.startswith('c_pf')).split('=')[1])
+
+
 # A second simulation of one drawn array: c_n1 as the schematic draws it, at tt, in ngspice
 def test_drawn_array_agrees_with_ngspice(tmp_path):
     _, capacitors, _ = elliptic_lpf.read_tables(TABLES)
@@ -159,11 +168,7 @@ def test_drawn_array_agrees_with_ngspice(tmp_path):
         '* c_n1 array of the filter\n.lib cornerCAP.lib cap_typ\n'
         f'vx top 0 dc 0 ac 1\n{units}\n.control\nset num_threads=1\nac lin 1 138k 138k\n'
         'let c_pf = imag(-i(vx)) / (2 * pi * 138e3) * 1e12\nprint c_pf\n.endc\n.end\n')
-    shutil.copy(BENCHES / '.spiceinit', tmp_path / '.spiceinit')
-    result = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env=environment())
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    value = float(next(line for line in result.stdout.splitlines() if line.startswith('c_pf')).split('=')[1])
+    value = capacitance_pf(tmp_path)
     predicted = cmim.array(side, count, cmim.read_kit()) * 1e12
     print(f'cmim: c_n1 ngspice {value:.5f} pF, kit formula {predicted:.5f} pF')
     assert value == pytest.approx(predicted, rel=1e-3)
@@ -181,11 +186,7 @@ def test_drawn_gate_array_agrees_with_ngspice(tmp_path):
         '* nl gate array of the filter\n.lib cornerMOShv.lib mos_tt\n.temp 27\n'
         f'vx top 0 dc {gate["gate_v"]:.4f} ac 1\n{units}\n.control\nset num_threads=1\nac lin 1 138k 138k\n'
         'let c_pf = imag(-i(vx)) / (2 * pi * 138e3) * 1e12\nprint c_pf\n.endc\n.end\n')
-    shutil.copy(BENCHES / '.spiceinit', tmp_path / '.spiceinit')
-    result = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120, env=environment())
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    value = float(next(line for line in result.stdout.splitlines() if line.startswith('c_pf')).split('=')[1])
+    value = capacitance_pf(tmp_path)
     predicted = count * gate['c_f'] * 1e12
     print(f'moscap: nl {count} units, ngspice {value:.4f} pF, table {predicted:.4f} pF')
     assert value == pytest.approx(predicted, rel=5e-3)
