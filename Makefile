@@ -500,12 +500,12 @@ tuning-study: | $(VENV_STAMP)
 	@echo "tuning-study: wrote $(TUNING_FIGURES) and $(TUNING_VARIANT)/elliptic_lpf.sch"
 
 # Each run's printed output is kept with a header line naming its command
-define tuning_sim
-	@echo "tuning-check: signoff sim $(2)"
-	@{ echo "# Printed by signoff sim $(2) in make tuning-check"; \
-		$(SIGNOFF) sim $(2) 2>&1; } >$(TUNING_RUNS)/$(1).tmp \
-		|| { cat $(TUNING_RUNS)/$(1).tmp; echo "tuning-check: signoff sim $(2) failed"; exit 1; }
-	@mv $(TUNING_RUNS)/$(1).tmp $(TUNING_RUNS)/$(1)
+define printed_sim
+	@echo "$(1): signoff sim $(3)"
+	@{ echo "# Printed by signoff sim $(3) in make $(1)"; \
+		$(SIGNOFF) sim $(3) 2>&1; } >$(2).tmp \
+		|| { cat $(2).tmp; echo "$(1): signoff sim $(3) failed"; exit 1; }
+	@mv $(2).tmp $(2)
 endef
 
 tuning-check: tuning-study $(LPF_DECKS) build/benches/.spiceinit build/schematic/elliptic_lpf.spice | $(VENV_STAMP)
@@ -518,13 +518,13 @@ tuning-check: tuning-study $(LPF_DECKS) build/benches/.spiceinit build/schematic
 		'command = "$(VENV)/bin/python sizing/tuning_extracted.py lpf_tune $(TUNING_VARIANT)/elliptic_lpf.spice"' \
 		'cell = "gmc_integrator"' >$(TUNING_EXTRACTED_CONFIG)
 	@rm -rf $(TUNING_RUNS) && mkdir -p $(TUNING_RUNS)
-	$(call tuning_sim,committed_lpf_tune.txt,$(CONFIG) lpf_tune)
-	$(call tuning_sim,committed_lpf_ac.txt,$(CONFIG) lpf_ac)
-	$(call tuning_sim,inversion_lpf_tune.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_tune)
-	$(call tuning_sim,inversion_lpf_ac.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_ac)
-	$(call tuning_sim,inversion_lpf_decay.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_decay)
-	$(call tuning_sim,inversion_lpf_tune_x_ss_hot.txt,$(TUNING_EXTRACTED_CONFIG) lpf_tune_x --corner ss_hot --samples 0)
-	$(call tuning_sim,inversion_lpf_tune_x_ff_cold.txt,$(TUNING_EXTRACTED_CONFIG) lpf_tune_x --corner ff_cold --samples 0)
+	$(call printed_sim,tuning-check,$(TUNING_RUNS)/committed_lpf_tune.txt,$(CONFIG) lpf_tune)
+	$(call printed_sim,tuning-check,$(TUNING_RUNS)/committed_lpf_ac.txt,$(CONFIG) lpf_ac)
+	$(call printed_sim,tuning-check,$(TUNING_RUNS)/inversion_lpf_tune.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_tune)
+	$(call printed_sim,tuning-check,$(TUNING_RUNS)/inversion_lpf_ac.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_ac)
+	$(call printed_sim,tuning-check,$(TUNING_RUNS)/inversion_lpf_decay.txt,$(TUNING_SCHEMATIC_CONFIG) lpf_decay)
+	$(call printed_sim,tuning-check,$(TUNING_RUNS)/inversion_lpf_tune_x_ss_hot.txt,$(TUNING_EXTRACTED_CONFIG) lpf_tune_x --corner ss_hot --samples 0)
+	$(call printed_sim,tuning-check,$(TUNING_RUNS)/inversion_lpf_tune_x_ff_cold.txt,$(TUNING_EXTRACTED_CONFIG) lpf_tune_x --corner ff_cold --samples 0)
 	@$(VENV)/bin/python sizing/tuning_study.py $(TUNING_ARGS) --check $(TUNING_RUNS) --check-doc $(TUNING_CHECK)
 
 tuning-doc:
@@ -549,15 +549,6 @@ GATE_EXTRACTED_CONFIG := $(GATE)/lpf_gate.toml
 comma := ,
 GATE_CONTROLS := vc=1.4$(comma)1.8$(comma)2.2
 
-# Each run's printed output is kept with a header line naming its command
-define gate_sim
-	@echo "gate-check: signoff sim $(2)"
-	@{ echo "# Printed by signoff sim $(2) in make gate-check"; \
-		$(SIGNOFF) sim $(2) 2>&1; } >$(GATE_RUNS)/$(1).tmp \
-		|| { cat $(GATE_RUNS)/$(1).tmp; echo "gate-check: signoff sim $(2) failed"; exit 1; }
-	@mv $(GATE_RUNS)/$(1).tmp $(GATE_RUNS)/$(1)
-endef
-
 gate-check: build/gds/gmc_integrator.gds $(LPF_DECKS) $(LPF_THD) build/benches/.spiceinit | $(VENV_STAMP)
 	@rm -rf $(GATE) && mkdir -p $(GATE_RUNS)
 	@$(VENV)/bin/python sizing/sfg.py --cell sizing/filter_cell.toml --nodes gate --moscap sizing/moscap.toml \
@@ -574,12 +565,12 @@ gate-check: build/gds/gmc_integrator.gds $(LPF_DECKS) $(LPF_THD) build/benches/.
 		for bench in lpf_ac lpf_tune lpf_decay lpf_supply lpf_noise; do printf '%s\n' '' '[[bench]]' "name = \"$${bench}_x\"" \
 			"command = \"$(VENV)/bin/python sizing/tuning_extracted.py $$bench $(GATE)/elliptic_lpf.spice\"" \
 			'cell = "gmc_integrator"'; done; } >$(GATE_EXTRACTED_CONFIG)
-	$(call gate_sim,lpf_ac_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_ac_x --samples 0 --at $(GATE_CONTROLS))
-	$(call gate_sim,lpf_tune_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_tune_x --samples 0)
-	$(call gate_sim,lpf_decay_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_decay_x --samples 0)
-	$(call gate_sim,lpf_supply_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_supply_x --samples 0)
-	$(call gate_sim,lpf_noise_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_noise_x --samples 0)
-	$(call gate_sim,lpf_thd.txt,$(GATE_SCHEMATIC_CONFIG) lpf_thd --samples 0 --at $(GATE_CONTROLS))
+	$(call printed_sim,gate-check,$(GATE_RUNS)/lpf_ac_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_ac_x --samples 0 --at $(GATE_CONTROLS))
+	$(call printed_sim,gate-check,$(GATE_RUNS)/lpf_tune_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_tune_x --samples 0)
+	$(call printed_sim,gate-check,$(GATE_RUNS)/lpf_decay_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_decay_x --samples 0)
+	$(call printed_sim,gate-check,$(GATE_RUNS)/lpf_supply_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_supply_x --samples 0)
+	$(call printed_sim,gate-check,$(GATE_RUNS)/lpf_noise_x.txt,$(GATE_EXTRACTED_CONFIG) lpf_noise_x --samples 0)
+	$(call printed_sim,gate-check,$(GATE_RUNS)/lpf_thd.txt,$(GATE_SCHEMATIC_CONFIG) lpf_thd --samples 0 --at $(GATE_CONTROLS))
 	@$(VENV)/bin/python sizing/gate_check.py $(GATE)/elliptic_lpf.tables $(GATE_RUNS) $(GATE)/check.rst
 
 gate-doc:
