@@ -133,8 +133,8 @@ Over 40 samples the ripple spreads by 0.005 dB (sigma) and the edge by 0.18 kHz,
 Known weaknesses
 ----------------
 
-- cutoff_low is missed at ff_cold (126.63 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.09 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``. ``doc/filter_tuning.rst`` studies what would close both. Its attempt 5, every grounded node on sg13_hv_nmos gate capacitance as ``sizing/sfg.py --nodes gate`` draws it, meets both rows with the extracted integrator (124.72 kHz and 166.34 kHz) and every other criterion but the THD, 0.524 % at ff_cold and V_C = 1.4 V against the 0.5 % that a replacement must keep, so it is not adopted.
-- The edge follows V_C only from about 1.3 V to 2.4 V. Below that range the integrator's g_m flattens, and above it g_m stops rising and the edge falls again (the lpf_tune grid in the last table).
+- cutoff_low is missed at ff_cold (126.63 kHz at V_C = 1.4 V, limit 126 kHz) and cutoff_high at ss_hot (134.09 kHz at V_C = 2.2 V, limit 164 kHz), as predicted. The edge follows g_m and the MIM corner (case F7), and g_m spreads over the corners by more than V_C tunes it. Both are listed in ``signoff/pending``. ``doc/filter_tuning.rst`` studies what would close both. Its attempt 5, every grounded node on sg13_hv_nmos gate capacitance as ``sizing/sfg.py --nodes gate`` draws it, meets both rows with the extracted integrator (124.72 kHz and 166.34 kHz) and every other criterion but the THD, 0.524 % at ff_cold and V_C = 1.4 V against the 0.5 % that a replacement must keep, so it is not adopted. At the crossing ss_hot_3v0 no V_C puts the edge at 138 kHz, so at slow, hot and 3.0 V the filter can't be tuned to its edge, and cutoff_high is missed there. cutoff_low is missed at ff_cold_3v6.
+- The edge follows V_C only from about 1.3 V to 2.4 V, and at ss_hot_3v0 it stops rising before it reaches 138 kHz. Below that range the integrator's g_m flattens, and above it g_m stops rising and the edge falls again (the lpf_tune grid in the last table).
 - The sign-off judges the filter's rows on the schematic only, so its figures for the filter differ from the ones above (the schematic's edge is about 3 % higher). This is listed in ``signoff/pending`` as a limit of the sign-off command, and ``make lpf-extracted`` stands in.
 - The resistors are set from the delay at tt and V_C = 1.8 V, and the delay runs from 10 ns to 28 ns over V_C, so the lead is short at V_C = 1.4 V and long at 2.2 V. The predicted ripple at V_C = 1.4 V reaches 0.932 dB at ff_cold, and the benches measure the ripple at V_C = 1.8 V only.
 - The stopband attenuation is 38.8 dB to 39.0 dB, below the prototype's 40 dB, measured from the passband peak to the highest gain beyond the stopband edge scaled to the realised passband edge.
